@@ -1,0 +1,26 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist test pytest signoff
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $(notdir $<)
+	@test -s $@
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config; \
+	done

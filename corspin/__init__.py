@@ -1,0 +1,1 @@
+"""Measurements of the corspin front end, read from ngspice raw files."""

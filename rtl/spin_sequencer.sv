@@ -1,0 +1,92 @@
+// Four-phase spinning sequencer for the corspin front end.
+// A clock counter walks the 64 half periods of one spinning cycle. Every output is the
+// AND of a rising-edge and a falling-edge register, each holding "high in this half
+// period or the next", so edges land on the half-period grid without a clock mux.
+// This stays glitch-free because no output has a single low half period between highs.
+`timescale 1ns / 1ps
+
+module spin_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    output logic [3:0] b,
+    output logic [3:0] s,
+    output logic       az_a,
+    output logic       az_b,
+    output logic       azb_a,
+    output logic       azb_b,
+    output logic       xfer_a,
+    output logic       xfer_b,
+    output logic       clr,
+    output logic       store,
+    output logic       track
+);
+
+  localparam int Outputs = 17;
+
+  // Levels in half period h (0 to 63) of the cycle
+  function automatic logic [Outputs-1:0] level(input logic [5:0] h);
+    logic [1:0] phase;
+    logic [3:0] k;
+    logic odd;
+    logic [Outputs-1:0] v;
+    phase = h[5:4];
+    k = h[3:0];
+    odd = phase[0];
+    v = '0;
+    v[phase] = 1'b1;                                   // b: whole phase
+    v[4 + phase] = (k >= 1);                           // s: 1 to 16
+    v[8]  = odd && (k >= 1);                           // az_a
+    v[9]  = !odd && (k >= 1);                          // az_b
+    v[10] = odd && (k >= 1) && (k < 14);               // azb_a
+    v[11] = !odd && (k >= 1) && (k < 14);              // azb_b
+    v[12] = !odd && (k >= 5) && (k < 15);              // xfer_a
+    v[13] = odd && (k >= 1) && (k < 15);               // xfer_b
+    v[14] = !odd && (k < 2);                           // clr
+    v[15] = !odd && (k < 4);                           // store
+    v[16] = odd && (k >= 1) && (k < 14);               // track
+    return v;
+  endfunction
+
+  function automatic logic [Outputs-1:0] span(input logic [5:0] h);
+    return level(h) | level(h + 6'd1);
+  endfunction
+
+  logic [4:0] count;
+  logic [Outputs-1:0] rise_hold;
+  logic [Outputs-1:0] fall_hold;
+
+  // Reset holds half period 0 of phi1, so b1 conducts from power-up
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count <= '0;
+      rise_hold <= span(6'd0);
+    end else begin
+      count <= count + 5'd1;
+      rise_hold <= span({count + 5'd1, 1'b0});
+    end
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fall_hold <= span(6'd63);
+    end else begin
+      fall_hold <= span({count, 1'b1});
+    end
+  end
+
+  logic [Outputs-1:0] out;
+  assign out = rise_hold & fall_hold;
+
+  assign b      = out[3:0];
+  assign s      = out[7:4];
+  assign az_a   = out[8];
+  assign az_b   = out[9];
+  assign azb_a  = out[10];
+  assign azb_b  = out[11];
+  assign xfer_a = out[12];
+  assign xfer_b = out[13];
+  assign clr    = out[14];
+  assign store  = out[15];
+  assign track  = out[16];
+
+endmodule
