@@ -2,11 +2,19 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQUENCER := build/rtl/spin_sequencer.vvp
 
-.PHONY: all netlist test pytest signoff
-all: netlist
+.PHONY: all netlist sequencer test pytest signoff
+all: netlist sequencer
 
 netlist: $(NETLISTS)
+
+sequencer: $(SEQUENCER)
+
+# loaded by the chain benches through d_cosim
+$(SEQUENCER): rtl/spin_sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem

@@ -2,10 +2,17 @@
 
 import numpy as np
 
-from . import timing
-
 GAIN = 40.0
 FULL_SCALE_OUT = 0.8
+
+# The ADC switch opens a buffer delay after the grid instant; the held value
+# is read once it has opened.
+READ_DELAY = 8e-9
+
+# settle_mv's reference must have stopped moving over the end of the pause.
+STILL_WINDOW = 100e-9
+STILL_LIMIT = 0.1e-3
+SETTLE_AFTER = 200e-9
 
 
 class MeasureError(ValueError):
@@ -27,13 +34,17 @@ def worst(values):
     return max(values, key=abs)
 
 
+def reference_vh(t, vh, sample):
+    return 0.5 * (value_at(t, vh, sample.vh_a) + value_at(t, vh, sample.vh_b))
+
+
+def held(t, vout, sample):
+    return value_at(t, vout, sample.hold + READ_DELAY)
+
+
 def sample_errors(t, vout, vh, samples, gain=GAIN):
-    """Held output minus gain times the mean VH at the sample's two xfer-open instants."""
-    errors = []
-    for s in samples:
-        reference = gain * 0.5 * (value_at(t, vh, s.xfer_a_open) + value_at(t, vh, s.xfer_b_open))
-        errors.append(value_at(t, vout, s.hold) - reference)
-    return errors
+    """Held output minus gain times the mean VH at the sample's two reference instants."""
+    return [held(t, vout, s) - gain * reference_vh(t, vh, s) for s in samples]
 
 
 def error_pct(t, vout, vh, samples, gain=GAIN, full_scale=FULL_SCALE_OUT):
@@ -45,33 +56,56 @@ def error_pct(t, vout, vh, samples, gain=GAIN, full_scale=FULL_SCALE_OUT):
 
 def measured_gain(t, vout, vh, samples):
     """Least-squares gain of held samples against their reference VH."""
-    x = []
-    y = []
-    for s in samples:
-        x.append(0.5 * (value_at(t, vh, s.xfer_a_open) + value_at(t, vh, s.xfer_b_open)))
-        y.append(value_at(t, vout, s.hold))
-    x = np.array(x)
-    y = np.array(y)
+    x = np.array([reference_vh(t, vh, s) for s in samples])
+    y = np.array([held(t, vout, s) for s in samples])
+    if len(x) < 2:
+        raise MeasureError("a gain needs two held samples or more")
     x0 = x - x.mean()
-    if not np.any(x0):
+    if not np.any(np.abs(x0) > 1e-6):
         raise MeasureError("VH does not move, so no gain can be fitted")
     return float(np.dot(x0, y - y.mean()) / np.dot(x0, x0))
 
 
-def settle_mv(t, vout, edges):
-    """Largest difference between the output 200 ns after a phase edge and at 15 h."""
-    if not edges:
-        raise MeasureError("no whole phase in the run")
-    diffs = [
-        value_at(t, vout, edge + 200e-9) - value_at(t, vout, edge + 15 * timing.HALF)
-        for edge in edges
-    ]
-    return abs(worst(diffs)) * 1e3
+def settle_mv(t, vout, vh, windows):
+    """Largest error 200 ns after a phase edge against the end of that phase's pause.
+
+    windows holds (phase edge, end of pause) pairs. The reference must have
+    stopped moving and VH must not have moved, or the figure means nothing.
+    """
+    if not windows:
+        raise MeasureError("no paused phase in the run")
+    errors = []
+    for edge, end in windows:
+        if end - STILL_WINDOW < edge + SETTLE_AFTER:
+            raise MeasureError(f"the pause ending at {end:.4g} s is too short to show a settled output")
+        final = value_at(t, vout, end)
+        drift = final - value_at(t, vout, end - STILL_WINDOW)
+        if abs(drift) >= STILL_LIMIT:
+            raise MeasureError(f"the output still moves {drift * 1e3:.3f} mV at the end of the pause at {end:.4g} s")
+        if abs(value_at(t, vh, end) - value_at(t, vh, edge + SETTLE_AFTER)) > 1e-6:
+            raise MeasureError(f"VH moves during the pause ending at {end:.4g} s")
+        errors.append(value_at(t, vout, edge + SETTLE_AFTER) - final)
+    return abs(worst(errors)) * 1e3
 
 
 def residual_uv(t, vout, samples, gain=GAIN):
     """Mean held output at zero field, referred to the plate."""
     if not samples:
         raise MeasureError("no held sample in the run")
-    held = [value_at(t, vout, s.hold) for s in samples]
-    return float(np.mean(held)) / gain * 1e6
+    return float(np.mean([held(t, vout, s) for s in samples])) / gain * 1e6
+
+
+def tone_amplitude(instants, values, frequency):
+    """Amplitude of one tone in samples at arbitrary instants, with the mean and a drift fitted out."""
+    instants = np.asarray(instants, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(instants) < 5:
+        raise MeasureError("a tone needs five samples or more")
+    span = instants[-1] - instants[0]
+    if span * frequency < 0.9:
+        raise MeasureError("the samples cover less than one period of the tone")
+    w = 2 * np.pi * frequency
+    basis = np.column_stack([np.ones_like(instants), instants - instants.mean(),
+                             np.sin(w * instants), np.cos(w * instants)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(coefficients[2], coefficients[3]))

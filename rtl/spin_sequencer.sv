@@ -3,6 +3,7 @@
 // AND of a rising-edge and a falling-edge register, each holding "high in this half
 // period or the next", so edges land on the half-period grid without a clock mux.
 // This stays glitch-free because no output has a single low half period between highs.
+// track stays low until the first phi4 after reset, since no channel has auto-zeroed before it.
 `timescale 1ns / 1ps
 
 module spin_sequencer (
@@ -74,6 +75,13 @@ module spin_sequencer (
     end
   end
 
+  // Armed at the start of the first phi4, before track rises at 1 h
+  logic armed;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) armed <= 1'b0;
+    else if (count == 5'd23) armed <= 1'b1;
+  end
+
   logic [Outputs-1:0] out;
   assign out = rise_hold & fall_hold;
 
@@ -87,6 +95,6 @@ module spin_sequencer (
   assign xfer_b = out[13];
   assign clr    = out[14];
   assign store  = out[15];
-  assign track  = out[16];
+  assign track  = out[16] & armed;
 
 endmodule

@@ -27,14 +27,23 @@ def test_ideal_sine_is_exact():
 
 
 def test_sine_against_hold_instant_is_worked_answer():
-    # held sample stands for VH 7 h before the hold on average, so comparing with
-    # 40*VH at the hold is off by up to 0.8 V * 2 sin(pi f 7 h), about 6.87 %
+    # channel A's half is 15 h older than the hold, so comparing with 40*VH at the
+    # hold is off by up to 20 * 2 * 20 mV * sin(pi f 15 h), about 7.36 % of 0.8 V
     t, vout, vh = run(sine)
     samples = timing.samples(0, t[-1])
     naive = [timing.Sample(s.hold, s.hold, s.hold) for s in samples]
-    bound = 0.8 * 2 * math.sin(math.pi * 100e3 * 7 * timing.HALF) / 0.8 * 100
-    assert bound == pytest.approx(6.87, abs=0.01)
-    assert 6.0 < measure.error_pct(t, vout, vh, naive) <= bound + 0.05
+    bound = 100 * math.sin(math.pi * 100e3 * 15 * timing.HALF)
+    assert bound == pytest.approx(7.36, abs=0.01)
+    assert 6.5 < measure.error_pct(t, vout, vh, naive) <= bound + 0.05
+
+
+def test_reference_of_channel_b_is_the_hold():
+    # taking B's half at 15 h, as if frozen with xfer_b, is off by 20 * 2 * sin(pi f h) * 20 mV
+    t, vout, vh = run(sine)
+    samples = timing.samples(0, t[-1])
+    late = [timing.Sample(s.hold, s.vh_a, s.hold + timing.HALF) for s in samples]
+    assert measure.error_pct(t, vout, vh, samples) < 0.05
+    assert measure.error_pct(t, vout, vh, late) > 0.4
 
 
 @pytest.mark.parametrize("factor", [2.0, 1.05])
@@ -79,19 +88,54 @@ def test_step_on_phi2_edge_is_judged_fairly():
     assert measure.error_pct(t, vout, vh, naive) == pytest.approx(100, abs=1e-6)
 
 
-def test_settle_mv_exponential_worked_answer():
-    tau = 40e-9
-    amplitude = 0.1
-    t = grid(2e-6, 0.1e-9)
-    edges = timing.phase_edges(0, t[-1])
+def paused_run(tau, amplitude=0.1, pause=400e-9):
+    # each phase decays from +-amplitude; the clock rests from 13 h to 14 h + pause
+    t = grid(4 * (timing.PHASE + pause), 0.1e-9)
     vout = np.zeros_like(t)
-    for k, edge in enumerate(edges):
-        window = (t >= edge) & (t < edge + timing.PHASE)
+    windows = []
+    for k in range(4):
+        edge = k * (timing.PHASE + pause)
+        end = edge + 14 * timing.HALF + pause - 2e-9
+        window = (t >= edge) & (t < edge + timing.PHASE + pause)
         sign = 1 if k % 2 else -1
         vout[window] = sign * amplitude * np.exp(-(t[window] - edge) / tau)
-    expected = amplitude * (math.exp(-200e-9 / tau) - math.exp(-15 * timing.HALF / tau)) * 1e3
-    assert expected == pytest.approx(0.3885, abs=1e-3)
-    assert measure.settle_mv(t, vout, edges) == pytest.approx(expected, rel=1e-3)
+        windows.append((edge, end))
+    return t, vout, np.zeros_like(t), windows
+
+
+def test_settle_mv_exponential_worked_answer():
+    tau = 40e-9
+    t, vout, vh, windows = paused_run(tau)
+    expected = 0.1 * math.exp(-200e-9 / tau) * 1e3
+    assert expected == pytest.approx(0.6738, abs=1e-3)
+    assert measure.settle_mv(t, vout, vh, windows) == pytest.approx(expected, rel=2e-3)
+    # the old reference at 15 h would have read it about 42 % low
+    at_15h = max(abs(measure.value_at(t, vout, edge + 200e-9) - measure.value_at(t, vout, edge + 15 * timing.HALF))
+                 for edge, _ in windows) * 1e3
+    assert at_15h < 0.6 * expected
+
+
+def test_settle_mv_fails_on_moving_reference():
+    t, vout, vh, windows = paused_run(tau=200e-9)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.settle_mv(t, vout, vh, windows)
+
+
+def test_settle_mv_fails_when_vh_moves_in_pause():
+    t, vout, vh, windows = paused_run(tau=20e-9)
+    vh = np.where(t > windows[1][1] - 50e-9, 20e-3, 0.0)
+    with pytest.raises(measure.MeasureError, match="VH moves"):
+        measure.settle_mv(t, vout, vh, windows)
+
+
+def test_tone_amplitude_at_sample_instants():
+    instants = 2e-6 + 0.5e-6 * np.arange(24)
+    values = 3e-3 + 1e-4 * instants / 1e-6 + 2e-4 * np.sin(2 * math.pi * 100e3 * instants + 0.3)
+    assert measure.tone_amplitude(instants, values, 100e3) == pytest.approx(2e-4, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(instants[:4], values[:4], 100e3)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(instants[:8], values[:8], 100e3)
 
 
 @pytest.mark.parametrize("values, expected", [([1.0, -3.0], -3.0), ([-3.0, 1.0], -3.0),

@@ -1,0 +1,20 @@
+corspin chain: 100 kHz supply sine at zero field
+.include $ROOT/benches/models/chain.spice
+.param t0=0.58125u
+
+vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
+vtone vbench vsup_dc sin(0 50m 100k {t0})
+vmeas vbench vdd_pkg 0
+rpkg vdd_pkg vdd 0.2
+xclock clk rst_n bench_clock t0={t0}
+vvh vh 0 0
+
+xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
+
+.control
+set num_threads=1
+save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track) v(vdd)
+tran 0.2n 11.7u
+write psrr.raw
+.endc
+.end

@@ -1,0 +1,22 @@
+corspin chain: zero field under 50 mV p-p, 32 MHz supply ripple
+.include $ROOT/benches/models/chain.spice
+.param t0=0.58125u h=15.625n delay=0
+
+* The encoder's ripple rises with the clock, delay seconds later; it starts
+* with the clock, once the supply is up.
+vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
+vripple vbench vsup_dc pulse(-25m 25m {t0-2*h+delay} 1n 1n {h-1n} {2*h})
+vmeas vbench vdd_pkg 0
+rpkg vdd_pkg vdd 0.2
+xclock clk rst_n bench_clock t0={t0}
+vvh vh 0 0
+
+xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
+
+.control
+set num_threads=1
+save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
+tran 0.2n 4u
+write ripple.raw
+.endc
+.end

@@ -1,0 +1,21 @@
+corspin chain: 100 kHz full-scale plate sine over one period
+.include $ROOT/benches/models/chain.spice
+.param t0=0.58125u
+
+vsup vbench 0 pwl(0 0 0.5u {vdd})
+vmeas vbench vdd_pkg 0
+rpkg vdd_pkg vdd 0.2
+xclock clk rst_n bench_clock t0={t0}
+
+* the period starts with the first sampled cycle
+vvh vh 0 sin(0 20m 100k {t0+1u})
+
+xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
+
+.control
+set num_threads=1
+save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
+tran 0.2n 11.7u
+write sine.raw
+.endc
+.end
