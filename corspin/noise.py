@@ -1,0 +1,120 @@
+"""Input-referred noise of one held sample, estimated from .noise in each held configuration.
+
+ngspice has no periodic noise analysis, so each configuration that the
+spinning cycle holds is run as a small-signal circuit, its output noise is
+integrated as a sample would freeze it, and the events that .noise cannot see
+are added by hand.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import GAIN, MeasureError
+
+BOLTZMANN = 1.380649e-23
+CS = 1e-12
+CF = 0.5e-12
+R1_UNITS, R2_UNITS = 9, 1
+
+# A unit whose .noise is under this share of its thermal noise counts as silent.
+SILENT_SHARE = 0.1
+
+NUMBER = re.compile(r"^[-+0-9.eE]+$")
+
+
+def read_spectrum(path):
+    """Frequency and the two spectra written by wrdata."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise MeasureError(f"noise file {path} is missing or empty")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 4 or not all(NUMBER.match(w) for w in words):
+            raise MeasureError(f"noise file {path} has an unreadable line: {line.strip()[:60]}")
+        rows.append([float(w) for w in words])
+    data = np.array(rows)
+    if len(data) < 2 or np.any(data[:, 0] != data[:, 2]) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"noise file {path} has no usable frequency axis")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def integrate(frequency, density):
+    """Mean square from a density in V/rtHz, trapezoidal in frequency."""
+    return float(np.trapezoid(np.asarray(density) ** 2, frequency))
+
+
+def bandwidth_power(frequency, output, reference):
+    """Integral of the squared transfer output/reference, in Hz."""
+    return integrate(frequency, np.asarray(output) / np.asarray(reference))
+
+
+def unit_resistance(temperature):
+    # res_high_po_5p73, 16 um: about 56.5 ohm per um plus 68 ohm per end
+    return 56.5 * 16 + 2 * 68
+
+
+def estimate(folder, temperature, cap_factor):
+    kt = BOLTZMANN * (temperature + 273.15)
+    cs = CS * cap_factor
+    cf = CF * cap_factor
+    transfer = cs / cf
+
+    f, sense_out, sense_in = read_spectrum(folder / "noise_sense.txt")
+    f_az, az_out, az_in = read_spectrum(folder / "noise_az.txt")
+    f_st, store_out, _ = read_spectrum(folder / "noise_store.txt")
+    _, unit_out, _ = read_spectrum(folder / "noise_unit.txt")
+
+    unit = unit_resistance(temperature)
+    silent = unit_out[0] ** 2 < SILENT_SHARE * 4 * kt * unit
+    parallel = unit * R1_UNITS * unit * R2_UNITS / (unit * (R1_UNITS + R2_UNITS))
+    divider_density = 2 * 4 * kt * parallel if silent else 0.0
+
+    parts = {}
+    # two sensing events per sample (A at xfer_a opening, B at the hold)
+    parts["sense"] = 2 * integrate(f, sense_out)
+    parts["divider_sense"] = 2 * divider_density * bandwidth_power(f, sense_out, sense_in)
+    # two auto-zero samples on Cs, each returned through Cs/Cf
+    parts["autozero"] = 2 * transfer ** 2 * integrate(f_az, az_out)
+    parts["divider_autozero"] = 2 * transfer ** 2 * divider_density * bandwidth_power(f_az, az_out, az_in)
+    # the azb event's series poly is silent too, so its kT/C goes in whole
+    parts["sampler_ktc"] = 2 * transfer ** 2 * (2 * kt / cs if silent else 0.0)
+    # storage residue on Caz returns through the noise gain of the summing node
+    parts["summer_reset"] = (1 + transfer) ** 2 * integrate(f_st, store_out)
+
+    total = sum(parts.values())
+    figures = {"input_uvrms": np.sqrt(total) / GAIN * 1e6}
+    for name, value in parts.items():
+        figures[f"{name}_uvrms"] = np.sqrt(value) / GAIN * 1e6
+    figures["poly_unit_silent"] = 1.0 if silent else 0.0
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    written = folder / "cap_factor.txt"
+    try:
+        text = written.read_text() if written.is_file() else ""
+        match = re.search(r"^cap_factor\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise MeasureError("the run wrote no cap_factor")
+        figures = estimate(folder, temperature, float(match.group(1)))
+    except MeasureError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    print("note: input noise is an estimate from .noise in each held configuration, "
+          "with kT/C and silent poly units added by hand")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
