@@ -61,7 +61,9 @@ let outcm_error_mv = abs((v(outp)+v(outn))/2 - v(vcm))*1e3
 let az_idd_ua = -i(vaz)*1e6
 print idd_ua az_idd_ua outcm_error_mv
 
-ac dec 40 1 1e9
+* Series injection reads the gate current of the broken input as loop gain
+* from a few hundred MHz on, so the sweep stops at 100 MHz.
+ac dec 40 1 1e8
 
 * Failed measures keep their old values, so each starts from an
 * impossible one and is checked before anything is printed.

@@ -67,9 +67,9 @@ C {lab_pin.sym} 400 -1020 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 380 -1050 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {drop sets the NMOS cascode gate one Vdsat above vbn} 440 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -900 0 0 {name=MNB1
-L=2
-W=12
-nf=1
+L=4
+W=24
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,9 +105,9 @@ C {lab_pin.sym} 780 -1200 0 0 {name=l18 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 820 -1200 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {PMOS diode fed from the NMOS unit, so the fold current tracks the tails} 860 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -900 0 0 {name=MNB2
-L=2
-W=12
-nf=1
+L=4
+W=24
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -152,9 +152,9 @@ C {lab_pin.sym} 1000 -1020 0 0 {name=l29 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 980 -1050 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {drop sets the PMOS cascode gate one Vdsat below the diode} 1040 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -900 0 0 {name=MNB3
-L=2
-W=12
-nf=1
+L=4
+W=24
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,9 +258,9 @@ C {lab_pin.sym} 1220 -570 0 0 {name=l54 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 1180 -600 0 0 {name=l55 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1220 -600 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -450 0 0 {name=MT1
-L=2
-W=144
-nf=12
+L=4
+W=288
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -277,9 +277,9 @@ C {lab_pin.sym} 180 -450 0 0 {name=l59 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 -450 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {tail, 12 units} 260 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -450 0 0 {name=MT2
-L=2
-W=144
-nf=12
+L=4
+W=288
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -445,9 +445,9 @@ C {lab_pin.sym} 420 130 0 0 {name=l94 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 380 100 0 0 {name=l95 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 420 100 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MSP
-L=2
-W=36
-nf=3
+L=4
+W=72
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -464,9 +464,9 @@ C {lab_pin.sym} -20 250 0 0 {name=l99 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 250 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {branch sink, 3 units} 60 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MSN
-L=2
-W=36
-nf=3
+L=4
+W=72
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -484,8 +484,8 @@ C {lab_pin.sym} 420 250 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {Output stage} 1600 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MPOP
 L=1
-W=48
-nf=12
+W=36
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -500,11 +500,11 @@ C {lab_pin.sym} 1620 -570 0 0 {name=l105 sig_type=std_logic lab=op_c}
 C {lab_pin.sym} 1620 -630 0 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -600 0 0 {name=l107 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1620 -600 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {load, 4 units} 1660 -620 0 0 0.2 0.2 {}
+T {load, 3 units} 1660 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MPON
 L=1
-W=48
-nf=12
+W=36
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -610,11 +610,11 @@ mult=1}
 C {lab_pin.sym} 2000 -180 0 0 {name=l132 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 2000 -120 0 0 {name=l133 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1980 -150 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CCP model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l135 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1600 30 0 0 {name=l136 sig_type=std_logic lab=zp}
 T {Miller capacitor} 1640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CCN model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l137 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2000 30 0 0 {name=l138 sig_type=std_logic lab=zn}
 T {Common-mode error amplifier} 2400 -700 0 0 0.3 0.3 {}
@@ -712,7 +712,7 @@ C {lab_pin.sym} 2820 -420 0 0 {name=l156 sig_type=std_logic lab=cms2}
 C {lab_pin.sym} 2780 -450 0 0 {name=l157 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2820 -450 0 0 {name=l158 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2600 -350 0 0 {name=RDEG
-L=26
+L=45
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -720,10 +720,14 @@ C {lab_pin.sym} 2600 -380 0 0 {name=l159 sig_type=std_logic lab=cms1}
 C {lab_pin.sym} 2600 -320 0 0 {name=l160 sig_type=std_logic lab=cms2}
 C {lab_pin.sym} 2580 -350 0 0 {name=l161 sig_type=std_logic lab=vss}
 T {degeneration sets the CM loop gain} 2640 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -350 0 0 {name=CDEG model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 -380 0 0 {name=l162 sig_type=std_logic lab=cms1}
+C {lab_pin.sym} 2700 -320 0 0 {name=l163 sig_type=std_logic lab=cms2}
+T {bypass adds phase lead near the CM crossing} 2740 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MCT1
-L=2
-W=24
-nf=2
+L=4
+W=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -734,14 +738,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -280 0 0 {name=l162 sig_type=std_logic lab=cms1}
-C {lab_pin.sym} 2420 -220 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2380 -250 0 0 {name=l164 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2420 -250 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 -280 0 0 {name=l164 sig_type=std_logic lab=cms1}
+C {lab_pin.sym} 2420 -220 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 -250 0 0 {name=l166 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2420 -250 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=MCT2
-L=2
-W=24
-nf=2
+L=4
+W=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -752,267 +756,267 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -280 0 0 {name=l166 sig_type=std_logic lab=cms2}
-C {lab_pin.sym} 2820 -220 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 -250 0 0 {name=l168 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2820 -250 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -280 0 0 {name=l168 sig_type=std_logic lab=cms2}
+C {lab_pin.sym} 2820 -220 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2780 -250 0 0 {name=l170 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2820 -250 0 0 {name=l171 sig_type=std_logic lab=vss}
 T {Feedback divider, identical res_high_po_5p73 units, L = 16 um (about 1.04 kohm)} 0 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 600 0 0 {name=R1P1
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 570 0 0 {name=l170 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 630 0 0 {name=l171 sig_type=std_logic lab=rp1}
-C {lab_pin.sym} -20 600 0 0 {name=l172 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 570 0 0 {name=l172 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 630 0 0 {name=l173 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} -20 600 0 0 {name=l174 sig_type=std_logic lab=vss}
 T {R1, 9 units} 40 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 80 600 0 0 {name=R1P2
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 80 570 0 0 {name=l173 sig_type=std_logic lab=rp1}
-C {lab_pin.sym} 80 630 0 0 {name=l174 sig_type=std_logic lab=rp2}
-C {lab_pin.sym} 60 600 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 570 0 0 {name=l175 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 80 630 0 0 {name=l176 sig_type=std_logic lab=rp2}
+C {lab_pin.sym} 60 600 0 0 {name=l177 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 160 600 0 0 {name=R1P3
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 160 570 0 0 {name=l176 sig_type=std_logic lab=rp2}
-C {lab_pin.sym} 160 630 0 0 {name=l177 sig_type=std_logic lab=rp3}
-C {lab_pin.sym} 140 600 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 160 570 0 0 {name=l178 sig_type=std_logic lab=rp2}
+C {lab_pin.sym} 160 630 0 0 {name=l179 sig_type=std_logic lab=rp3}
+C {lab_pin.sym} 140 600 0 0 {name=l180 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 240 600 0 0 {name=R1P4
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 240 570 0 0 {name=l179 sig_type=std_logic lab=rp3}
-C {lab_pin.sym} 240 630 0 0 {name=l180 sig_type=std_logic lab=rp4}
-C {lab_pin.sym} 220 600 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 570 0 0 {name=l181 sig_type=std_logic lab=rp3}
+C {lab_pin.sym} 240 630 0 0 {name=l182 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 220 600 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 320 600 0 0 {name=R1P5
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 320 570 0 0 {name=l182 sig_type=std_logic lab=rp4}
-C {lab_pin.sym} 320 630 0 0 {name=l183 sig_type=std_logic lab=rp5}
-C {lab_pin.sym} 300 600 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 570 0 0 {name=l184 sig_type=std_logic lab=rp4}
+C {lab_pin.sym} 320 630 0 0 {name=l185 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 300 600 0 0 {name=l186 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 600 0 0 {name=R1P6
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 570 0 0 {name=l185 sig_type=std_logic lab=rp5}
-C {lab_pin.sym} 400 630 0 0 {name=l186 sig_type=std_logic lab=rp6}
-C {lab_pin.sym} 380 600 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 570 0 0 {name=l187 sig_type=std_logic lab=rp5}
+C {lab_pin.sym} 400 630 0 0 {name=l188 sig_type=std_logic lab=rp6}
+C {lab_pin.sym} 380 600 0 0 {name=l189 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 480 600 0 0 {name=R1P7
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 480 570 0 0 {name=l188 sig_type=std_logic lab=rp6}
-C {lab_pin.sym} 480 630 0 0 {name=l189 sig_type=std_logic lab=rp7}
-C {lab_pin.sym} 460 600 0 0 {name=l190 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 570 0 0 {name=l190 sig_type=std_logic lab=rp6}
+C {lab_pin.sym} 480 630 0 0 {name=l191 sig_type=std_logic lab=rp7}
+C {lab_pin.sym} 460 600 0 0 {name=l192 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 560 600 0 0 {name=R1P8
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 560 570 0 0 {name=l191 sig_type=std_logic lab=rp7}
-C {lab_pin.sym} 560 630 0 0 {name=l192 sig_type=std_logic lab=rp8}
-C {lab_pin.sym} 540 600 0 0 {name=l193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 570 0 0 {name=l193 sig_type=std_logic lab=rp7}
+C {lab_pin.sym} 560 630 0 0 {name=l194 sig_type=std_logic lab=rp8}
+C {lab_pin.sym} 540 600 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 640 600 0 0 {name=R1P9
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 640 570 0 0 {name=l194 sig_type=std_logic lab=rp8}
-C {lab_pin.sym} 640 630 0 0 {name=l195 sig_type=std_logic lab=tapp}
-C {lab_pin.sym} 620 600 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 570 0 0 {name=l196 sig_type=std_logic lab=rp8}
+C {lab_pin.sym} 640 630 0 0 {name=l197 sig_type=std_logic lab=tapp}
+C {lab_pin.sym} 620 600 0 0 {name=l198 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 800 600 0 0 {name=R2P
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 570 0 0 {name=l197 sig_type=std_logic lab=tapp}
-C {lab_pin.sym} 800 630 0 0 {name=l198 sig_type=std_logic lab=cm}
-C {lab_pin.sym} 780 600 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 570 0 0 {name=l199 sig_type=std_logic lab=tapp}
+C {lab_pin.sym} 800 630 0 0 {name=l200 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 780 600 0 0 {name=l201 sig_type=std_logic lab=vss}
 T {R2} 840 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 900 600 0 0 {name=R2N
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 900 570 0 0 {name=l200 sig_type=std_logic lab=cm}
-C {lab_pin.sym} 900 630 0 0 {name=l201 sig_type=std_logic lab=tapn}
-C {lab_pin.sym} 880 600 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 570 0 0 {name=l202 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 900 630 0 0 {name=l203 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} 880 600 0 0 {name=l204 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1100 600 0 0 {name=R1N1
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1100 570 0 0 {name=l203 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1100 630 0 0 {name=l204 sig_type=std_logic lab=rn1}
-C {lab_pin.sym} 1080 600 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 570 0 0 {name=l205 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1100 630 0 0 {name=l206 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 1080 600 0 0 {name=l207 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1180 600 0 0 {name=R1N2
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1180 570 0 0 {name=l206 sig_type=std_logic lab=rn1}
-C {lab_pin.sym} 1180 630 0 0 {name=l207 sig_type=std_logic lab=rn2}
-C {lab_pin.sym} 1160 600 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 570 0 0 {name=l208 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 1180 630 0 0 {name=l209 sig_type=std_logic lab=rn2}
+C {lab_pin.sym} 1160 600 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1260 600 0 0 {name=R1N3
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1260 570 0 0 {name=l209 sig_type=std_logic lab=rn2}
-C {lab_pin.sym} 1260 630 0 0 {name=l210 sig_type=std_logic lab=rn3}
-C {lab_pin.sym} 1240 600 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 570 0 0 {name=l211 sig_type=std_logic lab=rn2}
+C {lab_pin.sym} 1260 630 0 0 {name=l212 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} 1240 600 0 0 {name=l213 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1340 600 0 0 {name=R1N4
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1340 570 0 0 {name=l212 sig_type=std_logic lab=rn3}
-C {lab_pin.sym} 1340 630 0 0 {name=l213 sig_type=std_logic lab=rn4}
-C {lab_pin.sym} 1320 600 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 570 0 0 {name=l214 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} 1340 630 0 0 {name=l215 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 1320 600 0 0 {name=l216 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1420 600 0 0 {name=R1N5
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1420 570 0 0 {name=l215 sig_type=std_logic lab=rn4}
-C {lab_pin.sym} 1420 630 0 0 {name=l216 sig_type=std_logic lab=rn5}
-C {lab_pin.sym} 1400 600 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 570 0 0 {name=l217 sig_type=std_logic lab=rn4}
+C {lab_pin.sym} 1420 630 0 0 {name=l218 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 1400 600 0 0 {name=l219 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1500 600 0 0 {name=R1N6
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1500 570 0 0 {name=l218 sig_type=std_logic lab=rn5}
-C {lab_pin.sym} 1500 630 0 0 {name=l219 sig_type=std_logic lab=rn6}
-C {lab_pin.sym} 1480 600 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 570 0 0 {name=l220 sig_type=std_logic lab=rn5}
+C {lab_pin.sym} 1500 630 0 0 {name=l221 sig_type=std_logic lab=rn6}
+C {lab_pin.sym} 1480 600 0 0 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1580 600 0 0 {name=R1N7
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1580 570 0 0 {name=l221 sig_type=std_logic lab=rn6}
-C {lab_pin.sym} 1580 630 0 0 {name=l222 sig_type=std_logic lab=rn7}
-C {lab_pin.sym} 1560 600 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 570 0 0 {name=l223 sig_type=std_logic lab=rn6}
+C {lab_pin.sym} 1580 630 0 0 {name=l224 sig_type=std_logic lab=rn7}
+C {lab_pin.sym} 1560 600 0 0 {name=l225 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1660 600 0 0 {name=R1N8
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1660 570 0 0 {name=l224 sig_type=std_logic lab=rn7}
-C {lab_pin.sym} 1660 630 0 0 {name=l225 sig_type=std_logic lab=rn8}
-C {lab_pin.sym} 1640 600 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 570 0 0 {name=l226 sig_type=std_logic lab=rn7}
+C {lab_pin.sym} 1660 630 0 0 {name=l227 sig_type=std_logic lab=rn8}
+C {lab_pin.sym} 1640 600 0 0 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1740 600 0 0 {name=R1N9
 L=16
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1740 570 0 0 {name=l227 sig_type=std_logic lab=rn8}
-C {lab_pin.sym} 1740 630 0 0 {name=l228 sig_type=std_logic lab=tapn}
-C {lab_pin.sym} 1720 600 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 570 0 0 {name=l229 sig_type=std_logic lab=rn8}
+C {lab_pin.sym} 1740 630 0 0 {name=l230 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} 1720 600 0 0 {name=l231 sig_type=std_logic lab=vss}
 T {Estimated wire loads} 0 800 0 0 0.3 0.3 {}
 C {capa.sym} 0 900 0 0 {name=CW1
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 0 870 0 0 {name=l230 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 0 930 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 870 0 0 {name=l232 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} 0 930 0 0 {name=l233 sig_type=std_logic lab=vss}
 T {wire} 15 935 0 0 0.15 0.15 {}
 C {capa.sym} 80 900 0 0 {name=CW2
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 80 870 0 0 {name=l232 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 80 930 0 0 {name=l233 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 870 0 0 {name=l234 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 80 930 0 0 {name=l235 sig_type=std_logic lab=vss}
 T {wire} 95 935 0 0 0.15 0.15 {}
 C {capa.sym} 160 900 0 0 {name=CW3
 m=1
 value=4f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 160 870 0 0 {name=l234 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 160 930 0 0 {name=l235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 160 870 0 0 {name=l236 sig_type=std_logic lab=o1p}
+C {lab_pin.sym} 160 930 0 0 {name=l237 sig_type=std_logic lab=vss}
 T {wire} 175 935 0 0 0.15 0.15 {}
 C {capa.sym} 240 900 0 0 {name=CW4
 m=1
 value=4f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 240 870 0 0 {name=l236 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 240 930 0 0 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 870 0 0 {name=l238 sig_type=std_logic lab=o1n}
+C {lab_pin.sym} 240 930 0 0 {name=l239 sig_type=std_logic lab=vss}
 T {wire} 255 935 0 0 0.15 0.15 {}
 C {capa.sym} 320 900 0 0 {name=CW5
 m=1
 value=15f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 320 870 0 0 {name=l238 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 320 930 0 0 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 870 0 0 {name=l240 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 320 930 0 0 {name=l241 sig_type=std_logic lab=vss}
 T {wire} 335 935 0 0 0.15 0.15 {}
 C {capa.sym} 400 900 0 0 {name=CW6
 m=1
 value=15f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 400 870 0 0 {name=l240 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 400 930 0 0 {name=l241 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 870 0 0 {name=l242 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 400 930 0 0 {name=l243 sig_type=std_logic lab=vss}
 T {wire} 415 935 0 0 0.15 0.15 {}
 C {capa.sym} 480 900 0 0 {name=CW7
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 480 870 0 0 {name=l242 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 480 930 0 0 {name=l243 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 870 0 0 {name=l244 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 480 930 0 0 {name=l245 sig_type=std_logic lab=vss}
 T {wire} 495 935 0 0 0.15 0.15 {}
 C {capa.sym} 560 900 0 0 {name=CW8
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 560 870 0 0 {name=l244 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 560 930 0 0 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 870 0 0 {name=l246 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 560 930 0 0 {name=l247 sig_type=std_logic lab=vss}
 T {wire} 575 935 0 0 0.15 0.15 {}
 C {capa.sym} 640 900 0 0 {name=CW9
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 640 870 0 0 {name=l246 sig_type=std_logic lab=tapp}
-C {lab_pin.sym} 640 930 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 870 0 0 {name=l248 sig_type=std_logic lab=tapp}
+C {lab_pin.sym} 640 930 0 0 {name=l249 sig_type=std_logic lab=vss}
 T {wire} 655 935 0 0 0.15 0.15 {}
 C {capa.sym} 720 900 0 0 {name=CW10
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 720 870 0 0 {name=l248 sig_type=std_logic lab=tapn}
-C {lab_pin.sym} 720 930 0 0 {name=l249 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 870 0 0 {name=l250 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} 720 930 0 0 {name=l251 sig_type=std_logic lab=vss}
 T {wire} 735 935 0 0 0.15 0.15 {}
 C {capa.sym} 800 900 0 0 {name=CW11
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 800 870 0 0 {name=l250 sig_type=std_logic lab=cm}
-C {lab_pin.sym} 800 930 0 0 {name=l251 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 870 0 0 {name=l252 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 800 930 0 0 {name=l253 sig_type=std_logic lab=vss}
 T {wire} 815 935 0 0 0.15 0.15 {}
 C {capa.sym} 880 900 0 0 {name=CW12
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 880 870 0 0 {name=l252 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 880 930 0 0 {name=l253 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 870 0 0 {name=l254 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 880 930 0 0 {name=l255 sig_type=std_logic lab=vss}
 T {wire} 895 935 0 0 0.15 0.15 {}
