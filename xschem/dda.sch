@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 -1170 0 0 {name=l_MPB0_d sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -1230 0 0 {name=l_MPB0_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -1200 0 0 {name=l_MPB0_g sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -1200 0 0 {name=l_MPB0_b sig_type=std_logic lab=vdd}
-T {diode for the 10 uA pulled out of ib, unit 12/1 at Vdsat near 0.15 V} 150 -1220 0 0 0.2 0.2 {}
+T {diode for the 10 uA pulled out of ib, unit 12/1 at Vdsat near 0.15 V} 60 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -1200 0 0 {name=MPB1
 L=1
 W=12
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1020 -1170 0 0 {name=l_MPB1_d sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1020 -1230 0 0 {name=l_MPB1_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 -1200 0 0 {name=l_MPB1_g sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1020 -1200 0 0 {name=l_MPB1_b sig_type=std_logic lab=vdd}
-T {unit copy into the NMOS diode} 2650 -1220 0 0 0.2 0.2 {}
+T {unit copy into the NMOS diode} 1060 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -1050 0 0 {name=RBN
 L=34
 model=res_high_po_0p35
@@ -65,7 +65,7 @@ mult=1}
 C {lab_pin.sym} 1000 -1080 0 0 {name=l_RBN_p sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1000 -1020 0 0 {name=l_RBN_m sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 -1050 0 0 {name=l_RBN_b sig_type=std_logic lab=vss}
-T {drop of about 0.3 V sets the NMOS cascode gate} 2600 -1070 0 0 0.2 0.2 {}
+T {drop of about 0.3 V sets the NMOS cascode gate} 1040 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -900 0 0 {name=MNB1
 L=4
 W=24
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1020 -930 0 0 {name=l_MNB1_d sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 -870 0 0 {name=l_MNB1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -900 0 0 {name=l_MNB1_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 -900 0 0 {name=l_MNB1_b sig_type=std_logic lab=vss}
-T {NMOS unit 24/4, Vdsat near 0.09 V leaves the tails headroom under a 0.81 V input} 2650 -920 0 0 0.2 0.2 {}
+T {NMOS unit 24/4, Vdsat near 0.09 V leaves the tails headroom under a 0.81 V input} 1060 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -1200 0 0 {name=MPB2
 L=1
 W=12
@@ -103,7 +103,7 @@ C {lab_pin.sym} 2020 -1170 0 0 {name=l_MPB2_d sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 2020 -1230 0 0 {name=l_MPB2_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -1200 0 0 {name=l_MPB2_g sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 2020 -1200 0 0 {name=l_MPB2_b sig_type=std_logic lab=vdd}
-T {PMOS diode fed from the NMOS unit, so the fold current tracks the tails} 5150 -1220 0 0 0.2 0.2 {}
+T {PMOS diode fed from the NMOS unit, so the fold current tracks the tails} 2060 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -900 0 0 {name=MNB2
 L=4
 W=24
@@ -122,7 +122,7 @@ C {lab_pin.sym} 2020 -930 0 0 {name=l_MNB2_d sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 2020 -870 0 0 {name=l_MNB2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 -900 0 0 {name=l_MNB2_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2020 -900 0 0 {name=l_MNB2_b sig_type=std_logic lab=vss}
-T {unit sink} 5150 -920 0 0 0.2 0.2 {}
+T {unit sink} 2060 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -1200 0 0 {name=MPB3
 L=1
 W=12
@@ -141,7 +141,7 @@ C {lab_pin.sym} 2520 -1170 0 0 {name=l_MPB3_d sig_type=std_logic lab=vbpx}
 C {lab_pin.sym} 2520 -1230 0 0 {name=l_MPB3_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2480 -1200 0 0 {name=l_MPB3_g sig_type=std_logic lab=vbpx}
 C {lab_pin.sym} 2520 -1200 0 0 {name=l_MPB3_b sig_type=std_logic lab=vdd}
-T {diode for the cascode gate} 6400 -1220 0 0 0.2 0.2 {}
+T {diode for the cascode gate} 2560 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -1050 0 0 {name=RBP
 L=26
 model=res_high_po_0p35
@@ -150,7 +150,7 @@ mult=1}
 C {lab_pin.sym} 2500 -1080 0 0 {name=l_RBP_p sig_type=std_logic lab=vbpx}
 C {lab_pin.sym} 2500 -1020 0 0 {name=l_RBP_m sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2480 -1050 0 0 {name=l_RBP_b sig_type=std_logic lab=vss}
-T {drop of about 0.3 V below the diode sets the PMOS cascode gate} 6350 -1070 0 0 0.2 0.2 {}
+T {drop of about 0.3 V below the diode sets the PMOS cascode gate} 2540 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -900 0 0 {name=MNB3
 L=4
 W=24
@@ -169,19 +169,19 @@ C {lab_pin.sym} 2520 -930 0 0 {name=l_MNB3_d sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2520 -870 0 0 {name=l_MNB3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -900 0 0 {name=l_MNB3_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 -900 0 0 {name=l_MNB3_b sig_type=std_logic lab=vss}
-T {unit sink} 6400 -920 0 0 0.2 0.2 {}
+T {unit sink} 2560 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -1200 0 0 {name=CDP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -1230 0 0 {name=l_CDP_top sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3000 -1170 0 0 {name=l_CDP_bottom sig_type=std_logic lab=ib}
-T {about 1 pF to vdd, so the bias follows supply ripple} 7600 -1220 0 0 0.2 0.2 {}
+T {about 1 pF to vdd, so the bias follows supply ripple} 3040 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 -1200 0 0 {name=CDPC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3500 -1230 0 0 {name=l_CDPC_top sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3500 -1170 0 0 {name=l_CDPC_bottom sig_type=std_logic lab=vbpc}
-T {about 1 pF to vdd} 8850 -1220 0 0 0.2 0.2 {}
+T {about 1 pF to vdd} 3540 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -1200 0 0 {name=CDPR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -1230 0 0 {name=l_CDPR_top sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4000 -1170 0 0 {name=l_CDPR_bottom sig_type=std_logic lab=vbpr}
-T {about 1 pF to vdd} 10100 -1220 0 0 0.2 0.2 {}
+T {about 1 pF to vdd} 4040 -1220 0 0 0.2 0.2 {}
 T {Input pairs} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=M1
 L=0.5
@@ -201,7 +201,7 @@ C {lab_pin.sym} 20 -630 0 0 {name=l_M1_d sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 20 -570 0 0 {name=l_M1_s sig_type=std_logic lab=tail1}
 C {lab_pin.sym} -20 -600 0 0 {name=l_M1_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -600 0 0 {name=l_M1_b sig_type=std_logic lab=vss}
-T {lvt for headroom at 0.81 V, 80/0.5 at 60 uA for gm/Id near 20} 150 -620 0 0 0.2 0.2 {}
+T {lvt for headroom at 0.81 V, 80/0.5 at 60 uA for gm/Id near 20} 60 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -600 0 0 {name=M2
 L=0.5
 W=80
@@ -238,7 +238,7 @@ C {lab_pin.sym} 2020 -630 0 0 {name=l_M3_d sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 2020 -570 0 0 {name=l_M3_s sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 1980 -600 0 0 {name=l_M3_g sig_type=std_logic lab=fbp}
 C {lab_pin.sym} 2020 -600 0 0 {name=l_M3_b sig_type=std_logic lab=vss}
-T {feedback pair equal to the input pair} 5150 -620 0 0 0.2 0.2 {}
+T {feedback pair equal to the input pair} 2060 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -600 0 0 {name=M4
 L=0.5
 W=80
@@ -275,7 +275,7 @@ C {lab_pin.sym} 520 -480 0 0 {name=l_MT1_d sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 520 -420 0 0 {name=l_MT1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 -450 0 0 {name=l_MT1_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 520 -450 0 0 {name=l_MT1_b sig_type=std_logic lab=vss}
-T {tail, 12 units, 120 uA} 1400 -470 0 0 0.2 0.2 {}
+T {tail, 12 units, 120 uA} 560 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -450 0 0 {name=MT2
 L=4
 W=288
@@ -294,7 +294,7 @@ C {lab_pin.sym} 2520 -480 0 0 {name=l_MT2_d sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 2520 -420 0 0 {name=l_MT2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -450 0 0 {name=l_MT2_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 -450 0 0 {name=l_MT2_b sig_type=std_logic lab=vss}
-T {tail, 12 units} 6400 -470 0 0 0.2 0.2 {}
+T {tail, 12 units} 2560 -470 0 0 0.2 0.2 {}
 T {Folded cascode} 0 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPFP
 L=1
@@ -314,7 +314,7 @@ C {lab_pin.sym} 20 -170 0 0 {name=l_MPFP_d sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 20 -230 0 0 {name=l_MPFP_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l_MPFP_g sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 20 -200 0 0 {name=l_MPFP_b sig_type=std_logic lab=vdd}
-T {fixed share, 8 units. The CM loop supplies the other half, so a feedback pair that shuts off cannot hold the outputs low} 150 -220 0 0 0.2 0.2 {}
+T {fixed share, 8 units. The CM loop supplies the other half, so a feedback pair that shuts off cannot hold the outputs low} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPFN
 L=1
 W=96
@@ -351,7 +351,7 @@ C {lab_pin.sym} 2020 -170 0 0 {name=l_MPCP_d sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 2020 -230 0 0 {name=l_MPCP_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -200 0 0 {name=l_MPCP_g sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 2020 -200 0 0 {name=l_MPCP_b sig_type=std_logic lab=vdd}
-T {CM share, 7 units of 6/0.5, short for a fast mirror} 5150 -220 0 0 0.2 0.2 {}
+T {CM share, 7 units of 6/0.5, short for a fast mirror} 2060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MPCN
 L=0.5
 W=42
@@ -388,7 +388,7 @@ C {lab_pin.sym} 20 -20 0 0 {name=l_MKPP_d sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 20 -80 0 0 {name=l_MKPP_s sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 -50 0 0 {name=l_MKPP_g sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 20 -50 0 0 {name=l_MKPP_b sig_type=std_logic lab=vdd}
-T {96/1 at 30 uA, long for output resistance} 150 -70 0 0 0.2 0.2 {}
+T {96/1 at 30 uA, long for output resistance} 60 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -50 0 0 {name=MKPN
 L=1
 W=96
@@ -425,7 +425,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l_MKNP_d sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 20 130 0 0 {name=l_MKNP_s sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} -20 100 0 0 {name=l_MKNP_g sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 20 100 0 0 {name=l_MKNP_b sig_type=std_logic lab=vss}
-T {NMOS cascode at 30 uA} 150 80 0 0 0.2 0.2 {}
+T {NMOS cascode at 30 uA} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MKNN
 L=0.5
 W=12
@@ -462,7 +462,7 @@ C {lab_pin.sym} 20 220 0 0 {name=l_MSP_d sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 20 280 0 0 {name=l_MSP_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 250 0 0 {name=l_MSP_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 250 0 0 {name=l_MSP_b sig_type=std_logic lab=vss}
-T {branch sink, 3 units, 30 uA} 150 230 0 0 0.2 0.2 {}
+T {branch sink, 3 units, 30 uA} 60 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MSN
 L=4
 W=72
@@ -500,7 +500,7 @@ C {lab_pin.sym} 4020 -570 0 0 {name=l_MPOP_d sig_type=std_logic lab=op_c}
 C {lab_pin.sym} 4020 -630 0 0 {name=l_MPOP_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3980 -600 0 0 {name=l_MPOP_g sig_type=std_logic lab=ib}
 C {lab_pin.sym} 4020 -600 0 0 {name=l_MPOP_b sig_type=std_logic lab=vdd}
-T {load, 3 units, 30 uA} 10150 -620 0 0 0.2 0.2 {}
+T {load, 3 units, 30 uA} 4060 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 -600 0 0 {name=MPON
 L=1
 W=36
@@ -537,7 +537,7 @@ C {lab_pin.sym} 4020 -420 0 0 {name=l_MPOCP_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4020 -480 0 0 {name=l_MPOCP_s sig_type=std_logic lab=op_c}
 C {lab_pin.sym} 3980 -450 0 0 {name=l_MPOCP_g sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 4020 -450 0 0 {name=l_MPOCP_b sig_type=std_logic lab=vdd}
-T {cascode against supply ripple} 10150 -470 0 0 0.2 0.2 {}
+T {cascode against supply ripple} 4060 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 -450 0 0 {name=MPOCN
 L=0.5
 W=48
@@ -574,7 +574,7 @@ C {lab_pin.sym} 4020 -330 0 0 {name=l_MNOP_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4020 -270 0 0 {name=l_MNOP_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3980 -300 0 0 {name=l_MNOP_g sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 4020 -300 0 0 {name=l_MNOP_b sig_type=std_logic lab=vss}
-T {driver 16/0.5, its gm sets the second pole} 10150 -320 0 0 0.2 0.2 {}
+T {driver 16/0.5, its gm sets the second pole} 4060 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 -300 0 0 {name=MNON
 L=0.5
 W=16
@@ -601,7 +601,7 @@ mult=1}
 C {lab_pin.sym} 4000 -180 0 0 {name=l_RZP_p sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 4000 -120 0 0 {name=l_RZP_m sig_type=std_logic lab=zp}
 C {lab_pin.sym} 3980 -150 0 0 {name=l_RZP_b sig_type=std_logic lab=vss}
-T {about 3 kohm, near (1 + CL/Cc)/gm of the driver} 10100 -170 0 0 0.2 0.2 {}
+T {about 3 kohm, near (1 + CL/Cc)/gm of the driver} 4040 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 5000 -150 0 0 {name=RZN
 L=52
 model=res_high_po_5p73
@@ -613,7 +613,7 @@ C {lab_pin.sym} 4980 -150 0 0 {name=l_RZN_b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CCP model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l_CCP_top sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4000 30 0 0 {name=l_CCP_bottom sig_type=std_logic lab=zp}
-T {about 1.1 pF Miller, loop crossing near 11 MHz with G1 = 10} 10100 -20 0 0 0.2 0.2 {}
+T {about 1.1 pF Miller, loop crossing near 11 MHz with G1 = 10} 4040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 0 0 0 {name=CCN model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5000 -30 0 0 {name=l_CCN_top sig_type=std_logic lab=outn}
 C {lab_pin.sym} 5000 30 0 0 {name=l_CCN_bottom sig_type=std_logic lab=zn}
@@ -636,7 +636,7 @@ C {lab_pin.sym} 6020 -720 0 0 {name=l_MPD1_d sig_type=std_logic lab=vbcmd}
 C {lab_pin.sym} 6020 -780 0 0 {name=l_MPD1_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5980 -750 0 0 {name=l_MPD1_g sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 6020 -750 0 0 {name=l_MPD1_b sig_type=std_logic lab=vdd}
-T {diode at 20 uA, the CM share mirrors it 3.5 times} 15150 -770 0 0 0.2 0.2 {}
+T {diode at 20 uA, the CM share mirrors it 3.5 times} 6060 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6000 -600 0 0 {name=MPD1C
 L=1
 W=27
@@ -655,7 +655,7 @@ C {lab_pin.sym} 6020 -570 0 0 {name=l_MPD1C_d sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 6020 -630 0 0 {name=l_MPD1C_s sig_type=std_logic lab=vbcmd}
 C {lab_pin.sym} 5980 -600 0 0 {name=l_MPD1C_g sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 6020 -600 0 0 {name=l_MPD1C_b sig_type=std_logic lab=vdd}
-T {cascode holds the diode at the fold node voltage, so the share mirrors exactly} 15150 -620 0 0 0.2 0.2 {}
+T {cascode holds the diode at the fold node voltage, so the share mirrors exactly} 6060 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7000 -600 0 0 {name=MPD2
 L=0.5
 W=12
@@ -692,7 +692,7 @@ C {lab_pin.sym} 6020 -480 0 0 {name=l_MC1_d sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 6020 -420 0 0 {name=l_MC1_s sig_type=std_logic lab=cms1}
 C {lab_pin.sym} 5980 -450 0 0 {name=l_MC1_g sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 6020 -450 0 0 {name=l_MC1_b sig_type=std_logic lab=vss}
-T {lvt 16/1 for input range at 0.81 V} 15150 -470 0 0 0.2 0.2 {}
+T {lvt 16/1 for input range at 0.81 V} 6060 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 7000 -450 0 0 {name=MC2
 L=1
 W=16
@@ -719,11 +719,11 @@ mult=1}
 C {lab_pin.sym} 6500 -380 0 0 {name=l_RDEG_p sig_type=std_logic lab=cms1}
 C {lab_pin.sym} 6500 -320 0 0 {name=l_RDEG_m sig_type=std_logic lab=cms2}
 C {lab_pin.sym} 6480 -350 0 0 {name=l_RDEG_b sig_type=std_logic lab=vss}
-T {about 50 kohm of degeneration sets the CM loop gain} 16350 -370 0 0 0.2 0.2 {}
+T {about 50 kohm of degeneration sets the CM loop gain} 6540 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6750 -350 0 0 {name=CDEG model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6750 -380 0 0 {name=l_CDEG_top sig_type=std_logic lab=cms1}
 C {lab_pin.sym} 6750 -320 0 0 {name=l_CDEG_bottom sig_type=std_logic lab=cms2}
-T {bypass adds phase lead near the CM crossing} 16975 -370 0 0 0.2 0.2 {}
+T {bypass adds phase lead near the CM crossing} 6790 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6000 -250 0 0 {name=MCT1
 L=4
 W=48
@@ -742,7 +742,7 @@ C {lab_pin.sym} 6020 -280 0 0 {name=l_MCT1_d sig_type=std_logic lab=cms1}
 C {lab_pin.sym} 6020 -220 0 0 {name=l_MCT1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5980 -250 0 0 {name=l_MCT1_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 6020 -250 0 0 {name=l_MCT1_b sig_type=std_logic lab=vss}
-T {tail, 2 units} 15150 -270 0 0 0.2 0.2 {}
+T {tail, 2 units} 6060 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7000 -250 0 0 {name=MCT2
 L=4
 W=48
@@ -770,7 +770,7 @@ mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l_R1P1_p sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 630 0 0 {name=l_R1P1_m sig_type=std_logic lab=rp1}
 C {lab_pin.sym} -20 600 0 0 {name=l_R1P1_b sig_type=std_logic lab=vss}
-T {R1, 9 units} 100 580 0 0 0.2 0.2 {}
+T {R1, 9 units} 40 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 200 600 0 0 {name=R1P2
 L=16
 model=res_high_po_5p73
@@ -843,7 +843,7 @@ mult=1}
 C {lab_pin.sym} 2000 570 0 0 {name=l_R2P_p sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 2000 630 0 0 {name=l_R2P_m sig_type=std_logic lab=cm}
 C {lab_pin.sym} 1980 600 0 0 {name=l_R2P_b sig_type=std_logic lab=vss}
-T {R2, its centre tap is the CM sense} 5100 580 0 0 0.2 0.2 {}
+T {R2, its centre tap is the CM sense} 2040 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2250 600 0 0 {name=R2N
 L=16
 model=res_high_po_5p73
@@ -927,97 +927,73 @@ C {lab_pin.sym} 4330 600 0 0 {name=l_R1N9_b sig_type=std_logic lab=vss}
 T {Estimated wire loads} 0 800 0 0 0.3 0.3 {}
 C {capa.sym} 0 900 0 0 {name=CW1
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {lab_pin.sym} 0 870 0 0 {name=l_CW1_p sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 0 930 0 0 {name=l_CW1_m sig_type=std_logic lab=vss}
-T {wire} 37 935 0 0 0.15 0.15 {}
+T {wire} 15 935 0 0 0.15 0.15 {}
 C {capa.sym} 200 900 0 0 {name=CW2
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {lab_pin.sym} 200 870 0 0 {name=l_CW2_p sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 200 930 0 0 {name=l_CW2_m sig_type=std_logic lab=vss}
-T {wire} 537 935 0 0 0.15 0.15 {}
+T {wire} 215 935 0 0 0.15 0.15 {}
 C {capa.sym} 400 900 0 0 {name=CW3
 m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
+value=4f}
 C {lab_pin.sym} 400 870 0 0 {name=l_CW3_p sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 400 930 0 0 {name=l_CW3_m sig_type=std_logic lab=vss}
-T {wire} 1037 935 0 0 0.15 0.15 {}
+T {wire} 415 935 0 0 0.15 0.15 {}
 C {capa.sym} 600 900 0 0 {name=CW4
 m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
+value=4f}
 C {lab_pin.sym} 600 870 0 0 {name=l_CW4_p sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 600 930 0 0 {name=l_CW4_m sig_type=std_logic lab=vss}
-T {wire} 1537 935 0 0 0.15 0.15 {}
+T {wire} 615 935 0 0 0.15 0.15 {}
 C {capa.sym} 800 900 0 0 {name=CW5
 m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
+value=15f}
 C {lab_pin.sym} 800 870 0 0 {name=l_CW5_p sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 930 0 0 {name=l_CW5_m sig_type=std_logic lab=vss}
-T {wire} 2037 935 0 0 0.15 0.15 {}
+T {wire} 815 935 0 0 0.15 0.15 {}
 C {capa.sym} 1000 900 0 0 {name=CW6
 m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
+value=15f}
 C {lab_pin.sym} 1000 870 0 0 {name=l_CW6_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1000 930 0 0 {name=l_CW6_m sig_type=std_logic lab=vss}
-T {wire} 2537 935 0 0 0.15 0.15 {}
+T {wire} 1015 935 0 0 0.15 0.15 {}
 C {capa.sym} 1200 900 0 0 {name=CW7
 m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
+value=3f}
 C {lab_pin.sym} 1200 870 0 0 {name=l_CW7_p sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 1200 930 0 0 {name=l_CW7_m sig_type=std_logic lab=vss}
-T {wire} 3037 935 0 0 0.15 0.15 {}
+T {wire} 1215 935 0 0 0.15 0.15 {}
 C {capa.sym} 1400 900 0 0 {name=CW8
 m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
+value=3f}
 C {lab_pin.sym} 1400 870 0 0 {name=l_CW8_p sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 1400 930 0 0 {name=l_CW8_m sig_type=std_logic lab=vss}
-T {wire} 3537 935 0 0 0.15 0.15 {}
+T {wire} 1415 935 0 0 0.15 0.15 {}
 C {capa.sym} 1600 900 0 0 {name=CW9
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {lab_pin.sym} 1600 870 0 0 {name=l_CW9_p sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 1600 930 0 0 {name=l_CW9_m sig_type=std_logic lab=vss}
-T {wire} 4037 935 0 0 0.15 0.15 {}
+T {wire} 1615 935 0 0 0.15 0.15 {}
 C {capa.sym} 1800 900 0 0 {name=CW10
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {lab_pin.sym} 1800 870 0 0 {name=l_CW10_p sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 1800 930 0 0 {name=l_CW10_m sig_type=std_logic lab=vss}
-T {wire} 4537 935 0 0 0.15 0.15 {}
+T {wire} 1815 935 0 0 0.15 0.15 {}
 C {capa.sym} 2000 900 0 0 {name=CW11
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {lab_pin.sym} 2000 870 0 0 {name=l_CW11_p sig_type=std_logic lab=cm}
 C {lab_pin.sym} 2000 930 0 0 {name=l_CW11_m sig_type=std_logic lab=vss}
-T {wire} 5037 935 0 0 0.15 0.15 {}
+T {wire} 2015 935 0 0 0.15 0.15 {}
 C {capa.sym} 2200 900 0 0 {name=CW12
 m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
+value=3f}
 C {lab_pin.sym} 2200 870 0 0 {name=l_CW12_p sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 2200 930 0 0 {name=l_CW12_m sig_type=std_logic lab=vss}
-T {wire} 5537 935 0 0 0.15 0.15 {}
+T {wire} 2215 935 0 0 0.15 0.15 {}
