@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/spin_sequencer.vvp
 
-.PHONY: all netlist sequencer test pytest signoff
+.PHONY: all netlist sequencer chain test pytest signoff
 all: netlist sequencer
 
 netlist: $(NETLISTS)
@@ -21,6 +21,13 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $(notdir $<)
 	@test -s $@
+
+# the step bench at typical and VOUT over its third spinning cycle
+STEP_RUN := build/signoff/chain/spec/step/typical
+chain: all
+	signoff sim signoff/corspin.toml step --corner typical --out build/signoff/chain
+	python3 -m corspin.plot $(STEP_RUN)/step.raw build/vout_cycle.png
+	@echo "plot: build/vout_cycle.png"
 
 test: pytest signoff
 

@@ -15,7 +15,7 @@ xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
-tran 0.2n 11.7u
+tran 1n 11.7u
 write sine.raw
 .endc
 .end

@@ -1,0 +1,133 @@
+Design review of the front-end plan
+===================================
+
+The plan was read against the specification before design work started, by
+reviewers who worked concrete cases through it. Each row below is one
+finding, the fix that the design carries, and the bench or test that shows
+it. Runs are named by bench and corner; their figures are in the README's
+results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Mid-rail switches at 0.81 V are subthreshold at slow_cold with plain
+       thin-oxide devices (56 kohm at W/L = 10), so sense settling and plate
+       noise fail.
+     - serious
+     - Every mid-rail switch is built around nfet_01v8_lvt with an lvt PMOS
+       beside it; the bias switches are wide lvt gates.
+     - ``tgate_ron`` at slow_cold, rows sense_switch_ron and
+       bias_switch_drop; ``step`` settling row
+   * - R2
+     - An ADC track window of 8 h to 16 h kicks the summer late in the phase
+       and leaves it with too little margin from 15 h to 16 h.
+     - serious
+     - The ADC tracks from 1 h to 14 h of phi2 and phi4 and holds before
+       xfer_b opens.
+     - ``step`` settling row; ``summer_loop`` transfer configuration with
+       the ADC load
+   * - R3
+     - Loops of 8 and 10 MHz at 60 degrees do not settle at ss, 1.62 V,
+       125 C with cap high.
+     - serious
+     - Both loops are designed for 70 degrees with 8 and 10 MHz as minimums
+       at the slow, hot corner.
+     - ``step`` settling row at slow_cold, -40 C and 125 C; ``dda_loop``,
+       ``summer_loop``
+   * - R4
+     - A two-half-period reset leaves 5 to 9 % of the previous output on
+       Caz, a memory of the previous sample.
+     - serious
+     - clr from 0 h to 2 h, store from 0 h to 4 h, xfer_a from 5 h.
+     - ``step`` toggles the plate so that every sample follows an opposite
+       one (gain, function_corners); ``summer_loop`` storage configuration
+   * - R5
+     - The noise budget fails at fast_hot once both sampler events and the
+       summer's reset noise are counted.
+     - serious
+     - Budget totalled at fast_hot, azb path band-limited by a series poly
+       resistor, Caz = 2 pF.
+     - ``noise`` at every corner (fast_hot binding)
+   * - R6
+     - Samples compared with 40*VH at the hold are wrong by 9 to 10 % on the
+       100 kHz sine and 100 % on a step at a phi2 edge.
+     - serious
+     - Each sample is compared with 40 times the mean of VH at xfer_a
+       opening and at the hold.
+     - ``tests/test_measure.py`` (sine and phi2-edge cases with worked
+       answers)
+   * - M1
+     - res_high_po mismatch is larger than assumed, so the channel gain
+       mismatch leaves 70 to 110 uV of plate offset.
+     - minor
+     - Divider units 5.73 um wide, tails in common centroid.
+     - ``offset`` and offset_stretch, 20 samples at every corner
+   * - M2
+     - The R1 short moves no figure of a model fitted from the faulty DDA.
+     - minor
+     - The model prints its own gain under a project row; a second fault
+       entry aims at it.
+     - not built yet (the model), listed in signoff/pending
+   * - M3
+     - Break-before-make without exceptions leaves the plate bias with no
+       path at each phase edge.
+     - minor
+     - Bias gates switch on the edge, and a sense gate opens on the edge
+       where its contact becomes a bias contact.
+     - sequencer RTL; its self-checking bench is not built yet (pending)
+   * - S1
+     - Without mismatch the ripple bench hides the main ripple path.
+     - serious
+     - PMOS bias lines follow VDD and sources are cascoded; a mismatch
+       ripple row is planned.
+     - ``ripple`` (nominal); ripple_mismatch is not built yet (pending)
+   * - S2
+     - Ripple is tried at one delay against the clock only.
+     - serious
+     - A sweep of the ripple delay over one clock period is planned.
+     - ripple_phase is not built yet (pending)
+   * - S3
+     - The converter cannot tell which phases hold a valid output.
+     - serious
+     - The sequencer drives track, which leaves the front end through a kit
+       buffer and clocks the bench's ADC model.
+     - every chain bench: the measurement fails when track does not fall at
+       each hold (``tests/test_chain.py``)
+   * - S4
+     - settle_mv against the output at 15 h reads a slow error several
+       times low.
+     - serious
+     - The step bench pauses the clock at 13 h of each phase of its last
+       cycle for 400 ns, and the plate with it; settle_mv compares with the
+       end of the pause and fails if the output still moves.
+     - ``step`` settling row; ``tests/test_measure.py``
+   * - V2
+     - An auto-zeroing channel hung on one sense line couples ripple into
+       the other channel differentially.
+     - serious
+     - Both DDA inputs of the auto-zeroing channel go to VCM.
+     - ``spice/channel.spice``; ``ripple``
+   * - V4
+     - track marked the first sample after reset as valid.
+     - minor
+     - track stays low until the first phi4 after reset.
+     - chain measurement fails on an earlier track
+       (``tests/test_chain.py``)
+   * - V5
+     - Channel B's reference instant was one half period late.
+     - minor
+     - B's half is compared with VH at the hold.
+     - ``tests/test_measure.py``
+   * - V6
+     - A free-running plate would move during the clock pause.
+     - minor
+     - The step bench's plate waveform follows the paused schedule, and the
+       measurement fails if VH moves in a pause.
+     - ``step``; ``tests/test_measure.py``
