@@ -90,8 +90,8 @@ def step(path, regular_cycles, paused_cycle):
     window = (t >= start) & (t <= stop)
     idd = -np.trapezoid(traces["i(vmeas)"][window], t[window]) / (t[window][-1] - t[window][0])
     return {
-        "gain": measure.measured_gain(t, vadc, vh, samples),
-        "error_pct": measure.error_pct(t, vadc, vh, samples),
+        "gain": measure.measured_gain(t, vout, vh, samples),
+        "error_pct": measure.error_pct(t, vout, vh, samples),
         "settle_mv": measure.settle_mv(t, vout, vh, paused_windows(grid, 4 * paused_cycle, 4)),
         "idd_ma": abs(idd) * 1e3,
     }
@@ -103,14 +103,14 @@ def sine(path):
     check_track(t, traces["v(track)"], grid, samples, vdd)
     if len(samples) < 20:
         raise MeasureError(f"{len(samples)} held samples, fewer than one 100 kHz period")
-    return {"error_pct": measure.error_pct(t, vadc, traces["v(vh)"], samples)}
+    return {"error_pct": measure.error_pct(t, vout, traces["v(vh)"], samples)}
 
 
 def zero_field(path, name):
     t, traces, vdd, grid, vout, vadc = load(path)
     samples = grid.samples(first_pair=2)
     check_track(t, traces["v(track)"], grid, samples, vdd)
-    return {name: abs(measure.residual_uv(t, vadc, samples))}
+    return {name: abs(measure.residual_uv(t, vout, samples))}
 
 
 def psrr(path, frequency):
@@ -118,7 +118,7 @@ def psrr(path, frequency):
     samples = grid.samples(first_pair=2)
     check_track(t, traces["v(track)"], grid, samples, vdd)
     instants = [s.hold for s in samples]
-    held = [measure.held(t, vadc, s) / measure.GAIN for s in samples]
+    held = [measure.held(t, vout, s) / measure.GAIN for s in samples]
     supply_wave = [measure.value_at(t, traces["v(vdd)"], x) for x in instants]
     input_amplitude = measure.tone_amplitude(instants, held, frequency)
     supply_amplitude = measure.tone_amplitude(instants, supply_wave, frequency)

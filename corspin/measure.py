@@ -5,9 +5,10 @@ import numpy as np
 GAIN = 40.0
 FULL_SCALE_OUT = 0.8
 
-# The ADC switch opens a buffer delay after the grid instant; the held value
-# is read once it has opened.
-READ_DELAY = 8e-9
+# The held value is the summer's output at the hold instant, which the ADC's
+# switch samples a buffer delay later. The charge that the bench model's plain
+# switch injects as it opens is the converter's own error and is left out.
+READ_DELAY = 0.0
 
 # settle_mv's reference must have stopped moving over the end of the pause.
 STILL_WINDOW = 100e-9
