@@ -1,6 +1,6 @@
 * sampler and summer charge transfer: two channels at full scale, VDD ramped from zero
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param h = 15.625n
 .param t0 = 250n

@@ -406,8 +406,8 @@ C {lab_pin.sym} 1040 1780 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {clear} 0 2040 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2160 0 0 {name=MNSLP
 L=0.5
-W=15
-nf=3
+W=7.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -422,11 +422,11 @@ C {lab_pin.sym} 20 2130 0 0 {name=l89 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 2190 0 0 {name=l90 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -20 2160 0 0 {name=l91 sig_type=std_logic lab=clr}
 C {lab_pin.sym} 20 2160 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {lvt W/L 30, outputs to VCM} 40 2110 0 0 0 0.16 0.16 {}
+T {lvt W/L 15: a stronger clear kicks the OTA through Cc} 40 2110 0 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 2160 0 0 {name=MPSLP
 L=0.5
-W=15
-nf=3
+W=7.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -443,8 +443,8 @@ C {lab_pin.sym} 320 2160 0 0 {name=l95 sig_type=std_logic lab=clr_b}
 C {lab_pin.sym} 360 2160 0 0 {name=l96 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 2160 0 0 {name=MNSLN
 L=0.5
-W=15
-nf=3
+W=7.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -461,8 +461,8 @@ C {lab_pin.sym} 660 2160 0 0 {name=l99 sig_type=std_logic lab=clr}
 C {lab_pin.sym} 700 2160 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 2160 0 0 {name=MPSLN
 L=0.5
-W=15
-nf=3
+W=7.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
