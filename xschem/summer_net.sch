@@ -105,8 +105,8 @@ T {Cf, 0.5 pF, the unit of Cs} 710 470 0 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 520 0 0 {name=CFN model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 490 0 0 {name=l23 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1020 550 0 0 {name=l24 sig_type=std_logic lab=fn}
-T {Cf joins sp to outn and sn to outp, so a rise of the sp-side sampler plate against the sn side
-raises outp - outn by Cs/Cf times that rise.
+T {Cf joins sp to outn and sn to outp. When the DDA-side plate of the sp-side Cs rises against
+that of the sn side, outp - outn rises by Cs/Cf times the difference.
 While store is high the OTA runs in unity gain with sp and sn at VCM, and Cf is held empty at VCM
 apart from the outputs. Caz keeps the OTA offset, and the outputs come back to VCM when store falls.} 0 800 0 0 0 0.2 0.2 {}
 T {storage: unity gain, summing nodes at VCM} 0 980 0 0 0 0.3 0.3 {}
@@ -185,8 +185,8 @@ C {lab_pin.sym} 1000 1100 0 0 {name=l39 sig_type=std_logic lab=store_b}
 C {lab_pin.sym} 1040 1100 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1100 0 0 {name=MNSFP
 L=0.5
-W=30
-nf=6
+W=15
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -201,11 +201,11 @@ C {lab_pin.sym} 1380 1070 0 0 {name=l41 sig_type=std_logic lab=np}
 C {lab_pin.sym} 1380 1130 0 0 {name=l42 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1340 1100 0 0 {name=l43 sig_type=std_logic lab=store}
 C {lab_pin.sym} 1380 1100 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {lvt W/L 60, unity-gain feedback} 1400 1050 0 0 0 0.16 0.16 {}
+T {lvt W/L 30: less charge onto Caz as storage ends} 1400 1050 0 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1100 0 0 {name=MPSFP
 L=0.5
-W=30
-nf=6
+W=15
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,8 +222,8 @@ C {lab_pin.sym} 1680 1100 0 0 {name=l47 sig_type=std_logic lab=store_b}
 C {lab_pin.sym} 1720 1100 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MNSFN
 L=0.5
-W=30
-nf=6
+W=15
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -240,8 +240,8 @@ C {lab_pin.sym} -20 1400 0 0 {name=l51 sig_type=std_logic lab=store}
 C {lab_pin.sym} 20 1400 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 340 1400 0 0 {name=MPSFN
 L=0.5
-W=30
-nf=6
+W=15
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
