@@ -37,8 +37,8 @@ xdda a_p a_n tapp tapn tapp tapn cma cma dap dan vcm ib_a vdd 0 dda
 xsampler dap dan sap san vcm vdd 0 vdd 0 sampler
 rdap sap vcm 1e12 noisy=0
 rdan san vcm 1e12 noisy=0
-ecsp csp 0 dap xsampler.bottom_p 1
-ecs cs csp xsampler.bottom_n dan 1
+ecsp csp 0 dap xsampler.bp 1
+ecs cs csp xsampler.bn dan 1
 
 * Storage: summer in unity gain into Caz, summing nodes at VCM
 xnetr spr snr npr nnr outpr outnr vcm2 0 vdd vdd 0 summer_net
@@ -47,10 +47,13 @@ ecazp cazp 0 spr npr 1
 ecaz caz cazp nnr snr 1
 vinr spr_probe 0 dc 0 ac 1
 
-* Poly units alone: a silent unit's noise is added by hand
+* Poly units alone, as the divider and the azb path use them: a silent
+* unit's noise is added by hand
 xunit unit 0 0 sky130_fd_pr__res_high_po_5p73 l=16
-vunit unit_src 0 dc 0
+vunit unit_src 0 dc 0 ac 1
 runit unit_src unit 1e12 noisy=0
+xazbunit azbunit 0 0 sky130_fd_pr__res_high_po_0p69 l=44
+runit2 unit_src azbunit 1e12 noisy=0
 
 * Cap corner: a 1 pF-sized MIM, driven at 1 MHz
 xcref cref 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
@@ -81,5 +84,9 @@ wrdata noise_store.txt onoise_spectrum onoise_spectrum
 noise v(unit) vunit dec 1 100k 1meg
 setplot noise7
 wrdata noise_unit.txt onoise_spectrum onoise_spectrum
+
+noise v(azbunit) vunit dec 1 100k 1meg
+setplot noise9
+wrdata noise_azbunit.txt onoise_spectrum onoise_spectrum
 .endc
 .end

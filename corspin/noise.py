@@ -55,9 +55,8 @@ def bandwidth_power(frequency, output, reference):
     return integrate(frequency, np.asarray(output) / np.asarray(reference))
 
 
-def unit_resistance(temperature):
-    # res_high_po_5p73, 16 um: about 56.5 ohm per um plus 68 ohm per end
-    return 56.5 * 16 + 2 * 68
+# res_high_po_5p73, 16 um long: about 56.5 ohm per um plus 68 ohm per end
+DIVIDER_UNIT = 56.5 * 16 + 2 * 68
 
 
 def estimate(folder, temperature, cap_factor):
@@ -70,9 +69,12 @@ def estimate(folder, temperature, cap_factor):
     f_az, az_out, az_in = read_spectrum(folder / "noise_az.txt")
     f_st, store_out, _ = read_spectrum(folder / "noise_store.txt")
     _, unit_out, _ = read_spectrum(folder / "noise_unit.txt")
+    _, azb_unit_out, _ = read_spectrum(folder / "noise_azbunit.txt")
 
-    unit = unit_resistance(temperature)
+    unit = DIVIDER_UNIT
     silent = unit_out[0] ** 2 < SILENT_SHARE * 4 * kt * unit
+    # the azb unit's value is not known here; any unit under 1 nV/rtHz is taken as silent
+    azb_silent = azb_unit_out[0] < 1e-9
     parallel = unit * R1_UNITS * unit * R2_UNITS / (unit * (R1_UNITS + R2_UNITS))
     divider_density = 2 * 4 * kt * parallel if silent else 0.0
 
@@ -84,7 +86,7 @@ def estimate(folder, temperature, cap_factor):
     parts["autozero"] = 2 * transfer ** 2 * integrate(f_az, az_out)
     parts["divider_autozero"] = 2 * transfer ** 2 * divider_density * bandwidth_power(f_az, az_out, az_in)
     # the azb event's series poly is silent too, so its kT/C goes in whole
-    parts["sampler_ktc"] = 2 * transfer ** 2 * (2 * kt / cs if silent else 0.0)
+    parts["sampler_ktc"] = 2 * transfer ** 2 * (2 * kt / cs if azb_silent else 0.0)
     # storage residue on Caz returns through the noise gain of the summing node
     parts["summer_reset"] = (1 + transfer) ** 2 * integrate(f_st, store_out)
 
@@ -92,7 +94,8 @@ def estimate(folder, temperature, cap_factor):
     figures = {"input_uvrms": np.sqrt(total) / GAIN * 1e6}
     for name, value in parts.items():
         figures[f"{name}_uvrms"] = np.sqrt(value) / GAIN * 1e6
-    figures["poly_unit_silent"] = 1.0 if silent else 0.0
+    figures["divider_unit_nv"] = unit_out[0] * 1e9
+    figures["azb_unit_nv"] = azb_unit_out[0] * 1e9
     return figures
 
 
