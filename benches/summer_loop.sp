@@ -35,6 +35,8 @@ iinjn 0 otan dc 0 ac 0
 * They are open over the whole sweep.
 lholdp outn np 1e12
 lholdn outp nn 1e12
+
+* operating point started near mid-rail
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(np)={vdd/2} v(nn)={vdd/2}
 
 * ADC sampling model: 2 pF MIM per side through a transmission gate
