@@ -40,8 +40,8 @@ C {lab_pin.sym} 20 -1200 0 0 {name=l_MPB0_b sig_type=std_logic lab=vdd}
 T {diode for the 10 uA pulled out of ib, unit 12/1 at Vdsat near 0.15 V} 60 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -1200 0 0 {name=MPB1
 L=1
-W=12
-nf=3
+W=36
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -56,9 +56,9 @@ C {lab_pin.sym} 1020 -1170 0 0 {name=l_MPB1_d sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1020 -1230 0 0 {name=l_MPB1_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 -1200 0 0 {name=l_MPB1_g sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1020 -1200 0 0 {name=l_MPB1_b sig_type=std_logic lab=vdd}
-T {unit copy into the NMOS diode} 1060 -1220 0 0 0.2 0.2 {}
+T {three units into the NMOS diode: 30 uA charges the 30 pF of tail and sink gates on vbn within 0.1 us of power-up} 1060 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -1050 0 0 {name=RBN
-L=34
+L=11.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -68,8 +68,8 @@ C {lab_pin.sym} 980 -1050 0 0 {name=l_RBN_b sig_type=std_logic lab=vss}
 T {drop of about 0.3 V sets the NMOS cascode gate} 1040 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -900 0 0 {name=MNB1
 L=4
-W=24
-nf=2
+W=72
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1020 -930 0 0 {name=l_MNB1_d sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 -870 0 0 {name=l_MNB1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -900 0 0 {name=l_MNB1_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 -900 0 0 {name=l_MNB1_b sig_type=std_logic lab=vss}
-T {NMOS unit 24/4, Vdsat near 0.09 V leaves the tails headroom under a 0.81 V input} 1060 -920 0 0 0.2 0.2 {}
+T {three NMOS units 24/4 for 30 uA, Vdsat near 0.09 V leaves the tails headroom under a 0.81 V input} 1060 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -1200 0 0 {name=MPB2
 L=1
 W=12
