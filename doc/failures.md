@@ -31,3 +31,28 @@ ngspice capped its internal step at 0.2 ns, and a 4 us offset run took 115 s
 of one core. A 1 ns step limit (which still resolves the 1 ns clock edges,
 where the solver shortens its own step) took 41 s and moved the residual
 offset by 0.14 uV.
+
+**VCM sagged under the switched-capacitor load.** With the chain running,
+VCM dipped 48 mV at each phi1 and phi3 edge, where the clear switches tie the
+summer outputs to VCM while the OTA is still driving the previous sample
+(step, typical, first cut of the summer). It sat about 10 mV low on average and
+recovered during the clock pause, so the paused output drifted 0.15 mV per
+100 ns and the settling measurement refused it (slow_cold). The summer's
+clear switches were reduced to W/L 15, and the VCM divider was made stiffer:
+2.6 kohm units, 86 uA and 0.11 us. Shorting the outputs to each other instead
+of to VCM was tried and dropped, because the OTA then took most of a
+spinning cycle to recover at slow_cold (gain 38.2, function error 18 %).
+
+**The DDA came up a microsecond late.** Its NMOS bias line drives about
+30 pF of tail and sink gates (L = 4 um), and the 10 uA diode branch charged it
+so slowly that the outputs sat near 0.25 V until 1.2 us (1.3 us at slow_cold)
+after a 0.5 us supply ramp; in the chain the first sample of cycle 1 read 662
+mV against 800 mV at slow_cold. The diode branch now carries 30 uA through
+three units, and the outputs are up at 0.65 us (0.74 us at slow_cold). The
+DDA draws 20 uA more.
+
+**The bench ADC model's switch distorted the held value.** Reading the held
+ADC capacitors gave a gain of 40.54 at typical against 40.05 from the summer
+output at the same instant: the plain transmission gate injects charge that
+depends on the signal. The measurements read the summer's differential output
+at the hold, which is what the converter's own switch samples.
