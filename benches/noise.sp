@@ -4,7 +4,8 @@ corspin noise: .noise in each held configuration of the spinning cycle
 .include $ROOT/benches/models/adc_load.spice
 
 * Switch levels are held at DC. Nodes that a switch leaves floating get a
-* noiseless 1 Tohm path to VCM, so the operating point exists.
+* noiseless 1 Tohm path to VCM, so the operating point exists, and the
+* summer's DC point is held by 1 TH inductors, which are open in the band.
 
 vdd vdd 0 {vdd}
 bref vdd ibench i = 10u
@@ -24,8 +25,9 @@ xchb b_p b_n sp sn vcm ib_b 0 0 vdd vdd 0 channel
 xnet sp sn np nn outp outn vcm 0 0 vdd 0 summer_net
 xota np nn outp outn cm cm vcm ib_s vdd 0 summer_ota
 xadc outp outn adcp adcn vdd vdd 0 adc_load
-rdcp np vcm 1e12 noisy=0
-rdcn nn vcm 1e12 noisy=0
+* the offset stored on Caz holds the OTA's DC point as in storage
+lholdp outn np 1e12
+lholdn outp nn 1e12
 rdsp sp vcm 1e12 noisy=0
 rdsn sn vcm 1e12 noisy=0
 
