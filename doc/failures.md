@@ -56,3 +56,24 @@ ADC capacitors gave a gain of 40.54 at typical against 40.05 from the summer
 output at the same instant: the plain transmission gate injects charge that
 depends on the signal. The measurements read the summer's differential output
 at the hold, which is what the converter's own switch samples.
+
+**The noise bench's sensing configuration did not bias at the corners.** With
+the summer's inputs held only by 1 Tohm to VCM, the OTA had no DC feedback and
+its outputs went to a rail at slow_cold and fast_hot, which read 605 and
+278 uVrms. The OTA's DC point is now held by 1 TH inductors from each output
+to the opposite input, as in storage, and the bench reads 41.2 (slow_cold),
+47.3 (typical) and 58.9 uVrms (fast_hot).
+
+**Noise misses its row.** The DDA gives 13.2 nV/rtHz at typical (16.6 at
+fast_hot) against the 8.5 budgeted, and the sensing path's noise bandwidth is
+about 15 MHz against 7.2, because both loops came out faster than planned
+(DDA 12.5 MHz, summer 15.8 MHz at typical). No attempt at a fix has been made
+yet; the row stays in signoff/pending with its best figure.
+
+**Settling misses at slow_cold, -40 C.** Channel A's transfer switch closes at
+5 h onto a DDA output that has already moved, so about 250 fC lands on the
+summing node at once (a 64 mV kick). The summer OTA slews, overshoots the
+output by 50 mV on the -0.5 V step of phi3 and recovers with a tail of about
+100 ns, leaving 8.84 mV at 200 ns (step, slow_cold). Channel B, whose transfer
+switch closes with its sense switches, settles to 0.4 mV. This is the first
+recorded attempt; the row stays pending.
