@@ -77,3 +77,8 @@ output by 50 mV on the -0.5 V step of phi3 and recovers with a tail of about
 100 ns, leaving 8.84 mV at 200 ns (step, slow_cold). Channel B, whose transfer
 switch closes with its sense switches, settles to 0.4 mV. This is the first
 recorded attempt; the row stays pending.
+
+**The summer OTA had no common-mode reference.** The planned port list of
+summer_ota (inp inn outp outn cm cmfb ib vdd vss) gives its CMFB nothing to
+compare the output common mode with. The cell takes vcm as a port, after
+cmfb, as the DDA does.
