@@ -45,9 +45,10 @@ and the ADC capacitors hold 40*VH. It is written by `make chain`
 ## Results
 
 Every figure below comes from the schematics (no block is drawn yet), from
-`signoff run signoff/corspin.toml` on this tree, except the noise row, which
-comes from `signoff sim signoff/corspin.toml noise` at each corner after its
-bench was last changed. Limits are the specification's.
+`signoff run signoff/corspin.toml` in the CI run (`.ci/run`) of a clean clone
+of commit 58a2d01, whose verdict was SIGNOFF OPEN: every failed item is on
+the pending list. Limits are the specification's; the last three rows are the
+project's own.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -67,6 +68,7 @@ bench was last changed. Limits are the specification's.
 | summer_cm_pm | 55 deg | 60.8 deg | cm_loop, fast_hot |
 | sense_switch_ron (project) | 1.5 kohm | 1.15 kohm | tgate_ron, slow_cold |
 | bias_switch_drop (project) | 50 mV | 27.7 mV | tgate_ron, slow_cold |
+| vcm_accuracy (project) | -5 to 5 mV | 0.0 mV | bias, every corner; VCM comes from a divider of equal poly units, so at DC it holds VDD/2 by construction, and the row guards that ratio |
 
 Both planted faults were caught in that run: one R1 unit shorted on each side
 of the DDA (gain falls by 10 %) and the summer OTA without its Miller
@@ -132,9 +134,9 @@ converter. Noise is an estimate from .noise in each held configuration (the
 bench prints so), with kT/C and any poly unit that .noise leaves silent added
 by hand; here both kinds of poly unit made noise, so nothing was added.
 
-CPU seconds are for one run at one corner, taken from the full run above,
-where eight single-threaded runs shared the eight cores (a 4 us run alone took
-76 s).
+CPU seconds are for one run at one corner, taken from an earlier full run of
+the same benches, where eight single-threaded runs shared the eight cores
+with other work (a 4 us run alone took 76 s).
 
 | bench | simulated time | runs in a full run | CPU s of one run |
 |---|---|---|---|
@@ -147,6 +149,9 @@ where eight single-threaded runs shared the eight cores (a 4 us run alone took
 | dda_loop, summer_loop, cm_loop | AC | 3 each | 1 to 5 |
 | tgate_ron, bias | short transients | 3 each | under 5 |
 
-The whole run took 43 minutes on 8 cores (306 CPU minutes), of which the two
-planted faults took 2.5 minutes. That is over the 30 minutes aimed at; the
-offset and psrr mismatch runs are most of it.
+That earlier run took 43 minutes on 8 cores (306 CPU minutes) on a machine
+shared with other simulations. The clean-clone CI run of commit 58a2d01,
+alone on 8 cores, took 22 minutes in all: 800 s for the spec rows and 62 s
+for the two planted faults, as signoff printed them. The offset and psrr
+mismatch runs are most of it; on a machine with 2 cores the same work would
+take well over the 30 minutes aimed at.
