@@ -103,7 +103,8 @@ what it needs. The project needs these tools:
 | levels above them (SPICE, instances only) | spice/channel.spice, spice/summer.spice, spice/frontend.spice |
 | sequencer (SystemVerilog) | rtl/spin_sequencer.sv |
 | bench models (not IP) | benches/models/hall_plate.spice, adc_load.spice, chain.spice |
-| benches | benches/*.sp, with their measurements in corspin/ |
+| benches | benches/*.sp, with their measurements in corspin/; each is a [[bench]] of signoff/corspin.toml except benches/sc_transfer.sp |
+| sizing bench, not in signoff | benches/sc_transfer.sp: sampler and summer charge transfer with ideal channel outputs, used while sizing them; no row reads it and CI does not run it |
 | planted faults | tests/faults/*.patch |
 | design review and failures | doc/design_review.rst, doc/failures.md |
 
