@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/spin_sequencer.vvp
 
-.PHONY: all netlist sequencer chain test pytest signoff
+.PHONY: all netlist sequencer chain crossings test pytest signoff
 all: netlist sequencer
 
 netlist: $(NETLISTS)
@@ -39,3 +39,19 @@ signoff: all
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \
 	done
+
+# Block benches once at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold ff_hot_low_vdd ss_passives_low ff_passives_high
+CROSSING_BENCHES := tgate_ron bias dda_loop cm_loop summer_loop noise step
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)@$(corner).log))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -j$(shell nproc) $(CROSSING_RUNS)
+	python3 -m corspin.crossings build/crossings > doc/crossings.md
+
+# a failed run is kept with its exit status and shows in the table
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
+	  --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@

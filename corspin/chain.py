@@ -14,6 +14,17 @@ TRACES = ["v(clk)", "v(rst_n)", "v(vh)", "v(outp)", "v(outn)", "v(adcp)", "v(adc
 # The ADC's track edge lags the grid by the sequencer's output buffers.
 TRACK_TOLERANCE = 8e-9
 
+# plate bias gates, read from the step bench; they lag the grid by about 3 ns
+# through the same sequencer and buffer path as track
+BIAS_GATES = [f"v(xchain.xfe.b{gate})" for gate in range(1, 5)]
+BIAS_TOLERANCE = TRACK_TOLERANCE
+
+# 50 mV p-p square ripple has 25 mV rms
+RIPPLE_MIN_RMS = 10e-3
+
+# delays of the ripple sweep, in steps of h/4
+SWEEP_STEPS = 8
+
 
 def crossings(t, v, level, rising):
     """Interpolated instants where v crosses level in one direction."""
@@ -58,6 +69,29 @@ def check_track(t, track, grid, samples, vdd):
         near = falls[np.abs(falls - s.hold) < TRACK_TOLERANCE]
         if len(near) != 1:
             raise MeasureError(f"track does not fall at the hold at {s.hold:.4g} s")
+    holds = np.array([grid.time(16 * phase + 14) for phase in range(1, (grid.last_index - 14) // 16 + 1, 2)])
+    for fall in falls[falls < grid.time(grid.last_index)]:
+        if not len(holds) or np.min(np.abs(holds - fall)) > TRACK_TOLERANCE:
+            raise MeasureError(f"track falls at {fall:.4g} s, away from every hold of phi2 and phi4")
+
+
+def check_bias_phases(t, bias, grid, first_phase, last_phase, vdd):
+    """Each plate bias gate b1..b4 is high for exactly its own phases, 16 h each."""
+    for gate, wave in enumerate(bias):
+        rises = crossings(t, wave, vdd / 2, rising=True)
+        falls = crossings(t, wave, vdd / 2, rising=False)
+        for phase in range(first_phase, last_phase + 1):
+            start, stop = grid.time(16 * phase), grid.time(16 * (phase + 1))
+            inside = rises[(rises > start - BIAS_TOLERANCE) & (rises < stop - BIAS_TOLERANCE)]
+            if phase % 4 != gate:
+                if len(inside):
+                    raise MeasureError(f"b{gate + 1} rises at {inside[0]:.4g} s, in phase {phase}")
+                continue
+            if len(inside) != 1 or abs(inside[0] - start) > BIAS_TOLERANCE:
+                raise MeasureError(f"b{gate + 1} does not rise at the edge of phase {phase}")
+            fall = falls[falls > inside[0]]
+            if not len(fall) or abs(fall[0] - stop) > BIAS_TOLERANCE:
+                raise MeasureError(f"b{gate + 1} is not high for 16 h in phase {phase}")
 
 
 def load(path, extra=()):
@@ -81,9 +115,10 @@ def paused_windows(grid, first_phase, count):
 
 
 def step(path, regular_cycles, paused_cycle):
-    t, traces, vdd, grid, vout, vadc = load(path, ["i(vmeas)"])
+    t, traces, vdd, grid, vout, vadc = load(path, ["i(vmeas)"] + BIAS_GATES)
     samples = grid.samples(first_pair=2, last_pair=2 * regular_cycles - 1)
     check_track(t, traces["v(track)"], grid, samples, vdd)
+    check_bias_phases(t, [traces[name] for name in BIAS_GATES], grid, 4, 4 * regular_cycles - 1, vdd)
     vh = traces["v(vh)"]
     start = grid.time(16 * 4)
     stop = grid.time(16 * 4 * regular_cycles)
@@ -113,6 +148,81 @@ def zero_field(path, name):
     return {name: abs(measure.residual_uv(t, vout, samples))}
 
 
+def ripple_correlation(t, ripple, grid, first_phase, second_phase):
+    """Correlation of the supply ripple over the spinning cycles that start at two phases."""
+    offsets = np.arange(0.0, timing.CYCLE, 0.1e-9)
+    first = np.interp(grid.time(16 * first_phase) + offsets, t, ripple)
+    second = np.interp(grid.time(16 * second_phase) + offsets, t, ripple)
+    first = first - first.mean()
+    second = second - second.mean()
+    if min(first.std(), second.std()) < RIPPLE_MIN_RMS:
+        raise MeasureError("the supply carries no ripple")
+    return float(np.mean(first * second) / (first.std() * second.std()))
+
+
+def ripple_pair(path):
+    t, traces, vdd, grid, vout, vadc = load(path, ["v(vbench)"])
+    return ripple_pair_errors(t, traces, vdd, grid, vout)
+
+
+def ripple_pair_errors(t, traces, vdd, grid, vout):
+    """Zero-field error at delay d0 (cycles 1 and 2) and d0 + h (cycles 4 and 5), and the worse."""
+    if ripple_correlation(t, traces["v(vbench)"], grid, 8, 16) > -0.9:
+        raise MeasureError("the ripple does not move by half a clock period at the swap")
+    errors = {}
+    for name, (first, last) in (("error_d0_uv", (2, 5)), ("error_dh_uv", (8, 11))):
+        samples = grid.samples(first_pair=first, last_pair=last)
+        if len(samples) != last - first + 1:
+            raise MeasureError(f"the run ends before phase pair {last}")
+        check_track(t, traces["v(track)"], grid, samples, vdd)
+        errors[name] = abs(measure.residual_uv(t, vout, samples))
+    errors["error_uv"] = max(errors.values())
+    return errors
+
+
+def ripple_delay(t, ripple, level, clock_edges, start, stop):
+    """Delay of the ripple's rising edges after the clock's, as a circular mean over one period."""
+    edges = crossings(t, ripple, level, rising=True)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if len(edges) < 8:
+        raise MeasureError(f"the supply ripple has {len(edges)} rising edges in {start:.4g} to {stop:.4g} s")
+    before = np.searchsorted(clock_edges, edges) - 1
+    if np.any(before < 0):
+        raise MeasureError("a ripple edge comes before the first clock edge")
+    angle = 2 * np.pi * (edges - clock_edges[before]) / timing.CLOCK_PERIOD
+    return float(np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) / (2 * np.pi) * timing.CLOCK_PERIOD)
+
+
+def ripple_sweep(path):
+    t, traces, vdd, grid, vout, vadc = load(path, ["v(vbench)"])
+    return ripple_sweep_errors(t, traces, vdd, grid, vout)
+
+
+def ripple_sweep_errors(t, traces, vdd, grid, vout):
+    """Zero-field error at each delay step k of h/4, measured in spinning cycle 2k + 2."""
+    clock_edges = crossings(t, traces["v(clk)"], vdd / 2, rising=True)
+    errors = {}
+    first_delay = None
+    for step in range(SWEEP_STEPS):
+        cycle = 2 * step + 2
+        start, stop = grid.time(64 * cycle), grid.time(64 * (cycle + 1))
+        delay = ripple_delay(t, traces["v(vbench)"], vdd, clock_edges, start, stop)
+        first_delay = delay if first_delay is None else first_delay
+        moved = (delay - first_delay) % timing.CLOCK_PERIOD
+        if abs(moved - step * timing.HALF / 4) > 1e-9:
+            raise MeasureError(f"the ripple in cycle {cycle} lies {moved * 1e9:.2f} ns after the first, "
+                               f"not {step * timing.HALF / 4 * 1e9:.2f}")
+        samples = grid.samples(first_pair=2 * cycle, last_pair=2 * cycle + 1)
+        if len(samples) != 2:
+            raise MeasureError(f"the run ends before spinning cycle {cycle}")
+        check_track(t, traces["v(track)"], grid, samples, vdd)
+        errors[f"error_delay{step}_uv"] = abs(measure.residual_uv(t, vout, samples))
+    worst = max(range(SWEEP_STEPS), key=lambda step: errors[f"error_delay{step}_uv"])
+    errors["error_uv"] = errors[f"error_delay{worst}_uv"]
+    errors["worst_delay_ns"] = worst * timing.HALF / 4 * 1e9
+    return errors
+
+
 def psrr(path, frequency):
     t, traces, vdd, grid, vout, vadc = load(path, ["v(vdd)"])
     samples = grid.samples(first_pair=2)
@@ -132,6 +242,8 @@ BENCHES = {
     "sine": sine,
     "offset": lambda path: zero_field(path, "residual_uv"),
     "ripple": lambda path: zero_field(path, "error_uv"),
+    "ripple_pair": ripple_pair,
+    "ripple_sweep": ripple_sweep,
     "psrr": lambda path: psrr(path, 100e3),
 }
 

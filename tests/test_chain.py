@@ -82,3 +82,123 @@ def test_missing_raw_file_fails(tmp_path, monkeypatch, capsys):
 
 def test_unknown_bench_fails():
     assert chain.main(["chain", "nobench", "x.raw"]) == 2
+
+
+def ripple_run(stop, error_d0, error_dh, swap=True, amplitude=25e-3):
+    """Zero-field chain outputs around a 32 MHz supply square whose delay grows by h at phase 12."""
+    t, clk, rst_n = clock(stop)
+    grid = chain.grid_from_clock(t, clk, rst_n, VDD)
+    swap_at = grid.time(16 * 12) + 3e-9
+    since = (t - grid.time(0) - 3e-9) / H + (swap & (t >= swap_at))
+    ripple = np.where(np.floor(since) % 2 == 0, amplitude, -amplitude)
+    vout = np.where(t < swap_at, error_d0, error_dh) * 40
+    traces = {"v(vbench)": VDD + ripple, "v(track)": track_wave(t, grid, range(3, 48, 2))}
+    return t, traces, grid, vout
+
+
+def test_ripple_pair_takes_the_worse_delay_in_both_orders():
+    for first, second in ((30e-6, -120e-6), (-120e-6, 30e-6)):
+        t, traces, grid, vout = ripple_run(6.6e-6, first, second)
+        errors = chain.ripple_pair_errors(t, traces, VDD, grid, vout)
+        assert errors["error_d0_uv"] == pytest.approx(abs(first) * 1e6, rel=1e-6)
+        assert errors["error_dh_uv"] == pytest.approx(abs(second) * 1e6, rel=1e-6)
+        assert errors["error_uv"] == pytest.approx(120.0, rel=1e-6)
+
+
+def test_ripple_pair_without_the_swap_fails():
+    t, traces, grid, vout = ripple_run(6.6e-6, 10e-6, 10e-6, swap=False)
+    with pytest.raises(MeasureError, match="does not move"):
+        chain.ripple_pair_errors(t, traces, VDD, grid, vout)
+
+
+def test_ripple_pair_without_ripple_fails():
+    t, traces, grid, vout = ripple_run(6.6e-6, 10e-6, 10e-6, amplitude=0.0)
+    with pytest.raises(MeasureError, match="no ripple"):
+        chain.ripple_pair_errors(t, traces, VDD, grid, vout)
+
+
+def test_ripple_pair_cut_short_fails():
+    t, traces, grid, vout = ripple_run(6.0e-6, 10e-6, 10e-6)
+    with pytest.raises(MeasureError, match="ends before"):
+        chain.ripple_pair_errors(t, traces, VDD, grid, vout)
+
+
+def sweep_run(errors, delay_step=H / 4, stop=17.6e-6):
+    """Zero-field outputs around a supply square whose delay grows by delay_step every two cycles."""
+    t, clk, rst_n = clock(stop, step=0.05e-9)
+    grid = chain.grid_from_clock(t, clk, rst_n, VDD)
+    segment = np.clip((t - grid.time(0) - timing.CYCLE) // (2 * timing.CYCLE), 0, len(errors) - 1)
+    since = (t - (T0 - 2 * H) - segment * delay_step) / H
+    ripple = np.where(np.floor(since) % 2 == 0, 25e-3, -25e-3)
+    vout = 40 * np.asarray(errors)[segment.astype(int)]
+    traces = {"v(clk)": clk, "v(vbench)": VDD + ripple, "v(track)": track_wave(t, grid, range(3, 140, 2))}
+    return t, traces, grid, vout
+
+
+def test_ripple_sweep_reads_each_delay():
+    errors = [10e-6, -20e-6, 30e-6, -150e-6, 40e-6, 5e-6, -60e-6, 70e-6]
+    t, traces, grid, vout = sweep_run(errors)
+    figures = chain.ripple_sweep_errors(t, traces, VDD, grid, vout)
+    for step, error in enumerate(errors):
+        assert figures[f"error_delay{step}_uv"] == pytest.approx(abs(error) * 1e6, rel=1e-6)
+    assert figures["error_uv"] == pytest.approx(150.0, rel=1e-6)
+    assert figures["worst_delay_ns"] == pytest.approx(3 * H / 4 * 1e9)
+
+
+def test_ripple_sweep_worst_at_either_end():
+    for worst in (0, 7):
+        errors = [20e-6] * 8
+        errors[worst] = -90e-6
+        t, traces, grid, vout = sweep_run(errors)
+        figures = chain.ripple_sweep_errors(t, traces, VDD, grid, vout)
+        assert figures["error_uv"] == pytest.approx(90.0, rel=1e-6)
+        assert figures["worst_delay_ns"] == pytest.approx(worst * H / 4 * 1e9)
+
+
+def test_ripple_sweep_with_wrong_steps_fails():
+    t, traces, grid, vout = sweep_run([10e-6] * 8, delay_step=H / 2)
+    with pytest.raises(MeasureError, match="after the first"):
+        chain.ripple_sweep_errors(t, traces, VDD, grid, vout)
+
+
+def test_ripple_sweep_cut_short_fails():
+    t, traces, grid, vout = sweep_run([10e-6] * 8, stop=16e-6)
+    with pytest.raises((MeasureError, timing.TimingError)):
+        chain.ripple_sweep_errors(t, traces, VDD, grid, vout)
+
+
+def bias_waves(t, grid, length=16, order=(0, 1, 2, 3)):
+    """b1..b4 high from each phase edge for length half periods, gate order[phase % 4] in each phase."""
+    waves = [np.zeros_like(t) for _ in range(4)]
+    for phase in range(grid.last_index // 16):
+        start = grid.time(16 * phase)
+        stop = grid.time(min(16 * phase + length, grid.last_index))
+        waves[order[phase % 4]][(t >= start + 1e-9) & (t < stop + 1e-9)] = VDD
+    return waves
+
+
+def check_bias(**kwargs):
+    t, clk, rst_n = clock(4e-6)
+    grid = chain.grid_from_clock(t, clk, rst_n, VDD)
+    chain.check_bias_phases(t, bias_waves(t, grid, **kwargs), grid, 4, 11, VDD)
+
+
+def test_bias_gates_of_16_h_in_order_pass():
+    check_bias()
+
+
+def test_bias_gates_of_8_h_fail():
+    # the sequencer clocked twice per edge through an X
+    with pytest.raises(MeasureError, match="16 h"):
+        check_bias(length=8)
+
+
+def test_bias_gates_out_of_order_fail():
+    with pytest.raises(MeasureError, match="b2"):
+        check_bias(order=(0, 2, 1, 3))
+
+
+def test_track_in_every_phase_fails():
+    # a converter would also sample in phi1 and phi3, where only channel A's charge is present
+    with pytest.raises(MeasureError, match="away from every hold"):
+        check_track_phases(range(3, 17))

@@ -1,0 +1,28 @@
+corspin chain: zero field under 32 MHz supply ripple at delays d0 and d0 + h
+.include $ROOT/benches/models/chain.spice
+* delay is d0, the worst delay of ripple_sweep at typical
+.param t0=0.58125u h=15.625n delay=19.53125n
+
+* The ripple source swaps from delay to delay + h at the start of the fourth
+* spinning cycle. A square wave delayed by h is its own negative, so the swap
+* is made in the middle of an edge of both, where each crosses zero.
+.param tswap={t0 + 12*16*h + delay + 0.5n}
+
+vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
+vfirst first 0 pulse(-25m 25m {t0-2*h+delay} 1n 1n {h-1n} {2*h})
+vsecond second 0 pulse(-25m 25m {t0-h+delay} 1n 1n {h-1n} {2*h})
+bripple vbench vsup_dc v = time < {tswap} ? v(first) : v(second)
+vmeas vbench vdd_pkg 0
+rpkg vdd_pkg vdd 0.2
+xclock clk rst_n bench_clock t0={t0}
+vvh vh 0 0
+
+xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
+
+.control
+set num_threads=1
+save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track) v(vbench)
+tran 1n 6.6u
+write ripple_pair.raw
+.endc
+.end
