@@ -27,23 +27,24 @@ FIGURES = re.compile(r"^(\w+) (\w+): (.+)$")
 
 
 def read_run(path):
-    """Figures and row verdicts that one signoff sim printed, or the reason it gave none."""
+    """(row, figure, verdict) lines of what one signoff sim printed, or the reason it printed none."""
     text = path.read_text(errors="replace").splitlines()
     figures, rows = [], []
     for line in text:
         row = ROW.match(line)
         if row:
-            rows.append(f"{row[1]} {row[2]} ({row[3]} {row[4]})")
+            rows.append((row[1], f"{float(row[3]):.4g} {row[4]}", row[2]))
             continue
         found = FIGURES.match(line)
         if found and "=" in found[3]:
-            figures.append(found[3].replace("=", " = "))
+            figures.append(found[3])
     exit_line = [line for line in text if line.startswith("exit ")]
-    failed = not figures or (exit_line and exit_line[-1] != "exit 0")
-    if failed:
+    if not figures or not exit_line or exit_line[-1] != "exit 0":
         last = next((line for line in reversed(text) if line.strip() and not line.startswith("exit ")), "no output")
-        return None, f"run failed: {last.strip()[:120]}"
-    return "; ".join(figures), ", ".join(rows) if rows else "no row at this corner"
+        return [("-", "-", f"run failed: {last.strip()[:120]}")]
+    if not rows:
+        return [("-", ", ".join(figures)[:120], "no row")]
+    return rows
 
 
 def main(argv):
@@ -66,19 +67,17 @@ def main(argv):
         "|---|---|",
     ]
     lines += [f"| {name} | {corner} |" for name, corner in CROSSINGS.items()]
-    lines += ["", "| block | bench | crossing | figures | verdict |", "|---|---|---|---|---|"]
-    missing = 0
+    lines += ["", "| block | bench | crossing | row | figure | verdict |", "|---|---|---|---|---|---|"]
+    failed = 0
     for bench, block in BLOCKS.items():
         for crossing in CROSSINGS:
             log = folder / f"{bench}@{crossing}.log"
-            if not log.exists():
-                figures, verdict = None, "not run"
-            else:
-                figures, verdict = read_run(log)
-            missing += figures is None
-            lines.append(f"| {block} | {bench} | {crossing} | {figures or '-'} | {verdict} |")
+            results = read_run(log) if log.exists() else [("-", "-", "not run")]
+            for row, figure, verdict in results:
+                failed += verdict.startswith(("run failed", "not run"))
+                lines.append(f"| {block} | {bench} | {crossing} | {row} | {figure} | {verdict} |")
     print("\n".join(lines))
-    return 1 if missing else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

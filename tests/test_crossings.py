@@ -1,27 +1,28 @@
 from corspin import crossings
 
 
-def test_figures_and_verdicts_are_read(tmp_path):
+def test_rows_are_read_with_figure_and_verdict(tmp_path):
     log = tmp_path / "dda_loop@ss_cold.log"
     log.write_text("dda_loop ss_cold: pm_deg=71.2, ugf_mhz=9.5\n"
                    "row dda_pm, met on the schematic: 71.2 deg (at least 55) at ss_cold\n"
                    "row other, missed on the schematic: 3.1 mV (at most 1.5) at ss_cold\n"
                    "exit 0\n")
-    figures, verdict = crossings.read_run(log)
-    assert figures == "pm_deg = 71.2, ugf_mhz = 9.5"
-    assert verdict == "dda_pm met (71.2 deg), other missed (3.1 mV)"
+    assert crossings.read_run(log) == [("dda_pm", "71.2 deg", "met"), ("other", "3.1 mV", "missed")]
+
+
+def test_figures_without_a_row_are_shown(tmp_path):
+    log = tmp_path / "noise@ss_cold.log"
+    log.write_text("noise ss_cold: dda_nv=9.1\nexit 0\n")
+    assert crossings.read_run(log) == [("-", "dda_nv=9.1", "no row")]
 
 
 def test_a_run_without_figures_is_a_failure(tmp_path):
     log = tmp_path / "step@ss_cold.log"
     log.write_text("ngspice: error: no such node\nexit 1\n")
-    figures, verdict = crossings.read_run(log)
-    assert figures is None
-    assert verdict == "run failed: ngspice: error: no such node"
+    assert crossings.read_run(log) == [("-", "-", "run failed: ngspice: error: no such node")]
 
 
 def test_a_nonzero_exit_is_a_failure_even_with_figures(tmp_path):
     log = tmp_path / "bias@ss_cold.log"
     log.write_text("bias ss_cold: vcm_error_mv=0.1\nexit 2\n")
-    figures, verdict = crossings.read_run(log)
-    assert figures is None
+    assert crossings.read_run(log)[0][2].startswith("run failed")
