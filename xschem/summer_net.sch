@@ -349,7 +349,9 @@ C {lab_pin.sym} 20 1810 0 0 {name=l74 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 1780 0 0 {name=l75 sig_type=std_logic lab=store_b}
 C {lab_pin.sym} 20 1780 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {W/L 60, inside the loop} 40 1730 0 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1780 0 0 {name=MPSSP
+T {lvt PMOS, because at slow_cold a plain PMOS and the lvt NMOS both nearly turn off with the
+output at 1.0 to 1.15 V (60 kohm), and Cf then lags the output by tens of ns} 1200 1700 0 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1780 0 0 {name=MPSSP
 L=0.5
 W=30
 nf=6
@@ -360,7 +362,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 360 1750 0 0 {name=l77 sig_type=std_logic lab=outn}
@@ -385,7 +387,7 @@ C {lab_pin.sym} 700 1750 0 0 {name=l81 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 700 1810 0 0 {name=l82 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 660 1780 0 0 {name=l83 sig_type=std_logic lab=store_b}
 C {lab_pin.sym} 700 1780 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 1780 0 0 {name=MPSSN
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1780 0 0 {name=MPSSN
 L=0.5
 W=30
 nf=6
@@ -396,7 +398,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 1750 0 0 {name=l85 sig_type=std_logic lab=outp}
