@@ -70,13 +70,21 @@ about 15 MHz against 7.2, because both loops came out faster than planned
 (DDA 12.5 MHz, summer 15.8 MHz at typical). No attempt at a fix has been made
 yet; the row stays in signoff/pending with its best figure.
 
-**Settling misses at slow_cold, -40 C.** Channel A's transfer switch closes at
-5 h onto a DDA output that has already moved, so about 250 fC lands on the
-summing node at once (a 64 mV kick). The summer OTA slews, overshoots the
-output by 50 mV on the -0.5 V step of phi3 and recovers with a tail of about
-100 ns, leaving 8.84 mV at 200 ns (step, slow_cold). Channel B, whose transfer
-switch closes with its sense switches, settles to 0.4 mV. This is the first
-recorded attempt; the row stays pending.
+**Settling missed at slow_cold, -40 C, because of a switch in the feedback
+path.** The first reading blamed the summer OTA: channel A's transfer switch
+closes at 5 h onto a DDA output that has already moved, about 250 fC lands on
+the summing node at once, and the output overshot by 50 mV on the -0.5 V step
+of phi3 and recovered with a tail of about 100 ns, leaving 8.84 mV at 200 ns
+(step, slow_cold). The waveforms showed the OTA recovering within 20 ns. The
+charge was missing between Cf's plate and the output: the switch that joins
+Cf to outn (an lvt NMOS with a plain PMOS, W/L 60 each) measured 36 to
+60 kohm between 1.0 V and 1.1 V at ss, 1.62 V, -40 C, where outn sits in
+phi3, so it put a slow, signal-dependent pole in the feedback path. With an
+lvt PMOS of the same size the pair stays under about 1 kohm from 0.4 V to
+1.25 V, and settle_mv is 0.92 mV at -40 C and 0.91 mV at 125 C (step,
+slow_cold, schematic), at the first attempt. What is left is channel A's DDA
+output settling after the transfer kick, with a time constant of about
+130 ns.
 
 **The summer OTA had no common-mode reference.** The planned port list of
 summer_ota (inp inn outp outn cm cmfb ib vdd vss) gives its CMFB nothing to
