@@ -56,7 +56,7 @@ C {lab_pin.sym} 1020 -1170 0 0 {name=l_MPB1_d sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1020 -1230 0 0 {name=l_MPB1_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 -1200 0 0 {name=l_MPB1_g sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1020 -1200 0 0 {name=l_MPB1_b sig_type=std_logic lab=vdd}
-T {three units into the NMOS diode: 30 uA charges the 30 pF of tail and sink gates on vbn within 0.1 us of power-up} 1060 -1220 0 0 0.2 0.2 {}
+T {three units into the NMOS diode: 30 uA charges the 35 pF of tail and sink gates on vbn within 0.15 us of power-up} 1060 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -1050 0 0 {name=RBN
 L=11.3
 model=res_high_po_0p35
@@ -185,8 +185,8 @@ T {about 1 pF to vdd} 4040 -1220 0 0 0.2 0.2 {}
 T {Input pairs} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=M1
 L=0.5
-W=80
-nf=16
+W=160
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -201,11 +201,11 @@ C {lab_pin.sym} 20 -630 0 0 {name=l_M1_d sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 20 -570 0 0 {name=l_M1_s sig_type=std_logic lab=tail1}
 C {lab_pin.sym} -20 -600 0 0 {name=l_M1_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -600 0 0 {name=l_M1_b sig_type=std_logic lab=vss}
-T {lvt for headroom at 0.81 V, 80/0.5 at 60 uA for gm/Id near 20} 60 -620 0 0 0.2 0.2 {}
+T {lvt for headroom at 0.81 V, 160/0.5 at 80 uA for gm/Id near 22, as the pairs set most of the noise} 60 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -600 0 0 {name=M2
 L=0.5
-W=80
-nf=16
+W=160
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,8 +222,8 @@ C {lab_pin.sym} 980 -600 0 0 {name=l_M2_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1020 -600 0 0 {name=l_M2_b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -600 0 0 {name=M3
 L=0.5
-W=80
-nf=16
+W=160
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -241,8 +241,8 @@ C {lab_pin.sym} 2020 -600 0 0 {name=l_M3_b sig_type=std_logic lab=vss}
 T {feedback pair equal to the input pair} 2060 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -600 0 0 {name=M4
 L=0.5
-W=80
-nf=16
+W=160
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,8 +259,8 @@ C {lab_pin.sym} 2980 -600 0 0 {name=l_M4_g sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 3020 -600 0 0 {name=l_M4_b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -450 0 0 {name=MT1
 L=4
-W=288
-nf=24
+W=384
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,11 +275,11 @@ C {lab_pin.sym} 520 -480 0 0 {name=l_MT1_d sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 520 -420 0 0 {name=l_MT1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 -450 0 0 {name=l_MT1_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 520 -450 0 0 {name=l_MT1_b sig_type=std_logic lab=vss}
-T {tail, 12 units, 120 uA} 560 -470 0 0 0.2 0.2 {}
+T {tail, 16 units, 160 uA} 560 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -450 0 0 {name=MT2
 L=4
-W=288
-nf=24
+W=384
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -294,12 +294,12 @@ C {lab_pin.sym} 2520 -480 0 0 {name=l_MT2_d sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 2520 -420 0 0 {name=l_MT2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -450 0 0 {name=l_MT2_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 -450 0 0 {name=l_MT2_b sig_type=std_logic lab=vss}
-T {tail, 12 units} 2560 -470 0 0 0.2 0.2 {}
+T {tail, 16 units} 2560 -470 0 0 0.2 0.2 {}
 T {Folded cascode} 0 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPFP
 L=1
-W=96
-nf=24
+W=108
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -314,11 +314,11 @@ C {lab_pin.sym} 20 -170 0 0 {name=l_MPFP_d sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 20 -230 0 0 {name=l_MPFP_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l_MPFP_g sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 20 -200 0 0 {name=l_MPFP_b sig_type=std_logic lab=vdd}
-T {fixed share, 8 units. The CM loop supplies the other half, so a feedback pair that shuts off cannot hold the outputs low} 60 -220 0 0 0.2 0.2 {}
+T {fixed share, 9 units, about half the fold. The CM loop supplies the other half, so a feedback pair that shuts off cannot hold the outputs low} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPFN
 L=1
-W=96
-nf=24
+W=108
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -335,8 +335,8 @@ C {lab_pin.sym} 980 -200 0 0 {name=l_MPFN_g sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 1020 -200 0 0 {name=l_MPFN_b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MPCP
 L=0.5
-W=42
-nf=7
+W=54
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -351,11 +351,11 @@ C {lab_pin.sym} 2020 -170 0 0 {name=l_MPCP_d sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 2020 -230 0 0 {name=l_MPCP_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -200 0 0 {name=l_MPCP_g sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 2020 -200 0 0 {name=l_MPCP_b sig_type=std_logic lab=vdd}
-T {CM share, 7 units of 6/0.5, short for a fast mirror} 2060 -220 0 0 0.2 0.2 {}
+T {CM share, 9 units of 6/0.5, short for a fast mirror} 2060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MPCN
 L=0.5
-W=42
-nf=7
+W=54
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -388,7 +388,7 @@ C {lab_pin.sym} 20 -20 0 0 {name=l_MKPP_d sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 20 -80 0 0 {name=l_MKPP_s sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 -50 0 0 {name=l_MKPP_g sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 20 -50 0 0 {name=l_MKPP_b sig_type=std_logic lab=vdd}
-T {96/1 at 30 uA, long for output resistance} 60 -70 0 0 0.2 0.2 {}
+T {96/1 at 20 uA, long for output resistance} 60 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -50 0 0 {name=MKPN
 L=1
 W=96
@@ -425,7 +425,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l_MKNP_d sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 20 130 0 0 {name=l_MKNP_s sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} -20 100 0 0 {name=l_MKNP_g sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 20 100 0 0 {name=l_MKNP_b sig_type=std_logic lab=vss}
-T {NMOS cascode at 30 uA} 60 80 0 0 0.2 0.2 {}
+T {NMOS cascode at 20 uA} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MKNN
 L=0.5
 W=12
@@ -446,8 +446,8 @@ C {lab_pin.sym} 980 100 0 0 {name=l_MKNN_g sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1020 100 0 0 {name=l_MKNN_b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MSP
 L=4
-W=72
-nf=6
+W=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -462,11 +462,11 @@ C {lab_pin.sym} 20 220 0 0 {name=l_MSP_d sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 20 280 0 0 {name=l_MSP_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 250 0 0 {name=l_MSP_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 250 0 0 {name=l_MSP_b sig_type=std_logic lab=vss}
-T {branch sink, 3 units, 30 uA} 60 230 0 0 0.2 0.2 {}
+T {branch sink, 2 units, 20 uA. Its noise adds straight to the fold node, so it carries no more than the Miller node needs} 60 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MSN
 L=4
-W=72
-nf=6
+W=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -610,11 +610,11 @@ mult=1}
 C {lab_pin.sym} 5000 -180 0 0 {name=l_RZN_p sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 5000 -120 0 0 {name=l_RZN_m sig_type=std_logic lab=zn}
 C {lab_pin.sym} 4980 -150 0 0 {name=l_RZN_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CCP model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CCP model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l_CCP_top sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4000 30 0 0 {name=l_CCP_bottom sig_type=std_logic lab=zp}
-T {about 1.1 pF Miller, loop crossing near 11 MHz with G1 = 10} 4040 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 0 0 0 {name=CCN model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+T {about 1.5 pF Miller, loop crossing 8.2 MHz at ss, 1.62 V, 125 C, where settling needs 8, and 11.5 MHz at typical} 4040 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 0 0 0 {name=CCN model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5000 -30 0 0 {name=l_CCN_top sig_type=std_logic lab=outn}
 C {lab_pin.sym} 5000 30 0 0 {name=l_CCN_bottom sig_type=std_logic lab=zn}
 T {Common-mode error amplifier} 6000 -700 0 0 0.3 0.3 {}
@@ -636,7 +636,7 @@ C {lab_pin.sym} 6020 -720 0 0 {name=l_MPD1_d sig_type=std_logic lab=vbcmd}
 C {lab_pin.sym} 6020 -780 0 0 {name=l_MPD1_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5980 -750 0 0 {name=l_MPD1_g sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 6020 -750 0 0 {name=l_MPD1_b sig_type=std_logic lab=vdd}
-T {diode at 20 uA, the CM share mirrors it 3.5 times} 6060 -770 0 0 0.2 0.2 {}
+T {diode at 20 uA, the CM share mirrors it 4.5 times} 6060 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6000 -600 0 0 {name=MPD1C
 L=1
 W=27
