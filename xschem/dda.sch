@@ -87,7 +87,7 @@ C {lab_pin.sym} 1020 -900 0 0 {name=l_MNB1_b sig_type=std_logic lab=vss}
 T {three NMOS units 24/4 for 30 uA, Vdsat near 0.09 V leaves the tails headroom under a 0.81 V input} 1060 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -1200 0 0 {name=MPB2
 L=1
-W=12
+W=4.5
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,7 +103,7 @@ C {lab_pin.sym} 2020 -1170 0 0 {name=l_MPB2_d sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 2020 -1230 0 0 {name=l_MPB2_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -1200 0 0 {name=l_MPB2_g sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 2020 -1200 0 0 {name=l_MPB2_b sig_type=std_logic lab=vdd}
-T {PMOS diode fed from the NMOS unit, so the fold current tracks the tails} 2060 -1220 0 0 0.2 0.2 {}
+T {PMOS diode fed from the NMOS unit, so the fold current tracks the tails. Unit 4.5/1 at Vdsat near 0.2 V keeps the fold sources quiet} 2060 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -900 0 0 {name=MNB2
 L=4
 W=24
@@ -143,14 +143,14 @@ C {lab_pin.sym} 2480 -1200 0 0 {name=l_MPB3_g sig_type=std_logic lab=vbpx}
 C {lab_pin.sym} 2520 -1200 0 0 {name=l_MPB3_b sig_type=std_logic lab=vdd}
 T {diode for the cascode gate} 2560 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -1050 0 0 {name=RBP
-L=26
+L=32
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2500 -1080 0 0 {name=l_RBP_p sig_type=std_logic lab=vbpx}
 C {lab_pin.sym} 2500 -1020 0 0 {name=l_RBP_m sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2480 -1050 0 0 {name=l_RBP_b sig_type=std_logic lab=vss}
-T {drop of about 0.3 V below the diode sets the PMOS cascode gate} 2540 -1070 0 0 0.2 0.2 {}
+T {drop of about 0.35 V below the diode sets the PMOS cascode gate, as low as MNB3 allows at slow_cold, to give the fold sources their headroom} 2540 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -900 0 0 {name=MNB3
 L=4
 W=24
@@ -185,8 +185,8 @@ T {about 1 pF to vdd} 4040 -1220 0 0 0.2 0.2 {}
 T {Input pairs} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=M1
 L=0.5
-W=160
-nf=32
+W=240
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -201,11 +201,11 @@ C {lab_pin.sym} 20 -630 0 0 {name=l_M1_d sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 20 -570 0 0 {name=l_M1_s sig_type=std_logic lab=tail1}
 C {lab_pin.sym} -20 -600 0 0 {name=l_M1_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -600 0 0 {name=l_M1_b sig_type=std_logic lab=vss}
-T {lvt for headroom at 0.81 V, 160/0.5 at 80 uA for gm/Id near 22, as the pairs set most of the noise} 60 -620 0 0 0.2 0.2 {}
+T {lvt for headroom at 0.81 V, 240/0.5 at 80 uA for gm/Id near 22, as the pairs set most of the noise} 60 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -600 0 0 {name=M2
 L=0.5
-W=160
-nf=32
+W=240
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,8 +222,8 @@ C {lab_pin.sym} 980 -600 0 0 {name=l_M2_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1020 -600 0 0 {name=l_M2_b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -600 0 0 {name=M3
 L=0.5
-W=160
-nf=32
+W=240
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -241,8 +241,8 @@ C {lab_pin.sym} 2020 -600 0 0 {name=l_M3_b sig_type=std_logic lab=vss}
 T {feedback pair equal to the input pair} 2060 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -600 0 0 {name=M4
 L=0.5
-W=160
-nf=32
+W=240
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -298,7 +298,7 @@ T {tail, 16 units} 2560 -470 0 0 0.2 0.2 {}
 T {Folded cascode} 0 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPFP
 L=1
-W=108
+W=40.5
 nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -317,7 +317,7 @@ C {lab_pin.sym} 20 -200 0 0 {name=l_MPFP_b sig_type=std_logic lab=vdd}
 T {fixed share, 9 units, about half the fold. The CM loop supplies the other half, so a feedback pair that shuts off cannot hold the outputs low} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPFN
 L=1
-W=108
+W=40.5
 nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -335,7 +335,7 @@ C {lab_pin.sym} 980 -200 0 0 {name=l_MPFN_g sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 1020 -200 0 0 {name=l_MPFN_b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MPCP
 L=0.5
-W=54
+W=20.25
 nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,10 +351,10 @@ C {lab_pin.sym} 2020 -170 0 0 {name=l_MPCP_d sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 2020 -230 0 0 {name=l_MPCP_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -200 0 0 {name=l_MPCP_g sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 2020 -200 0 0 {name=l_MPCP_b sig_type=std_logic lab=vdd}
-T {CM share, 9 units of 6/0.5, short for a fast mirror} 2060 -220 0 0 0.2 0.2 {}
+T {CM share, 9 units of 2.25/0.5, short for a fast mirror and narrow for a quiet one} 2060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MPCN
 L=0.5
-W=54
+W=20.25
 nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -613,14 +613,14 @@ C {lab_pin.sym} 4980 -150 0 0 {name=l_RZN_b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CCP model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l_CCP_top sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4000 30 0 0 {name=l_CCP_bottom sig_type=std_logic lab=zp}
-T {about 1.5 pF Miller, loop crossing 8.2 MHz at ss, 1.62 V, 125 C, where settling needs 8, and 11.5 MHz at typical} 4040 -20 0 0 0.2 0.2 {}
+T {about 1.5 pF Miller, loop crossing 8.1 MHz at ss, 1.62 V, 125 C, where settling needs 8, and 11.4 MHz at typical} 4040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 0 0 0 {name=CCN model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5000 -30 0 0 {name=l_CCN_top sig_type=std_logic lab=outn}
 C {lab_pin.sym} 5000 30 0 0 {name=l_CCN_bottom sig_type=std_logic lab=zn}
 T {Common-mode error amplifier} 6000 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6000 -750 0 0 {name=MPD1
 L=0.5
-W=12
+W=4.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
