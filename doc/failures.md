@@ -64,11 +64,38 @@ its outputs went to a rail at slow_cold and fast_hot, which read 605 and
 to the opposite input, as in storage, and the bench reads 41.2 (slow_cold),
 47.3 (typical) and 58.9 uVrms (fast_hot).
 
-**Noise misses its row.** The DDA gives 13.2 nV/rtHz at typical (16.6 at
-fast_hot) against the 8.5 budgeted, and the sensing path's noise bandwidth is
-about 15 MHz against 7.2, because both loops came out faster than planned
-(DDA 12.5 MHz, summer 15.8 MHz at typical). No attempt at a fix has been made
-yet; the row stays in signoff/pending with its best figure.
+**Noise misses its row at fast_hot.** The first DDA gave 13.2 nV/rtHz at
+typical (16.6 at fast_hot) against the 8.5 budgeted, and the sensing path's
+noise bandwidth was about 15 MHz against 7.2, because both loops came out
+faster than planned. The noise bench read 41.2 (slow_cold), 47.3 (typical)
+and 58.9 uVrms (fast_hot). Three attempts were made on the DDA alone (noise,
+step, dda_loop and cm_loop benches, schematic):
+
+1. Input pairs of 160/0.5 on 160 uA tails, branch sinks of 20 uA, a
+   retuned Miller capacitor and every divider position doubled (R1||R2
+   halved): 39.2, 35.1 and 48.1 uVrms. With the fixed fold share at 10 of
+   18 units the DDA latched at power-up in the chain at typical (outputs
+   near ground, fold nodes at 1.5 V); keeping that share near half the fold
+   cured it. The halved divider then rang in the chain: at full scale it
+   takes up to 24 uA of the 29 uA class-A output stage, channel A's output
+   swung 30 to 50 mV after its transfer kick, and the gain at typical fell
+   to 39.69. Feeding it would need about 1.43 mA in all, so it was dropped.
+2. The same with the original divider: 40.8, 36.4 and 50.3 uVrms.
+3. Input pairs of 240/0.5, fold sources and CM share at 0.2 to 0.25 V of
+   Vdsat, and a lower PMOS cascode gate for headroom at slow_cold: 39.7
+   (typical), 35.4 (slow_cold) and 48.5 uVrms (fast_hot). This is the
+   design now. Each DDA draws 506 uA, and the front end 1.36 mA at typical.
+
+At fast_hot the input-referred power splits into 715 uV^2 outside the DDA
+(plate, switches, sampler, summer and its reset), 341 from the divider,
+804 from the input pairs, 255 from the fold sources and 186 from the sinks.
+The row allows 1600 uV^2 in all, which leaves 544 for every DDA transistor,
+less than the input pairs give alone. Halving their noise needs about
+twice the tail current (near 2 mA for the front end, over the supply row),
+the loop bandwidth is held by settling (8.1 MHz at ss, 1.62 V, 125 C, the
+floor being 8), and a smaller divider needs the output-stage current of the
+first attempt. Even a noiseless summer would leave about 46 uVrms. The row
+stays pending with its best figure.
 
 **Settling missed at slow_cold, -40 C, because of a switch in the feedback
 path.** The first reading blamed the summer OTA: channel A's transfer switch
