@@ -4,8 +4,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/spin_sequencer.vvp
 
-.PHONY: all netlist sequencer chain test pytest signoff
-all: netlist sequencer
+.PHONY: all netlist sequencer layout chain test pytest signoff
+all: netlist sequencer layout
 
 netlist: $(NETLISTS)
 
@@ -20,6 +20,16 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $(notdir $<)
+	@test -s $@
+
+# Magic draws the DDA from its script and writes GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/dda.gds
+
+build/layout/dda.gds: layout/dda.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/dda.log 2>&1
 	@test -s $@
 
 # the step bench at typical and VOUT over its third spinning cycle

@@ -924,76 +924,3 @@ mult=1}
 C {lab_pin.sym} 4350 570 0 0 {name=l_R1N9_p sig_type=std_logic lab=rn8}
 C {lab_pin.sym} 4350 630 0 0 {name=l_R1N9_m sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 4330 600 0 0 {name=l_R1N9_b sig_type=std_logic lab=vss}
-T {Estimated wire loads} 0 800 0 0 0.3 0.3 {}
-C {capa.sym} 0 900 0 0 {name=CW1
-m=1
-value=5f}
-C {lab_pin.sym} 0 870 0 0 {name=l_CW1_p sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 0 930 0 0 {name=l_CW1_m sig_type=std_logic lab=vss}
-T {wire} 15 935 0 0 0.15 0.15 {}
-C {capa.sym} 200 900 0 0 {name=CW2
-m=1
-value=5f}
-C {lab_pin.sym} 200 870 0 0 {name=l_CW2_p sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 200 930 0 0 {name=l_CW2_m sig_type=std_logic lab=vss}
-T {wire} 215 935 0 0 0.15 0.15 {}
-C {capa.sym} 400 900 0 0 {name=CW3
-m=1
-value=4f}
-C {lab_pin.sym} 400 870 0 0 {name=l_CW3_p sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 400 930 0 0 {name=l_CW3_m sig_type=std_logic lab=vss}
-T {wire} 415 935 0 0 0.15 0.15 {}
-C {capa.sym} 600 900 0 0 {name=CW4
-m=1
-value=4f}
-C {lab_pin.sym} 600 870 0 0 {name=l_CW4_p sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 600 930 0 0 {name=l_CW4_m sig_type=std_logic lab=vss}
-T {wire} 615 935 0 0 0.15 0.15 {}
-C {capa.sym} 800 900 0 0 {name=CW5
-m=1
-value=15f}
-C {lab_pin.sym} 800 870 0 0 {name=l_CW5_p sig_type=std_logic lab=outp}
-C {lab_pin.sym} 800 930 0 0 {name=l_CW5_m sig_type=std_logic lab=vss}
-T {wire} 815 935 0 0 0.15 0.15 {}
-C {capa.sym} 1000 900 0 0 {name=CW6
-m=1
-value=15f}
-C {lab_pin.sym} 1000 870 0 0 {name=l_CW6_p sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1000 930 0 0 {name=l_CW6_m sig_type=std_logic lab=vss}
-T {wire} 1015 935 0 0 0.15 0.15 {}
-C {capa.sym} 1200 900 0 0 {name=CW7
-m=1
-value=3f}
-C {lab_pin.sym} 1200 870 0 0 {name=l_CW7_p sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 1200 930 0 0 {name=l_CW7_m sig_type=std_logic lab=vss}
-T {wire} 1215 935 0 0 0.15 0.15 {}
-C {capa.sym} 1400 900 0 0 {name=CW8
-m=1
-value=3f}
-C {lab_pin.sym} 1400 870 0 0 {name=l_CW8_p sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 1400 930 0 0 {name=l_CW8_m sig_type=std_logic lab=vss}
-T {wire} 1415 935 0 0 0.15 0.15 {}
-C {capa.sym} 1600 900 0 0 {name=CW9
-m=1
-value=5f}
-C {lab_pin.sym} 1600 870 0 0 {name=l_CW9_p sig_type=std_logic lab=tapp}
-C {lab_pin.sym} 1600 930 0 0 {name=l_CW9_m sig_type=std_logic lab=vss}
-T {wire} 1615 935 0 0 0.15 0.15 {}
-C {capa.sym} 1800 900 0 0 {name=CW10
-m=1
-value=5f}
-C {lab_pin.sym} 1800 870 0 0 {name=l_CW10_p sig_type=std_logic lab=tapn}
-C {lab_pin.sym} 1800 930 0 0 {name=l_CW10_m sig_type=std_logic lab=vss}
-T {wire} 1815 935 0 0 0.15 0.15 {}
-C {capa.sym} 2000 900 0 0 {name=CW11
-m=1
-value=5f}
-C {lab_pin.sym} 2000 870 0 0 {name=l_CW11_p sig_type=std_logic lab=cm}
-C {lab_pin.sym} 2000 930 0 0 {name=l_CW11_m sig_type=std_logic lab=vss}
-T {wire} 2015 935 0 0 0.15 0.15 {}
-C {capa.sym} 2200 900 0 0 {name=CW12
-m=1
-value=3f}
-C {lab_pin.sym} 2200 870 0 0 {name=l_CW12_p sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 2200 930 0 0 {name=l_CW12_m sig_type=std_logic lab=vss}
-T {wire} 2215 935 0 0 0.15 0.15 {}
