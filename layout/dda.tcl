@@ -47,10 +47,14 @@ proc via {layer x y} {
     r $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-proc place {kind name x y params} {
+proc place {kind name x y params {turn 0}} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$kind $name {*}$params
     select cell $name
+    if {$turn} {
+        rotate 90
+        select cell $name
+    }
     set b [box values]
     set cx [expr {($x - ([lindex $b 0] + [lindex $b 2]) / 2.0 / $::unit)}]
     set cy [expr {($y - ([lindex $b 1] + [lindex $b 3]) / 2.0 / $::unit)}]
@@ -159,14 +163,28 @@ proc res {name size x y a b} {
     place $model $name $x $y [list l $l guard 0]
     set head [expr {($l - 0.16) / 2.0 + 1.08}]
     if {$wr > 1} {
-        pin $a metal1 [expr {$x - 2.3}] [expr {$x + 2.3}] [expr {$y + $head}]
-        pin $b metal1 [expr {$x - 2.3}] [expr {$x + 2.3}] [expr {$y - $head}]
+        foreach net [list $a $b] hy [list [expr {$y + $head}] [expr {$y - $head}]] {
+            if {[dict exists $::lanes $net]} {
+                dict lappend ::links $net [list $x [expr {$hy + [dict get $::lanes $net]}]]
+            } else {
+                pin $net metal1 [expr {$x - 2.3}] [expr {$x + 2.3}] $hy
+            }
+        }
     } else {
         # narrow heads: the lower riser leaves from a stub beside the body
         pin $a metal1 $x $x [expr {$y + $head}]
         r metal1 [expr {$x - 0.2}] [expr {$y - $head - 0.2}] [expr {$x + 2.2}] [expr {$y - $head + 0.2}]
         pin $b metal1 [expr {$x + 1.2}] [expr {$x + 2.0}] [expr {$y - $head}]
     }
+}
+
+# Poly resistor lying on its side, terminal a on the left
+proc res_flat {name size x y a b} {
+    lassign $::size($size) model wr l
+    place $model $name $x $y [list l $l guard 0] 1
+    set head [expr {($l - 0.16) / 2.0 + 1.08}]
+    pin $a metal1 [expr {$x - $head - 0.6}] [expr {$x - $head + 0.6}] $y
+    pin $b metal1 [expr {$x + $head - 0.6}] [expr {$x + $head + 0.6}] $y
 }
 
 # MIM capacitor, top plate led out to the left on metal4
@@ -196,7 +214,6 @@ set unit [expr {[lindex [box values] 2] / 1.0}]
 # NMOS and resistor rows below
 set nets [list {*}$ports tail1 tail2 foldp foldn o1p o1n sinkp sinkn op_c on_c \
     zp zn vbn vbnc vbpr vbpx vbpc vbcm vbcmd vbcmx cms1 cms2]
-for {set k 1} {$k < $r1_units} {incr k} { lappend nets rp$k rn$k }
 set pitch 0.8
 set track_y0 0.8
 set k 0
@@ -279,6 +296,14 @@ for {set k 1} {$k <= 5} {incr k} { lappend order P$k; if {$k < 5} { lappend orde
 lappend order R2P R2N
 for {set k 5} {$k <= $r1_units} {incr k} { if {$k > 5} { lappend order P$k }; lappend order N$k }
 lappend order dummy
+# Inner nodes of the two chains join on metal2 lanes across the heads, the
+# P lane above the N lane, so each unit is turned over from the one before
+set lanes {}
+set links {}
+for {set k 1} {$k < $r1_units} {incr k} {
+    dict set lanes rp$k 0.65
+    dict set lanes rn$k -0.65
+}
 set x 4
 set dummies 0
 foreach item $order {
@@ -290,31 +315,24 @@ foreach item $order {
             set k [string range $item 1 end]
             set a [expr {$k == 1 ? "outp" : "rp[expr {$k - 1}]"}]
             set b [expr {$k == $r1_units ? "tapp" : "rp$k"}]
-            res R1P$k rdiv $x $ry $a $b
+            if {$k % 2} { res R1P$k rdiv $x $ry $a $b } else { res R1P$k rdiv $x $ry $b $a }
         }
         N* {
             set k [string range $item 1 end]
             set a [expr {$k == 1 ? "outn" : "rn[expr {$k - 1}]"}]
             set b [expr {$k == $r1_units ? "tapn" : "rn$k"}]
-            res R1N$k rdiv $x $ry $a $b
+            if {$k % 2} { res R1N$k rdiv $x $ry $a $b } else { res R1N$k rdiv $x $ry $b $a }
         }
     }
     set x [expr {$x + $wr + 1.8}]
 }
-set div_end $x
-lassign $size(rzero) model wr l
-set zy [expr {$nrow_bottom - 1.5 - ($l - 0.16) / 2.0 - 2.2}]
-set x [expr {$x + 2}]
-res RZP rzero $x $zy o1p zp
-set x [expr {$x + $wr + 1.8}]
-res RZN rzero $x $zy o1n zn
-set x [expr {$x + $wr / 2.0 + 3}]
-foreach {name sz a b} {RBN rbn vbnc vbn RBP rbp vbpx vbpc RDEG rdeg cms1 cms2} {
-    lassign $size($sz) model wr l
-    res $name $sz $x [expr {$nrow_bottom - 1.5 - ($l - 0.16) / 2.0 - 2.2}] $a $b
-    set x [expr {$x + 4}]
+foreach {net ends} $links {
+    lassign [lindex $ends 0] xa ya
+    lassign [lindex $ends 1] xb
+    via via1 $xa $ya
+    via via1 $xb $ya
+    r metal2 [expr {min($xa, $xb) - 0.2}] [expr {$ya - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$ya + 0.2}]
 }
-set bottom [expr {$zy - ($l - 0.16) / 2.0 - 3}]
 
 # PMOS row next to the channel: fold sources, CM share and cascodes,
 # mirrored about the middle
@@ -328,6 +346,7 @@ set x [mos MPCN cmshr [expr {$x + 2}] $y vbcm vdd foldn]
 set x [mos MPFN foldp [expr {$x + 2}] $y vbpr vdd foldn]
 ring n 1 [expr {$y - 4 - 1.5}] [expr {$x + 1}] [expr {$y + 4 + 2}] vdd -1
 set prow_top [expr {$y + 4 + 4}]
+set prow_end $x
 
 # PMOS row: output stage, bias diodes and CM amplifier loads
 set y [expr {$prow_top + 3 + 4.5}]
@@ -345,6 +364,21 @@ set x [mos MPOCN outcas [expr {$x + 2}] $y vbpc on_c outn]
 set x [mos MPON outld [expr {$x + 2}] $y ib vdd on_c]
 ring n 1 [expr {$y - 4 - 1.5}] [expr {$x + 1}] [expr {$y + 4 + 2}] vdd -1
 set top [expr {$y + 4 + 4}]
+set prow_end [expr {max($x, $prow_end)}]
+
+# Bias, degeneration and zero resistors on their sides, right of the PMOS rows
+# centred one above another, each 1.5 um right of the one below, so that
+# no two heads line up
+set x [expr {$prow_end + 6 + [lindex $size(rzero) 2] / 2.0 + 2.2}]
+set y [expr {$channel_top + 3}]
+foreach {name sz a b} {RBN rbn vbnc vbn RBP rbp vbpx vbpc RDEG rdeg cms1 cms2 \
+                      RZN rzero o1n zn RZP rzero o1p zp} {
+    lassign $size($sz) model wr l
+    set y [expr {$y + $wr / 2.0}]
+    res_flat $name $sz $x $y $a $b
+    set y [expr {$y + $wr / 2.0 + 2.6}]
+    set x [expr {$x + 1.5}]
+}
 
 # MIM capacitors above, the Miller pair in the middle
 set cy [expr {$top + 2 + 12}]
@@ -386,7 +420,11 @@ foreach item [lsort -real -index 0 $order] {
         if {$found ne ""} break
     }
     if {$found eq ""} {
-        foreach b $blocked { lassign $b a c d e owner; if {$a < $x2 + 0.5 && $d > $x1 - 0.5} { puts "BLOCK $b" } }
+        # name what stands in the way before giving up
+        foreach b $blocked {
+            lassign $b a c d e owner
+            if {$a < $x2 + 0.5 && $d > $x1 - 0.5} { puts "in the way: $b" }
+        }
         error "no room for a riser of $net at $x1..$x2, $y"
     }
     set x $found
