@@ -121,6 +121,16 @@ proc mos_row {prefix size x0 y segments gap sdbus gatebus} {
     return [expr {$x - $gap - $span / 2.0 + 0.2}]
 }
 
+# Half the tallest finger among some sizes
+proc half_height {args} {
+    set most 0
+    foreach name $args {
+        lassign $::size($name) model wt l nf
+        set most [expr {max($most, double($wt) / $nf / 2.0)}]
+    }
+    return $most
+}
+
 # One device as a row of one segment
 proc mos {name size x0 y gate source drain} {
     lassign $::size($size) model wt l nf
@@ -227,6 +237,7 @@ set channel_top [expr {$track_y0 + $k * $pitch + 0.4}]
 # shorted dummies at both ends, on buses shared across the row
 lassign $size(input) model wt l nf
 set w [expr {double($wt) / $nf}]
+if {$nf % 4} { error "input pair nf = $nf does not split into four segments" }
 set seg_nf [expr {$nf / 4}]
 set device(A) {inp tail1 foldp}
 set device(B) {inn tail1 foldn}
@@ -250,6 +261,7 @@ set input_bottom [expr {$row_y - $h - 4}]
 # Tails: two rows, ABBA over BAAB
 lassign $size(tail) model wt l nf
 set w [expr {double($wt) / $nf}]
+if {$nf % 4} { error "tail nf = $nf does not split into four segments" }
 set seg_nf [expr {$nf / 4}]
 set h [expr {$w / 2.0}]
 set sdbus [dict create vss [expr {$h - 0.45}] tail1 0 tail2 [expr {-$h + 0.45}]]
@@ -266,8 +278,8 @@ ring p [expr {$tail_x - 1}] [expr {$y2 - $h - 1}] [expr {$end + 1}] [expr {$y1 +
 set tail_bottom [expr {$y2 - $h - 3}]
 
 # NMOS row: cascodes, sinks, drivers, bias and CM amplifier
-set biggest 12.0
-set y [expr {$tail_bottom - 1.5 - $biggest / 2.0 - 1.5}]
+set h [half_height casn sink outdrv ndiode nsink cmtail cmin]
+set y [expr {$tail_bottom - 3 - $h}]
 set x 2
 set x [mos MKNP casn $x $y vbnc sinkp o1p]
 set x [mos MSP sink [expr {$x + 2}] $y vbn vss sinkp]
@@ -282,8 +294,8 @@ set x [mos MNB3 nsink [expr {$x + 2}] $y vbn vss vbpc]
 set x [mos MNON outdrv [expr {$x + 2}] $y o1n vss outn]
 set x [mos MSN sink [expr {$x + 2}] $y vbn vss sinkn]
 set x [mos MKNN casn [expr {$x + 2}] $y vbnc sinkn o1n]
-ring p 1 [expr {$y - $biggest / 2.0 - 1.5}] [expr {$x + 1}] [expr {$y + $biggest / 2.0 + 1.5}] vss 1
-set nrow_bottom [expr {$y - $biggest / 2.0 - 4}]
+ring p 1 [expr {$y - $h - 1.5}] [expr {$x + 1}] [expr {$y + $h + 1.5}] vss 1
+set nrow_bottom [expr {$y - $h - 4}]
 set width [expr {$x + 2}]
 
 # Resistors: the divider interdigitated P and N with dummies at both ends,
@@ -292,9 +304,10 @@ lassign $size(rdiv) model wr l
 set rh [expr {($l - 0.16) / 2.0 + 2.2}]
 set ry [expr {$nrow_bottom - 1.5 - $rh}]
 set order {dummy}
-for {set k 1} {$k <= 5} {incr k} { lappend order P$k; if {$k < 5} { lappend order N$k } }
+set middle [expr {($r1_units + 1) / 2}]
+for {set k 1} {$k <= $middle} {incr k} { lappend order P$k; if {$k < $middle} { lappend order N$k } }
 lappend order R2P R2N
-for {set k 5} {$k <= $r1_units} {incr k} { if {$k > 5} { lappend order P$k }; lappend order N$k }
+for {set k $middle} {$k <= $r1_units} {incr k} { if {$k > $middle} { lappend order P$k }; lappend order N$k }
 lappend order dummy
 # Inner nodes of the two chains join on metal2 lanes across the heads, the
 # P lane above the N lane, so each unit is turned over from the one before
@@ -336,7 +349,8 @@ foreach {net ends} $links {
 
 # PMOS row next to the channel: fold sources, CM share and cascodes,
 # mirrored about the middle
-set y [expr {$channel_top + 4 + 4.5}]
+set h [half_height foldp cmshr casp]
+set y [expr {$channel_top + 4 + $h + 0.5}]
 set x 2
 set x [mos MPFP foldp $x $y vbpr vdd foldp]
 set x [mos MPCP cmshr [expr {$x + 2}] $y vbcm vdd foldp]
@@ -344,12 +358,13 @@ set x [mos MKPP casp [expr {$x + 2}] $y vbpc foldp o1p]
 set x [mos MKPN casp [expr {$x + 4}] $y vbpc foldn o1n]
 set x [mos MPCN cmshr [expr {$x + 2}] $y vbcm vdd foldn]
 set x [mos MPFN foldp [expr {$x + 2}] $y vbpr vdd foldn]
-ring n 1 [expr {$y - 4 - 1.5}] [expr {$x + 1}] [expr {$y + 4 + 2}] vdd -1
-set prow_top [expr {$y + 4 + 4}]
+ring n 1 [expr {$y - $h - 1.5}] [expr {$x + 1}] [expr {$y + $h + 2}] vdd -1
+set prow_top [expr {$y + $h + 4}]
 set prow_end $x
 
 # PMOS row: output stage, bias diodes and CM amplifier loads
-set y [expr {$prow_top + 3 + 4.5}]
+set h [half_height outld outcas pdiode pbias cmdio cmcas]
+set y [expr {$prow_top + 3 + $h + 0.5}]
 set x 2
 set x [mos MPOP outld $x $y ib vdd op_c]
 set x [mos MPOCP outcas [expr {$x + 2}] $y vbpc op_c outp]
@@ -362,8 +377,8 @@ set x [mos MPD1C cmcas [expr {$x + 2}] $y vbpc vbcmd vbcm]
 set x [mos MPD2 cmdio [expr {$x + 2}] $y vbcmx vdd vbcmx]
 set x [mos MPOCN outcas [expr {$x + 2}] $y vbpc on_c outn]
 set x [mos MPON outld [expr {$x + 2}] $y ib vdd on_c]
-ring n 1 [expr {$y - 4 - 1.5}] [expr {$x + 1}] [expr {$y + 4 + 2}] vdd -1
-set top [expr {$y + 4 + 4}]
+ring n 1 [expr {$y - $h - 1.5}] [expr {$x + 1}] [expr {$y + $h + 2}] vdd -1
+set top [expr {$y + $h + 4}]
 set prow_end [expr {max($x, $prow_end)}]
 
 # Bias, degeneration and zero resistors on their sides, right of the PMOS rows
