@@ -38,13 +38,13 @@ set ports {inp inn fbp fbn tapp tapn cm cmfb outp outn vcm ib vdd vss}
 # Drawing helpers (um)
 proc on_grid {v} { return [expr {round($v * 200) / 200.0}] }
 
-proc r {layer x1 y1 x2 y2} {
+proc rect {layer x1 y1 x2 y2} {
     box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     paint $layer
 }
 
 proc via {layer x y} {
-    r $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 proc place {kind name x y params {turn 0}} {
@@ -73,20 +73,19 @@ set blocked {}
 # Row of MOS segments on shared metal2 buses. Each segment is {gate source
 # drain}. Source and drain buses run inside the diffusion at the given
 # offsets, gate buses outside it, above (positive) or below (negative).
-proc mos_row {prefix size x0 y segments gap sdbus gatebus} {
+proc mos_row {prefix size fingers x0 y segments gap sdbus gatebus} {
     lassign $::size($size) model wt l nf
-    set nseg_nf [dict get $gatebus _nf]
     set w [expr {double($wt) / $nf}]
-    set p [expr {$l + 0.29}]
-    set span [expr {$nseg_nf * $p}]
+    set pitch [expr {$l + 0.29}]
+    set span [expr {$fingers * $pitch}]
     set x [expr {$x0 + $span / 2.0 + 0.2}]
     set ends {}
     set k 0
-    foreach seg $segments {
-        lassign $seg gate source drain
-        place $model $prefix$k $x $y [list w $w l $l nf $nseg_nf guard 0]
-        for {set i 0} {$i <= $nseg_nf} {incr i} {
-            set cx [expr {$x + ($i - $nseg_nf / 2.0) * $p}]
+    foreach segment $segments {
+        lassign $segment gate source drain
+        place $model $prefix$k $x $y [list w $w l $l nf $fingers guard 0]
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set cx [expr {$x + ($i - $fingers / 2.0) * $pitch}]
             set net [expr {$i % 2 ? $drain : $source}]
             set by [expr {$y + [dict get $sdbus $net]}]
             via via1 $cx $by
@@ -98,8 +97,8 @@ proc mos_row {prefix size x0 y segments gap sdbus gatebus} {
         set gx1 [expr {$x - $span / 2.0 + 0.145}]
         set gx2 [expr {$x + $span / 2.0 - 0.145}]
         set pad [expr {$w / 2.0 + 0.205}]
-        r metal1 $gx1 [expr {$y + $sign * $pad}] $gx2 [expr {$y + $sign * ($pad + 0.2)}]
-        r metal1 [expr {$x - 0.2}] [expr {$y + $sign * $pad}] [expr {$x + 0.2}] [expr {$y + $gy}]
+        rect metal1 $gx1 [expr {$y + $sign * $pad}] $gx2 [expr {$y + $sign * ($pad + 0.2)}]
+        rect metal1 [expr {$x - 0.2}] [expr {$y + $sign * $pad}] [expr {$x + 0.2}] [expr {$y + $gy}]
         via via1 $x [expr {$y + $gy}]
         dict lappend ends g:$gate $x
         set x [expr {$x + $span + $gap}]
@@ -115,7 +114,7 @@ proc mos_row {prefix size x0 y segments gap sdbus gatebus} {
         } else {
             set by [expr {$y + [dict get $sdbus $net]}]
         }
-        r metal2 $x1 [expr {$by - 0.2}] $x2 [expr {$by + 0.2}]
+        rect metal2 $x1 [expr {$by - 0.2}] $x2 [expr {$by + 0.2}]
         pin $net metal2 [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $by
     }
     return [expr {$x - $gap - $span / 2.0 + 0.2}]
@@ -136,39 +135,39 @@ proc mos {name size x0 y gate source drain} {
     lassign $::size($size) model wt l nf
     set w [expr {double($wt) / $nf}]
     set off [expr {$w / 2.0 - 0.45}]
-    return [mos_row $name $size $x0 $y [list [list $gate $source $drain]] 0 \
+    return [mos_row $name $size $nf $x0 $y [list [list $gate $source $drain]] 0 \
         [dict create $source $off $drain [expr {-$off}]] \
-        [dict create $gate [expr {$w / 2.0 + 0.9}] _nf $nf]]
+        [dict create $gate [expr {$w / 2.0 + 0.9}]]]
 }
 
 # Tap ring outside a box, with its metal1 pin on the side facing the channel
 proc ring {kind x1 y1 x2 y2 net side} {
-    set t 0.5
+    set width 0.5
     set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
     set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
-    set ox1 [expr {$x1 - $t}]
-    set oy1 [expr {$y1 - $t}]
-    set ox2 [expr {$x2 + $t}]
-    set oy2 [expr {$y2 + $t}]
+    set ox1 [expr {$x1 - $width}]
+    set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]
+    set oy2 [expr {$y2 + $width}]
     foreach {a b c d} [list $ox1 $oy1 $ox2 $y1  $ox1 $y2 $ox2 $oy2 \
                             $ox1 $oy1 $x1 $oy2  $x2 $oy1 $ox2 $oy2] {
-        r $diff $a $b $c $d
-        r locali $a $b $c $d
-        r metal1 $a $b $c $d
+        rect $diff $a $b $c $d
+        rect locali $a $b $c $d
+        rect metal1 $a $b $c $d
     }
-    set m 0.165
+    set inset 0.165
     foreach {a b c d} [list $ox1 $oy1 $ox2 $y1  $ox1 $y2 $ox2 $oy2 \
                             $ox1 $y1 $x1 $y2  $x2 $y1 $ox2 $y2] {
-        r $cont [expr {$a + $m}] [expr {$b + $m}] [expr {$c - $m}] [expr {$d - $m}]
-        r mcon [expr {$a + $m}] [expr {$b + $m}] [expr {$c - $m}] [expr {$d - $m}]
+        rect $cont [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
+        rect mcon [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
     }
-    if {$kind eq "n"} { r nwell [expr {$ox1 - 0.4}] [expr {$oy1 - 0.4}] [expr {$ox2 + 0.4}] [expr {$oy2 + 0.4}] }
-    set py [expr {$side > 0 ? $y2 + $t / 2.0 : $y1 - $t / 2.0}]
+    if {$kind eq "n"} { rect nwell [expr {$ox1 - 0.4}] [expr {$oy1 - 0.4}] [expr {$ox2 + 0.4}] [expr {$oy2 + 0.4}] }
+    set py [expr {$side > 0 ? $y2 + $width / 2.0 : $y1 - $width / 2.0}]
     pin $net metal1 [expr {$x1 + 1}] [expr {$x2 - 1}] $py
 }
 
 # Poly resistor, terminal a on top and b below
-proc res {name size x y a b} {
+proc resistor {name size x y a b} {
     lassign $::size($size) model wr l
     place $model $name $x $y [list l $l guard 0]
     set head [expr {($l - 0.16) / 2.0 + 1.08}]
@@ -183,13 +182,13 @@ proc res {name size x y a b} {
     } else {
         # narrow heads: the lower riser leaves from a stub beside the body
         pin $a metal1 $x $x [expr {$y + $head}]
-        r metal1 [expr {$x - 0.2}] [expr {$y - $head - 0.2}] [expr {$x + 2.2}] [expr {$y - $head + 0.2}]
+        rect metal1 [expr {$x - 0.2}] [expr {$y - $head - 0.2}] [expr {$x + 2.2}] [expr {$y - $head + 0.2}]
         pin $b metal1 [expr {$x + 1.2}] [expr {$x + 2.0}] [expr {$y - $head}]
     }
 }
 
 # Poly resistor lying on its side, terminal a on the left
-proc res_flat {name size x y a b} {
+proc resistor_flat {name size x y a b} {
     lassign $::size($size) model wr l
     place $model $name $x $y [list l $l guard 0] 1
     set head [expr {($l - 0.16) / 2.0 + 1.08}]
@@ -204,11 +203,11 @@ proc mim {name size x y top bottom} {
     set hw [expr {$w / 2.0 + 0.93}]
     set hh [expr {$l / 2.0 + 0.2}]
     set x1 [expr {$x - $hw}]
-    r metal4 [expr {$x1 - 2.2}] [expr {$y - 0.5}] [expr {$x1 + 1.2}] [expr {$y + 0.5}]
+    rect metal4 [expr {$x1 - 2.2}] [expr {$y - 0.5}] [expr {$x1 + 1.2}] [expr {$y + 0.5}]
     via via3 [expr {$x1 - 1.8}] $y
     pin $top metal3 [expr {$x1 - 1.8}] [expr {$x1 - 1.8}] $y
     set y1 [expr {$y - $hh}]
-    r metal3 [expr {$x1 + 1.5}] [expr {$y1 - 0.8}] [expr {$x + $hw - 1.5}] $y1
+    rect metal3 [expr {$x1 + 1.5}] [expr {$y1 - 0.8}] [expr {$x + $hw - 1.5}] $y1
     pin $bottom metal3 [expr {$x1 + 1.7}] [expr {$x + $hw - 1.7}] [expr {$y1 - 0.6}]
     # other metal3 keeps 1.2 um from the bottom plate
     lappend ::blocked [list [expr {$x1 - 1.2}] [expr {$y1 - 2.0}] [expr {$x + $hw + 1.2}] [expr {$y + $hh + 1.2}] $bottom]
@@ -238,7 +237,7 @@ set channel_top [expr {$track_y0 + $k * $pitch + 0.4}]
 lassign $size(input) model wt l nf
 set w [expr {double($wt) / $nf}]
 if {$nf % 4} { error "input pair nf = $nf does not split into four segments" }
-set seg_nf [expr {$nf / 4}]
+set segment_fingers [expr {$nf / 4}]
 set device(A) {inp tail1 foldp}
 set device(B) {inn tail1 foldn}
 set device(C) {fbp tail2 foldn}
@@ -250,11 +249,11 @@ set h [expr {$w / 2.0}]
 set step [expr {($w - 0.9) / 4.0}]
 set sdbus [dict create tail1 [expr {$h - 0.45}] foldp [expr {$h - 0.45 - $step}] \
     vss 0 foldn [expr {-$h + 0.45 + $step}] tail2 [expr {-$h + 0.45}]]
-set gatebus [dict create _nf $seg_nf inp [expr {$h + 0.9}] inn [expr {$h + 1.7}] \
+set gatebus [dict create inp [expr {$h + 0.9}] inn [expr {$h + 1.7}] \
     vss [expr {$h + 2.5}] fbp [expr {-$h - 0.9}] fbn [expr {-$h - 1.7}]]
 set row_y [expr {-6 - $h - 2.5}]
 set row_x 20
-set end [mos_row MI input $row_x $row_y $segments 1.0 $sdbus $gatebus]
+set end [mos_row MI input $segment_fingers $row_x $row_y $segments 1.0 $sdbus $gatebus]
 ring p [expr {$row_x - 1}] [expr {$row_y - $h - 2.3}] [expr {$end + 1}] [expr {$row_y + $h + 2.9}] vss 1
 set input_bottom [expr {$row_y - $h - 4}]
 
@@ -262,18 +261,18 @@ set input_bottom [expr {$row_y - $h - 4}]
 lassign $size(tail) model wt l nf
 set w [expr {double($wt) / $nf}]
 if {$nf % 4} { error "tail nf = $nf does not split into four segments" }
-set seg_nf [expr {$nf / 4}]
+set segment_fingers [expr {$nf / 4}]
 set h [expr {$w / 2.0}]
 set sdbus [dict create vss [expr {$h - 0.45}] tail1 0 tail2 [expr {-$h + 0.45}]]
-set gatebus [dict create _nf $seg_nf vbn [expr {$h + 0.9}]]
+set gatebus [dict create vbn [expr {$h + 0.9}]]
 set t1 {vbn vss tail1}
 set t2 {vbn vss tail2}
 set tail_x 10
 set tail_top [expr {$input_bottom - 2}]
 set y1 [expr {$tail_top - $h - 1.5}]
-set end [mos_row MTA tail $tail_x $y1 [list $t1 $t2 $t2 $t1] 1.5 $sdbus $gatebus]
+set end [mos_row MTA tail $segment_fingers $tail_x $y1 [list $t1 $t2 $t2 $t1] 1.5 $sdbus $gatebus]
 set y2 [expr {$y1 - $w - 3.5}]
-mos_row MTB tail $tail_x $y2 [list $t2 $t1 $t1 $t2] 1.5 $sdbus $gatebus
+mos_row MTB tail $segment_fingers $tail_x $y2 [list $t2 $t1 $t1 $t2] 1.5 $sdbus $gatebus
 ring p [expr {$tail_x - 1}] [expr {$y2 - $h - 1}] [expr {$end + 1}] [expr {$y1 + $h + 1.5}] vss 1
 set tail_bottom [expr {$y2 - $h - 3}]
 
@@ -321,20 +320,20 @@ set x 4
 set dummies 0
 foreach item $order {
     switch -glob $item {
-        dummy { res RDUM$dummies rdiv $x $ry vss vss; incr dummies }
-        R2P   { res R2P rdiv $x $ry tapp cm }
-        R2N   { res R2N rdiv $x $ry cm tapn }
+        dummy { resistor RDUM$dummies rdiv $x $ry vss vss; incr dummies }
+        R2P   { resistor R2P rdiv $x $ry tapp cm }
+        R2N   { resistor R2N rdiv $x $ry cm tapn }
         P* {
             set k [string range $item 1 end]
             set a [expr {$k == 1 ? "outp" : "rp[expr {$k - 1}]"}]
             set b [expr {$k == $r1_units ? "tapp" : "rp$k"}]
-            if {$k % 2} { res R1P$k rdiv $x $ry $a $b } else { res R1P$k rdiv $x $ry $b $a }
+            if {$k % 2} { resistor R1P$k rdiv $x $ry $a $b } else { resistor R1P$k rdiv $x $ry $b $a }
         }
         N* {
             set k [string range $item 1 end]
             set a [expr {$k == 1 ? "outn" : "rn[expr {$k - 1}]"}]
             set b [expr {$k == $r1_units ? "tapn" : "rn$k"}]
-            if {$k % 2} { res R1N$k rdiv $x $ry $a $b } else { res R1N$k rdiv $x $ry $b $a }
+            if {$k % 2} { resistor R1N$k rdiv $x $ry $a $b } else { resistor R1N$k rdiv $x $ry $b $a }
         }
     }
     set x [expr {$x + $wr + 1.8}]
@@ -344,7 +343,7 @@ foreach {net ends} $links {
     lassign [lindex $ends 1] xb
     via via1 $xa $ya
     via via1 $xb $ya
-    r metal2 [expr {min($xa, $xb) - 0.2}] [expr {$ya - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$ya + 0.2}]
+    rect metal2 [expr {min($xa, $xb) - 0.2}] [expr {$ya - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$ya + 0.2}]
 }
 
 # PMOS row next to the channel: fold sources, CM share and cascodes,
@@ -390,7 +389,7 @@ foreach {name sz a b} {RBN rbn vbnc vbn RBP rbp vbpx vbpc RDEG rdeg cms1 cms2 \
                       RZN rzero o1n zn RZP rzero o1p zp} {
     lassign $size($sz) model wr l
     set y [expr {$y + $wr / 2.0}]
-    res_flat $name $sz $x $y $a $b
+    resistor_flat $name $sz $x $y $a $b
     set y [expr {$y + $wr / 2.0 + 2.6}]
     set x [expr {$x + 1.5}]
 }
@@ -445,7 +444,7 @@ foreach item [lsort -real -index 0 $order] {
     set x $found
     if {$layer eq "metal1"} { via via1 $x $y }
     if {$layer ne "metal3"} { via via2 $x $y }
-    r metal3 [expr {$x - 0.2}] $lo [expr {$x + 0.2}] $hi
+    rect metal3 [expr {$x - 0.2}] $lo [expr {$x + 0.2}] $hi
     via via3 $x $ty
     lappend blocked [list [expr {$x - 0.2}] $lo [expr {$x + 0.2}] $hi $net]
     dict lappend reach $net $x
@@ -454,7 +453,7 @@ foreach {net xs} $reach {
     set xs [lsort -real $xs]
     set x1 [expr {[lindex $xs 0] - 0.2}]
     set x2 [expr {max([lindex $xs end] + 0.2, $x1 + 0.8)}]
-    r metal4 $x1 [expr {$track($net) - 0.2}] $x2 [expr {$track($net) + 0.2}]
+    rect metal4 $x1 [expr {$track($net) - 0.2}] $x2 [expr {$track($net) + 0.2}]
 }
 
 # Port labels on the tracks
