@@ -265,14 +265,14 @@ set segment_fingers [expr {$nf / 4}]
 set h [expr {$w / 2.0}]
 set sdbus [dict create vss [expr {$h - 0.45}] tail1 0 tail2 [expr {-$h + 0.45}]]
 set gatebus [dict create vbn [expr {$h + 0.9}]]
-set t1 {vbn vss tail1}
-set t2 {vbn vss tail2}
+set tail1_unit {vbn vss tail1}
+set tail2_unit {vbn vss tail2}
 set tail_x 10
 set tail_top [expr {$input_bottom - 2}]
 set y1 [expr {$tail_top - $h - 1.5}]
-set end [mos_row MTA tail $segment_fingers $tail_x $y1 [list $t1 $t2 $t2 $t1] 1.5 $sdbus $gatebus]
+set end [mos_row MTA tail $segment_fingers $tail_x $y1 [list $tail1_unit $tail2_unit $tail2_unit $tail1_unit] 1.5 $sdbus $gatebus]
 set y2 [expr {$y1 - $w - 3.5}]
-mos_row MTB tail $segment_fingers $tail_x $y2 [list $t2 $t1 $t1 $t2] 1.5 $sdbus $gatebus
+mos_row MTB tail $segment_fingers $tail_x $y2 [list $tail2_unit $tail1_unit $tail1_unit $tail2_unit] 1.5 $sdbus $gatebus
 ring p [expr {$tail_x - 1}] [expr {$y2 - $h - 1}] [expr {$end + 1}] [expr {$y1 + $h + 1.5}] vss 1
 set tail_bottom [expr {$y2 - $h - 3}]
 
@@ -295,13 +295,11 @@ set x [mos MSN sink [expr {$x + 2}] $y vbn vss sinkn]
 set x [mos MKNN casn [expr {$x + 2}] $y vbnc sinkn o1n]
 ring p 1 [expr {$y - $h - 1.5}] [expr {$x + 1}] [expr {$y + $h + 1.5}] vss 1
 set nrow_bottom [expr {$y - $h - 4}]
-set width [expr {$x + 2}]
 
 # Resistors: the divider interdigitated P and N with dummies at both ends,
 # then the bias, degeneration and zero resistors
 lassign $size(rdiv) model wr l
-set rh [expr {($l - 0.16) / 2.0 + 2.2}]
-set ry [expr {$nrow_bottom - 1.5 - $rh}]
+set divider_y [expr {$nrow_bottom - 1.5 - ($l - 0.16) / 2.0 - 2.2}]
 set order {dummy}
 set middle [expr {($r1_units + 1) / 2}]
 for {set k 1} {$k <= $middle} {incr k} { lappend order P$k; if {$k < $middle} { lappend order N$k } }
@@ -320,20 +318,20 @@ set x 4
 set dummies 0
 foreach item $order {
     switch -glob $item {
-        dummy { resistor RDUM$dummies rdiv $x $ry vss vss; incr dummies }
-        R2P   { resistor R2P rdiv $x $ry tapp cm }
-        R2N   { resistor R2N rdiv $x $ry cm tapn }
+        dummy { resistor RDUM$dummies rdiv $x $divider_y vss vss; incr dummies }
+        R2P   { resistor R2P rdiv $x $divider_y tapp cm }
+        R2N   { resistor R2N rdiv $x $divider_y cm tapn }
         P* {
             set k [string range $item 1 end]
             set a [expr {$k == 1 ? "outp" : "rp[expr {$k - 1}]"}]
             set b [expr {$k == $r1_units ? "tapp" : "rp$k"}]
-            if {$k % 2} { resistor R1P$k rdiv $x $ry $a $b } else { resistor R1P$k rdiv $x $ry $b $a }
+            if {$k % 2} { resistor R1P$k rdiv $x $divider_y $a $b } else { resistor R1P$k rdiv $x $divider_y $b $a }
         }
         N* {
             set k [string range $item 1 end]
             set a [expr {$k == 1 ? "outn" : "rn[expr {$k - 1}]"}]
             set b [expr {$k == $r1_units ? "tapn" : "rn$k"}]
-            if {$k % 2} { resistor R1N$k rdiv $x $ry $a $b } else { resistor R1N$k rdiv $x $ry $b $a }
+            if {$k % 2} { resistor R1N$k rdiv $x $divider_y $a $b } else { resistor R1N$k rdiv $x $divider_y $b $a }
         }
     }
     set x [expr {$x + $wr + 1.8}]
@@ -380,9 +378,8 @@ ring n 1 [expr {$y - $h - 1.5}] [expr {$x + 1}] [expr {$y + $h + 2}] vdd -1
 set top [expr {$y + $h + 4}]
 set prow_end [expr {max($x, $prow_end)}]
 
-# Bias, degeneration and zero resistors on their sides, right of the PMOS rows
-# centred one above another, each 1.5 um right of the one below, so that
-# no two heads line up
+# Bias, degeneration and zero resistors on their sides right of the PMOS
+# rows, each 1.5 um right of the one below so that no two heads line up
 set x [expr {$prow_end + 6 + [lindex $size(rzero) 2] / 2.0 + 2.2}]
 set y [expr {$channel_top + 3}]
 foreach {name sz a b} {RBN rbn vbnc vbn RBP rbp vbpx vbpc RDEG rdeg cms1 cms2 \
@@ -393,14 +390,15 @@ foreach {name sz a b} {RBN rbn vbnc vbn RBP rbp vbpx vbpc RDEG rdeg cms1 cms2 \
     set y [expr {$y + $wr / 2.0 + 2.6}]
     set x [expr {$x + 1.5}]
 }
+set top [expr {max($top, $y)}]
 
 # MIM capacitors above, the Miller pair in the middle
-set cy [expr {$top + 2 + 12}]
+set cy [expr {$top + 2.5 + max([lindex $size(cmill) 2], [lindex $size(cbias) 2]) / 2.0}]
 set x 16
-foreach {name sz t b} {CDP cbias vdd ib CDPC cbias vdd vbpc CCP cmill outp zp \
+foreach {name sz top_net bottom_net} {CDP cbias vdd ib CDPC cbias vdd vbpc CCP cmill outp zp \
                       CCN cmill outn zn CDPR cbias vdd vbpr CDEG cdeg cms1 cms2} {
     lassign $size($sz) model w l
-    mim $name $sz [expr {$x + $w / 2.0 + 1}] $cy $t $b
+    mim $name $sz [expr {$x + $w / 2.0 + 1}] $cy $top_net $bottom_net
     set x [expr {$x + $w + 6}]
 }
 
