@@ -2,13 +2,13 @@
 
 # Sizes (W and L in um, nf as in xschem/dda.sch)
 proc size {name model w l nf} { set ::size($name) [list $model $w $l $nf] }
-size input  nfet_01v8_lvt 80  0.5 16 ;# M1 to M4, lvt for headroom at 0.81 V, gm/Id near 20
-size tail   nfet_01v8     288 4   24 ;# MT1 MT2, 12 units at 120 uA
-size foldp  pfet_01v8     96  1   24 ;# MPFP MPFN, fixed share of the fold current
-size cmshr  pfet_01v8     42  0.5 7  ;# MPCP MPCN, CM share, short for a fast mirror
+size input  nfet_01v8_lvt 160 0.5 32 ;# M1 to M4, lvt for headroom at 0.81 V, gm/Id near 22 for noise
+size tail   nfet_01v8     384 4   32 ;# MT1 MT2, 16 units at 160 uA
+size foldp  pfet_01v8     108 1   27 ;# MPFP MPFN, fixed share, about half the fold
+size cmshr  pfet_01v8     54  0.5 9  ;# MPCP MPCN, CM share, short for a fast mirror
 size casp   pfet_01v8     96  1   12 ;# MKPP MKPN, long for output resistance
-size casn   nfet_01v8     12  0.5 2  ;# MKNP MKNN, NMOS cascode at 30 uA
-size sink   nfet_01v8     72  4   6  ;# MSP MSN, branch sink, 3 units
+size casn   nfet_01v8     12  0.5 2  ;# MKNP MKNN, NMOS cascode at 20 uA
+size sink   nfet_01v8     48  4   4  ;# MSP MSN, branch sink, 2 units at 20 uA
 size outld  pfet_01v8     36  1   9  ;# MPOP MPON, output load, 3 units
 size outcas pfet_01v8     48  0.5 12 ;# MPOCP MPOCN, cascode against supply ripple
 size outdrv nfet_01v8     16  0.5 4  ;# MNOP MNON, driver gm sets the second pole
@@ -25,7 +25,7 @@ size rzero  res_high_po_5p73 5.73 52   1 ;# RZP RZN, about 3 kohm
 size rbn    res_high_po_0p35 0.35 11.3 1 ;# RBN, NMOS cascode gate drop
 size rbp    res_high_po_0p35 0.35 26   1 ;# RBP, PMOS cascode gate drop
 size rdeg   res_high_po_0p35 0.35 45   1 ;# RDEG, about 50 kohm of degeneration
-size cmill  cap_mim_m3_1 23 23 1 ;# CCP CCN, about 1.1 pF Miller
+size cmill  cap_mim_m3_1 27.5 27.5 1 ;# CCP CCN, about 1.5 pF Miller
 size cbias  cap_mim_m3_1 22 22 1 ;# CDP CDPC CDPR, about 1 pF to vdd
 size cdeg   cap_mim_m3_1 8  8  1 ;# CDEG, CM loop lead
 
