@@ -2,28 +2,30 @@
 
 # Sizes (W and L in um, nf as in xschem/dda.sch)
 proc size {name model w l nf} { set ::size($name) [list $model $w $l $nf] }
-size input  nfet_01v8_lvt 160 0.5 32 ;# M1 to M4, lvt for headroom at 0.81 V, gm/Id near 22 for noise
+size input  nfet_01v8_lvt 240 0.5 48 ;# M1 to M4, lvt for headroom at 0.81 V, gm/Id near 22 for noise
 size tail   nfet_01v8     384 4   32 ;# MT1 MT2, 16 units at 160 uA
-size foldp  pfet_01v8     108 1   27 ;# MPFP MPFN, fixed share, about half the fold
-size cmshr  pfet_01v8     54  0.5 9  ;# MPCP MPCN, CM share, short for a fast mirror
+size foldp  pfet_01v8     40.5 1  27 ;# MPFP MPFN, fixed share, about half the fold
+size cmshr  pfet_01v8     20.25 0.5 9 ;# MPCP MPCN, CM share, short for a fast mirror, narrow for a quiet one
 size casp   pfet_01v8     96  1   12 ;# MKPP MKPN, long for output resistance
 size casn   nfet_01v8     12  0.5 2  ;# MKNP MKNN, NMOS cascode at 20 uA
 size sink   nfet_01v8     48  4   4  ;# MSP MSN, branch sink, 2 units at 20 uA
 size outld  pfet_01v8     36  1   9  ;# MPOP MPON, output load, 3 units
 size outcas pfet_01v8     48  0.5 12 ;# MPOCP MPOCN, cascode against supply ripple
 size outdrv nfet_01v8     16  0.5 4  ;# MNOP MNON, driver gm sets the second pole
-size pdiode pfet_01v8     12  1   3  ;# MPB0 MPB2 MPB3, bias diodes
+size pdiode pfet_01v8     12  1   3  ;# MPB0 MPB3, bias diodes
+size pfold  pfet_01v8     4.5 1   3  ;# MPB2, fold reference diode at Vdsat near 0.2 V
 size pbias  pfet_01v8     36  1   9  ;# MPB1, three units into the NMOS diode
 size ndiode nfet_01v8     72  4   6  ;# MNB1, NMOS diode at 30 uA
 size nsink  nfet_01v8     24  4   2  ;# MNB2 MNB3, unit sinks
-size cmdio  pfet_01v8     12  0.5 2  ;# MPD1 MPD2, CM amplifier loads
+size cmdio  pfet_01v8     4.5 0.5 2  ;# MPD1, CM diode at 20 uA, mirrored 4.5 times into the CM share
+size cmload pfet_01v8     12  0.5 2  ;# MPD2, CM amplifier load
 size cmcas  pfet_01v8     27  1   4  ;# MPD1C, holds the diode at the fold node voltage
 size cmin   nfet_01v8_lvt 16  1   2  ;# MC1 MC2, lvt for input range
 size cmtail nfet_01v8     48  4   4  ;# MCT1 MCT2, 2 units
 size rdiv   res_high_po_5p73 5.73 16   1 ;# R1 and R2 units, about 1.04 kohm
 size rzero  res_high_po_5p73 5.73 52   1 ;# RZP RZN, about 3 kohm
 size rbn    res_high_po_0p35 0.35 11.3 1 ;# RBN, NMOS cascode gate drop
-size rbp    res_high_po_0p35 0.35 26   1 ;# RBP, PMOS cascode gate drop
+size rbp    res_high_po_0p35 0.35 32   1 ;# RBP, PMOS cascode gate drop of about 0.35 V
 size rdeg   res_high_po_0p35 0.35 45   1 ;# RDEG, about 50 kohm of degeneration
 size cmill  cap_mim_m3_1 27.5 27.5 1 ;# CCP CCN, about 1.5 pF Miller
 size cbias  cap_mim_m3_1 22 22 1 ;# CDP CDPC CDPR, about 1 pF to vdd
@@ -360,18 +362,18 @@ set prow_top [expr {$y + $h + 4}]
 set prow_end $x
 
 # PMOS row: output stage, bias diodes and CM amplifier loads
-set h [half_height outld outcas pdiode pbias cmdio cmcas]
+set h [half_height outld outcas pdiode pfold pbias cmdio cmload cmcas]
 set y [expr {$prow_top + 3 + $h + 0.5}]
 set x 2
 set x [mos MPOP outld $x $y ib vdd op_c]
 set x [mos MPOCP outcas [expr {$x + 2}] $y vbpc op_c outp]
 set x [mos MPB0 pdiode [expr {$x + 2}] $y ib vdd ib]
 set x [mos MPB1 pbias [expr {$x + 2}] $y ib vdd vbnc]
-set x [mos MPB2 pdiode [expr {$x + 2}] $y vbpr vdd vbpr]
+set x [mos MPB2 pfold [expr {$x + 2}] $y vbpr vdd vbpr]
 set x [mos MPB3 pdiode [expr {$x + 2}] $y vbpx vdd vbpx]
 set x [mos MPD1 cmdio [expr {$x + 2}] $y vbcm vdd vbcmd]
 set x [mos MPD1C cmcas [expr {$x + 2}] $y vbpc vbcmd vbcm]
-set x [mos MPD2 cmdio [expr {$x + 2}] $y vbcmx vdd vbcmx]
+set x [mos MPD2 cmload [expr {$x + 2}] $y vbcmx vdd vbcmx]
 set x [mos MPOCN outcas [expr {$x + 2}] $y vbpc on_c outn]
 set x [mos MPON outld [expr {$x + 2}] $y ib vdd on_c]
 ring n 1 [expr {$y - $h - 1.5}] [expr {$x + 1}] [expr {$y + $h + 2}] vdd -1
