@@ -254,7 +254,7 @@ set sdbus [dict create tail1 [expr {$h - 0.45}] foldp [expr {$h - 0.45 - $step}]
 set gatebus [dict create inp [expr {$h + 0.9}] inn [expr {$h + 1.7}] \
     vss [expr {$h + 2.5}] fbp [expr {-$h - 0.9}] fbn [expr {-$h - 1.7}]]
 set row_y [expr {-6 - $h - 2.5}]
-set row_x 20
+set row_x 3
 set end [mos_row MI input $segment_fingers $row_x $row_y $segments 1.0 $sdbus $gatebus]
 ring p [expr {$row_x - 1}] [expr {$row_y - $h - 2.3}] [expr {$end + 1}] [expr {$row_y + $h + 2.9}] vss 1
 set input_bottom [expr {$row_y - $h - 4}]
