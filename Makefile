@@ -29,8 +29,8 @@ layout: build/layout/dda.gds
 build/layout/dda.gds: layout/dda.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/dda.log 2>&1
-	@test -s $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/dda.log 2>&1; \
+	  test -s $@ || { tail -20 build/layout/dda.log; exit 1; }
 
 # the step bench at typical and VOUT over its third spinning cycle
 STEP_RUN := build/signoff/chain/spec/step/typical
