@@ -4,8 +4,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/spin_sequencer.vvp
 
-.PHONY: all netlist sequencer chain crossings test pytest signoff
-all: netlist sequencer
+.PHONY: all netlist sequencer layout chain crossings test pytest signoff
+all: netlist sequencer layout
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,16 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $(notdir $<)
 	@test -s $@
+
+# Magic draws the DDA from its script and writes GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/dda.gds
+
+build/layout/dda.gds: layout/dda.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/dda.log 2>&1; \
+	  test -s $@ || { tail -20 build/layout/dda.log; exit 1; }
 
 # the step bench at typical and VOUT over its third spinning cycle
 STEP_RUN := build/signoff/chain/spec/step/typical
