@@ -4,8 +4,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/spin_sequencer.vvp
 
-.PHONY: all netlist sequencer layout chain crossings test pytest signoff
-all: netlist sequencer layout
+.PHONY: all netlist sequencer layout extracted chain crossings test pytest signoff
+all: netlist sequencer layout extracted
 
 netlist: $(NETLISTS)
 
@@ -31,6 +31,14 @@ build/layout/dda.gds: layout/dda.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/dda.log 2>&1; \
 	  test -s $@ || { tail -20 build/layout/dda.log; exit 1; }
+
+# Magic's extraction of the DDA with its parallel fingers joined, which the
+# chain benches simulate; signoff checks it against the schematic
+extracted: build/extracted/dda_merged.spice
+
+build/extracted/dda_merged.spice: build/layout/dda.gds build/xschem/dda.spice corspin/merge_fingers.py
+	signoff extract signoff/dda.toml dda
+	python3 -m corspin.merge_fingers build/extracted/dda.spice $@
 
 # the step bench at typical and VOUT over its third spinning cycle
 STEP_RUN := build/signoff/chain/spec/step/typical
