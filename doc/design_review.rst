@@ -85,21 +85,22 @@ results table.
    * - S1
      - Without mismatch the ripple bench hides the main ripple path.
      - serious
-     - PMOS bias lines follow VDD and sources are cascoded; a mismatch
-       ripple row is planned.
-     - ``ripple`` (nominal); ripple_mismatch is not built yet (pending)
+     - PMOS bias lines follow VDD and sources are cascoded. The ripple is
+       also run on ten fixed-seed mismatch samples at every corner.
+     - ``ripple_pair``, row ripple_mismatch, every corner
    * - S2
      - Ripple is tried at one delay against the clock only.
      - serious
-     - A sweep of the ripple delay over one clock period is planned.
-     - ripple_phase is not built yet (pending)
+     - The ripple delay is stepped over one clock period in h/4 steps.
+     - ``ripple_sweep``, row ripple_phase, two fixed-seed samples at every
+       corner (``tests/test_chain.py`` checks the measured delay steps)
    * - S3
      - The converter cannot tell which phases hold a valid output.
      - serious
      - The sequencer drives track, which leaves the front end through a kit
        buffer and clocks the bench's ADC model.
-     - every chain bench: the measurement fails when track does not fall at
-       each hold (``tests/test_chain.py``)
+     - every chain bench: the measurement fails unless track falls at 14 h
+       of phi2 and phi4 and nowhere else (``tests/test_chain.py``)
    * - S4
      - settle_mv against the output at 15 h reads a slow error several
        times low.
@@ -108,18 +109,66 @@ results table.
        cycle for 400 ns, and the plate with it; settle_mv compares with the
        end of the pause and fails if the output still moves.
      - ``step`` settling row; ``tests/test_measure.py``
+   * - F1
+     - The DDA's first cut did not bias: closed on its own divider at tt its
+       outputs sat at 13 mV and its gain at -6 dB, because a W/L = 1/4 PMOS
+       diode put the cascode gate at 65 mV.
+     - serious
+     - Every bias point is set by hand, cascode gates about one Vdsat beyond
+       the sources they protect, and the DDA is run alone before the chain.
+     - ``dda_loop`` at every corner (dda_pm), and the DDA's own
+       configuration signoff/dda.toml on its extraction
+   * - F2
+     - Through d_cosim the sequencer ran at twice its speed: with bridge
+       thresholds of 0.6 V and 1.2 V each clock edge passed through X, which
+       Verilog counts as two edges, and every phase came out 8 h long.
+     - serious
+     - The bridge into d_cosim has equal thresholds at VDD/2.
+     - ``step`` reads b1 to b4 from its raw file and fails unless each is
+       high for exactly 16 h in its own phase (``tests/test_chain.py``)
+   * - F3
+     - res_high_po units 5 um wide cannot be drawn by the PDK and do not
+       match a drawn standard-width unit in LVS, and the standard-width
+       units are silent in ngspice's .noise.
+     - serious
+     - Resistor units are res_high_po_5p73, 16 um long, in schematic and
+       layout; the noise bench adds the thermal noise of any silent unit as
+       a printed line of its own.
+     - LVS of the drawn DDA (signoff/dda.toml); ``noise`` prints its
+       poly-unit line
+   * - V1
+     - A square ripple delayed by h is its own negative, so an error's
+       ripple part flips sign between delays h apart while its offset part
+       does not, and a nominal sweep cannot find the worst delay.
+     - serious
+     - The delay sweep runs on mismatch samples, and every mismatch sample
+       sees d0 and d0 + h in one run, the worse being printed.
+     - ``ripple_pair``, row ripple_mismatch (``tests/test_chain.py`` picks
+       the worse delay in both orders)
    * - V2
      - An auto-zeroing channel hung on one sense line couples ripple into
        the other channel differentially.
      - serious
      - Both DDA inputs of the auto-zeroing channel go to VCM.
-     - ``spice/channel.spice``; ``ripple``
+     - ``spice/channel.spice``; ``ripple``, and the rows ripple_phase and
+       ripple_mismatch on mismatch samples
+   * - V3
+     - The CPU budget left out the paused cycle, the fault reruns and the
+       model's own chain runs, and priced a ripple run as a plain one.
+     - serious
+     - Pauses of 400 ns with a stillness check. One step run and one ripple
+       run were timed at slow_cold first, and the ripple sweeps were sized
+       from them: the eight delays of a sample share one transient, and so
+       do d0 and d0 + h.
+     - the README's run table (CPU time of each bench and of the whole CI
+       run)
    * - V4
      - track marked the first sample after reset as valid.
      - minor
      - track stays low until the first phi4 after reset.
      - chain measurement fails on an earlier track
-       (``tests/test_chain.py``)
+       (``tests/test_chain.py``); the sequencer's own bench with its reset
+       case is not built yet (pending)
    * - V5
      - Channel B's reference instant was one half period late.
      - minor

@@ -79,8 +79,10 @@ reasons and best figures, in [signoff/pending](signoff/pending).
 ## Running it
 
 ```
-make chain    # netlists every cell, builds the sequencer, runs the step bench at typical, plots build/vout_cycle.png
-make test     # pytest, then signoff run on each configuration in signoff/
+make chain      # builds every view, runs the step bench at typical, plots build/vout_cycle.png
+make layout     # draws the DDA with Magic into build/layout/dda.gds
+make crossings  # block benches at the crossings of the ranges, writes doc/crossings.md (outside CI)
+make test       # pytest, then signoff run on each configuration in signoff/
 ```
 
 `make test` is the test command, and CI (`.ci/run`) runs it after installing
@@ -92,6 +94,7 @@ what it needs. The project needs these tools:
 | ngspice 45 with XSPICE and its Icarus bridge (ivlng) | every bench; d_cosim runs the sequencer |
 | Icarus Verilog | compiles rtl/spin_sequencer.sv for d_cosim |
 | xschem | netlists the leaf cells with the PDK's symbols |
+| Magic, netgen, KLayout | Magic draws the DDA from layout/dda.tcl; signoff runs DRC (KLayout and Magic), extraction and LVS (netgen) |
 | sky130A under $PDK_ROOT | device models, xschem symbols, sky130_fd_sc_hd cells |
 | Python: numpy, spicelib, pytest, matplotlib | measurements (ngspice raw files are read with spicelib), tests, plots |
 
@@ -100,6 +103,10 @@ what it needs. The project needs these tools:
 | view | file |
 |---|---|
 | leaf cells (xschem) | xschem/tgate.sch, tgate_bias.sch, bias.sch, dda.sch, sampler.sch, summer_ota.sch, summer_net.sch |
+| DDA layout (Magic Tcl) | layout/dda.tcl, built by `make layout` into build/layout/dda.gds; picture doc/dda_layout.png (corspin/layout_png.py) |
+| DDA extraction | `make extracted`: signoff extracts the GDS, and corspin/merge_fingers.py joins its parallel fingers into build/extracted/dda_merged.spice, which both channels simulate |
+| sign-off configurations | signoff/corspin.toml (the front end, kind models, with the locked limits), signoff/dda.toml (the drawn DDA, kind analog) |
+| crossings | benches/crossings.toml and `make crossings`, outside CI; record in doc/crossings.md |
 | levels above them (SPICE, instances only) | spice/channel.spice, spice/summer.spice, spice/frontend.spice |
 | sequencer (SystemVerilog) | rtl/spin_sequencer.sv |
 | bench models (not IP) | benches/models/hall_plate.spice, adc_load.spice, chain.spice |
