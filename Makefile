@@ -65,6 +65,8 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 crossings: all
 	rm -rf build/crossings
+	@mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
 	$(MAKE) -j$(shell nproc) $(CROSSING_RUNS)
 	python3 -m corspin.crossings build/crossings > doc/crossings.md
 

@@ -1,7 +1,6 @@
 """doc/crossings.md from the logs of `make crossings`: python3 -m corspin.crossings FOLDER."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -38,8 +37,10 @@ def read_run(path):
         found = FIGURES.match(line)
         if found and "=" in found[3]:
             figures.append(found[3])
+    # signoff sim exits 1 when a row is missed, so only a missed row excuses a failed exit
     exit_line = [line for line in text if line.startswith("exit ")]
-    if not figures or not exit_line or exit_line[-1] != "exit 0":
+    excused = exit_line and (exit_line[-1] == "exit 0" or any(verdict == "missed" for _, _, verdict in rows))
+    if not figures or not excused:
         last = next((line for line in reversed(text) if line.strip() and not line.startswith("exit ")), "no output")
         return [("-", "-", f"run failed: {last.strip()[:120]}")]
     if not rows:
@@ -52,16 +53,19 @@ def main(argv):
         print("usage: python3 -m corspin.crossings FOLDER", file=sys.stderr)
         return 2
     folder = Path(argv[1])
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
+    stamp = folder / "commit"
+    if not stamp.exists():
+        print(f"crossings: {stamp} is missing, so the runs name no commit", file=sys.stderr)
+        return 1
+    commit = stamp.read_text().strip()
     lines = [
         "# Crossings",
         "",
         "Each block's shortest bench, run once at the crossings of the specification's",
         "ranges, outside CI. The figures and verdicts are what `signoff sim` printed, on",
-        "the schematics. This file is written by `make crossings` (corspin/crossings.py);",
-        f"this copy comes from commit {commit or 'unknown'}" + (" with uncommitted changes." if dirty else "."),
+        "the schematics with the DDA's extraction in both channels. This file is written",
+        f"by `make crossings` (corspin/crossings.py); its runs were made at {commit}",
+        "(git describe, -dirty meaning uncommitted changes).",
         "",
         "| crossing | corner |",
         "|---|---|",

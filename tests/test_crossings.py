@@ -26,3 +26,17 @@ def test_a_nonzero_exit_is_a_failure_even_with_figures(tmp_path):
     log = tmp_path / "bias@ss_cold.log"
     log.write_text("bias ss_cold: vcm_error_mv=0.1\nexit 2\n")
     assert crossings.read_run(log)[0][2].startswith("run failed")
+
+
+def test_a_missed_row_explains_a_failed_exit(tmp_path):
+    log = tmp_path / "noise@ss_cold.log"
+    log.write_text("noise ss_cold: input_uvrms=49.4\n"
+                   "row noise, missed on the schematic: 49.4 uVrms (at most 40) at ss_cold\nexit 1\n")
+    assert crossings.read_run(log) == [("noise", "49.4 uVrms", "missed")]
+
+
+def test_a_failed_exit_with_every_row_met_is_a_failure(tmp_path):
+    log = tmp_path / "noise@ss_cold.log"
+    log.write_text("noise ss_cold: input_uvrms=30\n"
+                   "row noise, met on the schematic: 30 uVrms (at most 40) at ss_cold\nexit 1\n")
+    assert crossings.read_run(log)[0][2].startswith("run failed")
