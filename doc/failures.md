@@ -117,3 +117,29 @@ output settling after the transfer kick, with a time constant of about
 summer_ota (inp inn outp outn cm cmfb ib vdd vss) gives its CMFB nothing to
 compare the output common mode with. The cell takes vcm as a port, after
 cmfb, as the DDA does.
+
+## DDA layout
+
+**The first drawn DDA failed DRC in three places** (KLayout and Magic, in
+signoff/dda.toml). The n-wells of the two PMOS rows' guard rings were 1.2 um
+apart, where 1.27 um is needed, so the rows were moved apart. Metal3 came
+within 1.0 um of the MIM bottom plates, where 1.2 um and 1.34 um are needed,
+so the top-plate lead-out was moved out and the other wiring keeps 1.2 um
+from the plates. Metal4 tracks that carried a single pin were under the
+0.24 um^2 minimum area, so every track is now at least 0.8 um long.
+
+**The extracted DDA made a chain run six times slower.** Magic writes every
+finger as a transistor of its own, so each DDA's extraction held 519
+transistors against 67 in the schematic, and a 4 us ripple run at slow_cold
+took 266 s of one core against 45 s on the schematic. corspin/merge_fingers.py
+joins fingers that share all four nets, model, width and length into one
+multi-finger device with summed junction areas and perimeters, keeping
+every capacitor and net of the extraction; signoff checks that netlist
+against the schematic. The same run then took 58 s, and the DDA loop's phase
+margin moved by 0.004 degrees (dda_loop, typical).
+
+**The wire-load estimates were low.** The schematic's estimates were 5 to
+15 fF a net; the extraction gives 131 and 141 fF on the outputs, about
+180 fF on the fold nodes and 220 fF on the tails. The DDA loop's phase
+margin fell by about 3 degrees (75.3 to 72.7 at fast_hot), which still
+clears the row.
