@@ -37,7 +37,7 @@ lholdp outn np 1e12
 lholdn outp nn 1e12
 
 * operating point started near mid-rail
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(np)={vdd/2} v(nn)={vdd/2}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(np)={vdd/2} v(nn)={vdd/2} v(otap)={vdd/2} v(otan)={vdd/2}
 
 * ADC sampling model: 2 pF MIM per side through a transmission gate
 xadcnp outp track adcp 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=15 nf=3 ad=2.2 as=2.2 pd=21 ps=21
@@ -76,7 +76,7 @@ foreach mode 0 1
   alter @vinjp[acmag] = 0.5
   alter @vinjn[acmag] = 0.5
   alter @vinjn[acphase] = 180
-  ac dec 20 1e3 1e9
+  ac dec 20 1e3 1e10
   let tv = -(v(np)-v(nn))/(v(otap)-v(otan))
   set vplot = $curplot
 
@@ -85,7 +85,7 @@ foreach mode 0 1
   alter @iinjp[acmag] = 0.5
   alter @iinjn[acmag] = 0.5
   alter @iinjn[acphase] = 180
-  ac dec 20 1e3 1e9
+  ac dec 20 1e3 1e10
   let ia = i(vinjp)-i(vinjn)
   let ti = ia/(1-ia)
 

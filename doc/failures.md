@@ -143,3 +143,17 @@ margin moved by 0.004 degrees (dda_loop, typical).
 180 fF on the fold nodes and 220 fF on the tails. The DDA loop's phase
 margin fell by about 3 degrees (75.3 to 72.7 at fast_hot), which still
 clears the row.
+
+## Benches
+
+**The summer loop bench could not measure the OTA without its Miller
+capacitors.** In the first CI run with the summer's lvt Cf switches, the
+planted summer_no_miller fault gave no figure at slow_cold: the storage
+configuration's operating point failed by gmin and source stepping, ngspice
+fell back to a transient operating point, which never settles in an
+uncompensated loop, and the AC sweep from that state found no unity-gain
+crossing below 1 GHz, so the run ended with an error and the fault was not
+counted as caught. The bench now starts the operating point with both sides
+of the loop break at mid-rail, which converges without the fallback, and
+sweeps to 10 GHz. The faulty OTA then reads 14.0 degrees at slow_cold; the
+real design's figures moved by under 0.1 degree.
