@@ -19,9 +19,6 @@ TRACK_TOLERANCE = 8e-9
 BIAS_GATES = [f"v(xchain.xfe.b{gate})" for gate in range(1, 5)]
 BIAS_TOLERANCE = TRACK_TOLERANCE
 
-# 50 mV p-p square ripple has 25 mV rms
-RIPPLE_MIN_RMS = 10e-3
-
 # delays of the ripple sweep, in steps of h/4
 SWEEP_STEPS = 8
 
@@ -148,18 +145,6 @@ def zero_field(path, name):
     return {name: abs(measure.residual_uv(t, vout, samples))}
 
 
-def ripple_correlation(t, ripple, grid, first_phase, second_phase):
-    """Correlation of the supply ripple over the spinning cycles that start at two phases."""
-    offsets = np.arange(0.0, timing.CYCLE, 0.1e-9)
-    first = np.interp(grid.time(16 * first_phase) + offsets, t, ripple)
-    second = np.interp(grid.time(16 * second_phase) + offsets, t, ripple)
-    first = first - first.mean()
-    second = second - second.mean()
-    if min(first.std(), second.std()) < RIPPLE_MIN_RMS:
-        raise MeasureError("the supply carries no ripple")
-    return float(np.mean(first * second) / (first.std() * second.std()))
-
-
 def ripple_pair(path):
     t, traces, vdd, grid, vout, vadc = load(path, ["v(vbench)"])
     return ripple_pair_errors(t, traces, vdd, grid, vout)
@@ -167,7 +152,11 @@ def ripple_pair(path):
 
 def ripple_pair_errors(t, traces, vdd, grid, vout):
     """Zero-field error at delay d0 (cycles 1 and 2) and d0 + h (cycles 4 and 5), and the worse."""
-    if ripple_correlation(t, traces["v(vbench)"], grid, 8, 16) > -0.9:
+    clock_edges = crossings(t, traces["v(clk)"], vdd / 2, rising=True)
+    delays = [ripple_delay(t, traces["v(vbench)"], vdd, clock_edges,
+                           grid.time(64 * cycle), grid.time(64 * (cycle + 1)))
+              for cycle in (2, 4)]
+    if abs((delays[1] - delays[0]) % timing.CLOCK_PERIOD - timing.HALF) > 1e-9:
         raise MeasureError("the ripple does not move by half a clock period at the swap")
     errors = {}
     for name, (first, last) in (("error_d0_uv", (2, 5)), ("error_dh_uv", (8, 11))):

@@ -92,7 +92,7 @@ def ripple_run(stop, error_d0, error_dh, swap=True, amplitude=25e-3):
     since = (t - grid.time(0) - 3e-9) / H + (swap & (t >= swap_at))
     ripple = np.where(np.floor(since) % 2 == 0, amplitude, -amplitude)
     vout = np.where(t < swap_at, error_d0, error_dh) * 40
-    traces = {"v(vbench)": VDD + ripple, "v(track)": track_wave(t, grid, range(3, 48, 2))}
+    traces = {"v(clk)": clk, "v(vbench)": VDD + ripple, "v(track)": track_wave(t, grid, range(3, 48, 2))}
     return t, traces, grid, vout
 
 
@@ -113,7 +113,7 @@ def test_ripple_pair_without_the_swap_fails():
 
 def test_ripple_pair_without_ripple_fails():
     t, traces, grid, vout = ripple_run(6.6e-6, 10e-6, 10e-6, amplitude=0.0)
-    with pytest.raises(MeasureError, match="no ripple"):
+    with pytest.raises(MeasureError, match="rising edges"):
         chain.ripple_pair_errors(t, traces, VDD, grid, vout)
 
 
