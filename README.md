@@ -44,37 +44,73 @@ and the ADC capacitors hold 40*VH. It is written by `make chain`
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet), from
-`signoff run signoff/corspin.toml` in the CI run (`.ci/run`) of a clean clone
-of commit 58a2d01, whose verdict was SIGNOFF OPEN: every failed item is on
-the pending list. Limits are the specification's; the last three rows are the
-project's own.
+Every figure below comes from `signoff run signoff/corspin.toml` in the CI
+run (`.ci/run`) of a clean clone of commit 943da61, whose verdict was SIGNOFF
+OPEN: every failed item is on the pending list. The DDA is drawn, and every
+bench that holds one (the chain benches, noise, dda_loop and cm_loop)
+simulates its extraction in both channels. The other cells are schematics
+with estimated wire loads, which is why signoff prints "on the schematic"
+for most rows. Limits are the specification's, and the rows marked
+"project" are the project's own.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| gain | 38.8 to 41.2 V/V | 40.00 to 40.07 | step, every corner |
-| function_typical (100 kHz sine) | 4 % | 1.22 % | sine, typical |
-| function_corners (plate step) | 4 % | 0.19 % | step, slow_cold |
-| settling | 1.5 mV | **8.84 mV** (unmet) | step, slow_cold at -40 C; 0.83 mV at 125 C |
-| offset | 200 uV | 50.4 uV | offset, slow_cold, sample 18 of 20 |
-| offset_stretch | 50 uV | 50.4 uV (stretch, unmet) | offset, slow_cold, sample 18 |
-| noise | 40 uVrms | **58.9 uVrms** (unmet) | noise, fast_hot; 47.3 at typical, 41.2 at slow_cold |
-| ripple | 200 uV | 5.8 uV | ripple, slow_cold, no mismatch, 0 ns delay |
-| psrr | 50 dB | 88.4 dB | psrr, typical, sample 14 of 20 |
-| supply_current | 1.4 mA | 1.24 mA | step, typical |
-| dda_pm | 55 deg | 76.7 deg | dda_loop, fast_hot |
-| summer_pm | 55 deg | 69.6 deg | summer_loop (storage), fast_hot |
-| dda_cm_pm | 55 deg | 76.0 deg | cm_loop, fast_hot |
-| summer_cm_pm | 55 deg | 60.8 deg | cm_loop, fast_hot |
+| gain | 38.8 to 41.2 V/V | 40.05 to 40.18 | step, every corner |
+| function_typical (100 kHz sine) | 4 % | 1.34 % | sine, typical |
+| function_corners (plate step) | 4 % | 1.09 % | step, slow_cold |
+| settling | 1.5 mV | 0.94 mV | step, slow_cold at 125 C; 0.74 mV at -40 C |
+| offset | 200 uV | 52.0 uV | offset, slow_cold, sample 1 of 20 |
+| offset_stretch | 50 uV | 52.0 uV (stretch, unmet) | offset, slow_cold, sample 1 |
+| noise | 40 uVrms | **48.5 uVrms** (unmet) | noise, fast_hot; 35.4 at slow_cold, 39.8 at typical |
+| ripple | 200 uV | 11.6 uV | ripple, slow_cold, no mismatch, 0 ns delay |
+| psrr | 50 dB | 89.3 dB | psrr, typical, sample 3 of 20 |
+| supply_current | 1.4 mA | 1.36 mA | step, typical |
+| dda_pm | 55 deg | 72.7 deg | dda_loop, fast_hot |
+| summer_pm | 55 deg | 69.6 deg | summer_loop (transfer), fast_hot |
+| dda_cm_pm | 55 deg | 64.6 deg | cm_loop, fast_hot |
+| summer_cm_pm | 55 deg | 60.3 deg | cm_loop, fast_hot |
+| ripple_phase (project) | 200 uV | 60.0 uV | ripple_sweep, slow_cold, sample 1 of 2, worst at 23.4 ns |
+| ripple_mismatch (project) | 200 uV | 67.8 uV | ripple_pair, slow_cold, sample 1 of 10, at d0 = 19.5 ns or d0 + h |
 | sense_switch_ron (project) | 1.5 kohm | 1.15 kohm | tgate_ron, slow_cold |
 | bias_switch_drop (project) | 50 mV | 27.7 mV | tgate_ron, slow_cold |
 | vcm_accuracy (project) | -5 to 5 mV | 0.0 mV | bias, every corner; VCM comes from a divider of equal poly units, so at DC it holds VDD/2 by construction, and the row guards that ratio |
 
-Both planted faults were caught in that run: one R1 unit shorted on each side
-of the DDA (gain falls by 10 %) and the summer OTA without its Miller
-capacitors. The model, the sequencer's own bench and flow, the DDA layout and
-the datasheet are not built yet; they and the unmet rows are listed, with
-reasons and best figures, in [signoff/pending](signoff/pending).
+Both planted faults of this configuration were caught in that run: one R1
+unit shorted on each side of the DDA, in schematic and layout alike (gain
+falls by 10 %), and the summer OTA without its Miller capacitors. The noise
+row misses at fast_hot after three recorded attempts (doc/failures.md),
+because the DDA's input pairs alone take more of the 40 uVrms than the row
+leaves for the DDA's transistors within the supply current. The model, the
+sequencer's own bench and flow, and the datasheet are not built yet. These
+are listed, with reasons and best figures, in [signoff/pending](signoff/pending).
+
+The same CI run passed `signoff run signoff/dda.toml` (SIGNOFF PASS): the
+drawn DDA is clean in DRC (KLayout and Magic) and LVS, its loop holds 72.7
+degrees of phase margin at fast_hot on its extraction, and its planted fault
+(one input-pair finger cut from its net) fails LVS as intended. The block
+benches were also run once at four crossings of the ranges, outside CI
+([doc/crossings.md](doc/crossings.md)). Every row held there except noise,
+which reads 49.4 uVrms at ff, 1.62 V, 125 C and is already pending.
+
+## The DDA layout
+
+![DDA layout](doc/dda_layout.png)
+
+The DDA and its feedback divider are drawn by layout/dda.tcl in 36,600 um^2
+(dda.area_um2 in the CI run above). All four input devices sit in one row in
+the order ABCD DCBA ABCD DCBA with dummies at both ends and a guard ring. The
+two tails form a 2 by 4 common-centroid block, and the R1 and R2 units of
+both sides are interdigitated in one row of res_high_po_5p73 units with
+dummies at both ends. The Miller capacitors sit side by side in the middle of
+the capacitor row. The extraction adds 131 and 141 fF on the outputs and
+about 220 fF on each tail, against the 5 to 15 fF that the schematic had
+estimated, and the DDA loop's phase margin falls by about 3 degrees.
+
+Magic extracts every finger as a transistor of its own (519 in one DDA),
+which made a 4 us chain run six times slower. `make extracted` therefore
+joins parallel fingers into multi-finger devices (corspin/merge_fingers.py)
+and keeps every net and capacitor; signoff checks that netlist against the
+schematic before the chain benches use it.
 
 ## Running it
 
@@ -142,24 +178,42 @@ converter. Noise is an estimate from .noise in each held configuration (the
 bench prints so), with kT/C and any poly unit that .noise leaves silent added
 by hand; here both kinds of poly unit made noise, so nothing was added.
 
-CPU seconds are for one run at one corner, taken from an earlier full run of
-the same benches, where eight single-threaded runs shared the eight cores
-with other work (a 4 us run alone took 76 s).
+The ripple rows sweep the delay between the clock and the encoder's ripple.
+A square wave delayed by half a clock period is its own negative, so the
+ripple part of an error changes sign there while the offset part does not.
+ripple_sweep steps the delay from 0 to 27.3 ns in steps of h/4 within one
+run, two spinning cycles a delay, and checks from the supply waveform that
+each step landed. ripple_pair runs d0 and d0 + h in one run, where d0 is
+the worst delay that ripple_sweep finds at typical (19.5 ns, for both of its
+samples), and prints the worse. Both run on fixed-seed mismatch samples at
+every corner.
 
-| bench | simulated time | runs in a full run | CPU s of one run |
+Before the ripple sweeps were sized, one step run and one ripple run were
+timed alone at slow_cold on the schematics: 53 s of one core for the 6.4 us
+step and 45 s for the 4 us ripple run. The sweeps were then folded into one
+transient a sample (17.6 us for eight delays, 6.6 us for a pair), which costs
+less than separate runs because the 1.6 us of power-up is paid once. With
+the DDA's extraction the 4 us ripple run at slow_cold takes 58 s of one core.
+
+The table gives the median wall time of one run inside the CI run of commit
+943da61, where signoff kept eight single-threaded runs going on eight cores.
+
+| bench | simulated time | runs in CI | wall s of one run |
 |---|---|---|---|
-| step | 6.4 us | 5 | 189 |
-| sine | 11.7 us | 1 | 409 |
-| offset | 4 us | 60 (20 samples, 3 corners) | 122 |
-| ripple | 4 us | 3 | 125 |
-| psrr | 11.7 us | 20 (samples at typical) | 340 |
-| noise | .noise, 4 configurations | 3 | 18 |
-| dda_loop, summer_loop, cm_loop | AC | 3 each | 1 to 5 |
-| tgate_ron, bias | short transients | 3 each | under 5 |
+| step | 6.4 us | 5 | 79 |
+| sine | 11.7 us | 1 | 180 |
+| offset | 4 us | 60 (20 samples, 3 corners) | 59 |
+| ripple | 4 us | 3 | 88 |
+| ripple_sweep | 17.6 us | 6 (2 samples, 3 corners) | 342 |
+| ripple_pair | 6.6 us | 30 (10 samples, 3 corners) | 115 |
+| psrr | 11.7 us | 20 (samples at typical) | 157 |
+| noise | .noise, 4 configurations | 3 | 11 |
+| dda_loop, summer_loop, cm_loop | AC | 3 each | 1 to 8 |
+| tgate_ron, bias | short transients | 1 and 3 | under 4 |
 
-That earlier run took 43 minutes on 8 cores (306 CPU minutes) on a machine
-shared with other simulations. The clean-clone CI run of commit 58a2d01,
-alone on 8 cores, took 22 minutes in all: 800 s for the spec rows and 62 s
-for the two planted faults, as signoff printed them. The offset and psrr
-mismatch runs are most of it; on a machine with 2 cores the same work would
-take well over the 30 minutes aimed at.
+That CI run took 31 minutes in all on this machine's 8 cores (1864 s from
+install to verdict): 1738 s for the spec rows of signoff/corspin.toml, 79 s
+for its two planted faults and under a minute for signoff/dda.toml, as signoff
+printed them. The runs add up to about 13,400 s of simulation, mostly the
+offset, psrr and ripple mismatch runs, so a machine with 2 cores would take
+nearly two hours.
