@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/spin_sequencer.vvp
 
-.PHONY: all netlist sequencer layout extracted chain crossings test pytest signoff
+.PHONY: all netlist sequencer layout extracted chain crossings budget test pytest signoff
 all: netlist sequencer layout extracted
 
 netlist: $(NETLISTS)
@@ -75,3 +75,36 @@ build/crossings/%.log:
 	@mkdir -p build/crossings
 	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 	  --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# Error budget, outside CI: the zero-field bench at typical on five mismatch
+# samples, with one group of blocks matched at a time, with and without the
+# ripple, and the noise bench's split by block at each corner
+BUDGET_SAMPLES := 5
+BUDGET_AT_design :=
+BUDGET_AT_plate := --at plate_excess=0
+BUDGET_AT_switches := --at switch_scale=0
+BUDGET_AT_dda := --at dda_scale=0
+BUDGET_AT_sampler := --at sampler_scale=0
+BUDGET_AT_summer := --at summer_scale=0
+BUDGET_GROUPS := design plate switches dda sampler summer
+BUDGET_RUNS := $(BUDGET_GROUPS:%=build/budget/%.log) \
+  $(filter-out build/budget/ripple_plate.log,$(BUDGET_GROUPS:%=build/budget/ripple_%.log)) \
+  build/budget/noise.log
+
+budget: all
+	rm -rf build/budget
+	@mkdir -p build/budget
+	git describe --always --dirty > build/budget/commit
+	$(MAKE) -j$(shell nproc) $(BUDGET_RUNS)
+	python3 -m corspin.budget build/budget > doc/budget.md
+
+build/budget/ripple_%.log:
+	-signoff sim benches/budget.toml budget --corner typical --samples $(BUDGET_SAMPLES) -j 1 \
+	  --at ripple=0.05 $(BUDGET_AT_$*) --out build/budget/ripple_$* > $@ 2>&1; echo "exit $$?" >> $@
+
+build/budget/noise.log:
+	-signoff sim signoff/corspin.toml noise -j 1 --out build/budget/noise > $@ 2>&1; echo "exit $$?" >> $@
+
+build/budget/%.log:
+	-signoff sim benches/budget.toml budget --corner typical --samples $(BUDGET_SAMPLES) -j 1 \
+	  $(BUDGET_AT_$*) --out build/budget/$* > $@ 2>&1; echo "exit $$?" >> $@

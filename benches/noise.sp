@@ -69,18 +69,21 @@ let cap_factor = abs(i(vcref))/(2*pi*1meg*1p)
 print cap_factor
 print cap_factor > cap_factor.txt
 
-noise v(outp,outn) vin dec 20 10k 1g
+noise v(outp,outn) vin dec 20 10k 1g 1
 setplot noise1
+write noise_sense.raw
 wrdata noise_sense.txt onoise_spectrum inoise_spectrum
 setplot noise2
 print onoise_total
 
-noise v(cs) vinaz dec 20 10k 1g
+noise v(cs) vinaz dec 20 10k 1g 1
 setplot noise3
+write noise_az.raw
 wrdata noise_az.txt onoise_spectrum inoise_spectrum
 
-noise v(caz) vinr dec 20 10k 1g
+noise v(caz) vinr dec 20 10k 1g 1
 setplot noise5
+write noise_store.raw
 wrdata noise_store.txt onoise_spectrum onoise_spectrum
 
 noise v(unit) vunit dec 1 100k 1meg

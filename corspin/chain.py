@@ -145,6 +145,15 @@ def zero_field(path, name):
     return {name: abs(measure.residual_uv(t, vout, samples))}
 
 
+def budget(path):
+    """Zero-field error with its sign, so that the budget can take differences."""
+    t, traces, vdd, grid, vout, vadc = load(path)
+    samples = grid.samples(first_pair=2)
+    check_track(t, traces["v(track)"], grid, samples, vdd)
+    signed = measure.residual_uv(t, vout, samples)
+    return {"signed_uv": signed, "error_uv": abs(signed)}
+
+
 def ripple_pair(path):
     t, traces, vdd, grid, vout, vadc = load(path, ["v(vbench)"])
     return ripple_pair_errors(t, traces, vdd, grid, vout)
@@ -234,6 +243,7 @@ BENCHES = {
     "ripple_pair": ripple_pair,
     "ripple_sweep": ripple_sweep,
     "psrr": lambda path: psrr(path, 100e3),
+    "budget": budget,
 }
 
 

@@ -59,6 +59,71 @@ def bandwidth_power(frequency, output, reference):
 DIVIDER_UNIT = 56.5 * 16 + 2 * 68
 
 
+# Instance names of the noise bench, by the block that a budget line counts them in
+GROUPS = {
+    "xplate": "plate", "xplatebias": "plate",
+    "xbin": "switches", "xbout": "switches", "xsp": "switches", "xsn": "switches",
+    "xaz": "switches", "xazn": "switches", "xazp": "switches",
+    "xdda": "dda",
+    "xsampler": "sampler",
+    "xnet": "summer", "xota": "summer", "xnetr": "summer", "xotar": "summer",
+    "xbias": "bias", "xbias2": "bias",
+    "xadc": "adc_load",
+    "xunit": "probe", "xazbunit": "probe",
+}
+WRAPPERS = {"xchb", "xamp"}
+
+# the devices' own contributions must add up to the total within this share
+CONTRIBUTION_TOLERANCE = 0.01
+
+
+def device_groups(names):
+    """Budget group of every device's whole contribution, leaving out its components."""
+    devices = [n for n in names if n.lower().startswith("onoise") and n.lower() != "onoise_spectrum"]
+    known = {n.lower() for n in devices}
+    groups = {}
+    for name in devices:
+        lower = name.lower()
+        parent = max((lower[:i] for i, c in enumerate(lower) if c in "._" and lower[:i] in known),
+                     key=len, default=None)
+        if parent is not None:
+            continue
+        path = lower.split(".")[2:] if lower.startswith("onoise.") else lower.split(".")[1:]
+        path = [segment for segment in path if segment not in WRAPPERS]
+        if not path or path[0] not in GROUPS:
+            raise MeasureError(f"noise contribution {name} belongs to no budget group")
+        groups[name] = GROUPS[path[0]]
+    return groups
+
+
+def contributions(path):
+    """Mean square at the output of each budget group, from a raw file of .noise with ptspersum."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise MeasureError(f"noise contributions {path} are missing or empty")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        names = raw.get_trace_names()
+        frequency = np.abs(np.asarray(raw.get_trace("frequency").get_wave(), dtype=complex))
+        wave = {n: np.real(np.asarray(raw.get_trace(n).get_wave(), dtype=complex)) for n in names
+                if n.lower().startswith("onoise")}
+    except Exception as error:
+        raise MeasureError(f"noise contributions {path} can't be read: {error}") from error
+    total = next((wave[n] for n in wave if n.lower() == "onoise_spectrum"), None)
+    if total is None:
+        raise MeasureError(f"noise contributions {path} have no onoise_spectrum")
+    shares = {}
+    for name, group in device_groups(wave).items():
+        shares[group] = shares.get(group, 0.0) + integrate(frequency, wave[name])
+    whole = integrate(frequency, total)
+    if not shares or abs(sum(shares.values()) / whole - 1) > CONTRIBUTION_TOLERANCE:
+        raise MeasureError(f"noise contributions in {path} add up to {sum(shares.values()) / whole:.3f} "
+                           "of the total")
+    return shares, whole
+
+
 def estimate(folder, temperature, cap_factor):
     kt = BOLTZMANN * (temperature + 273.15)
     cs = CS * cap_factor
@@ -90,10 +155,24 @@ def estimate(folder, temperature, cap_factor):
     # storage residue on Caz returns through the noise gain of the summing node
     parts["summer_reset"] = (1 + transfer) ** 2 * integrate(f_st, store_out)
 
+    # each part's own noise split by the block that makes it
+    budget = {}
+    for part, raw_name in (("sense", "noise_sense.raw"), ("autozero", "noise_az.raw"),
+                           ("summer_reset", "noise_store.raw")):
+        shares, whole = contributions(folder / raw_name)
+        for group, value in shares.items():
+            budget[group] = budget.get(group, 0.0) + parts[part] * value / whole
+    budget["dda"] = budget.get("dda", 0.0) + parts["divider_sense"] + parts["divider_autozero"]
+    budget["sampler"] = budget.get("sampler", 0.0) + parts["sampler_ktc"]
+
     total = sum(parts.values())
     figures = {"input_uvrms": np.sqrt(total) / GAIN * 1e6}
     for name, value in parts.items():
         figures[f"{name}_uvrms"] = np.sqrt(value) / GAIN * 1e6
+    if budget.pop("probe", 0.0) > CONTRIBUTION_TOLERANCE * total:
+        raise MeasureError("the lone poly units reach the outputs of the held configurations")
+    for group, value in sorted(budget.items()):
+        figures[f"block_{group}_uvrms"] = np.sqrt(value) / GAIN * 1e6
     figures["divider_unit_nv"] = unit_out[0] * 1e9
     figures["azb_unit_nv"] = azb_unit_out[0] * 1e9
     return figures

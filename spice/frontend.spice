@@ -6,7 +6,10 @@
 .include channel.spice
 .include summer.spice
 
+* The spin switches, their drivers and the bias take the frontend's own
+* mismatch_factor; channels and summer take theirs (see channel.spice).
 .subckt frontend c1 c2 c3 c4 bias_in bias_out outp outn track clk rst_n ibench vdd vss
++ mismatch_factor=1 dda_factor=1 sampler_factor=1 summer_factor=1
 
 * clock and reset into the sequencer
 xclkbuf clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_2
@@ -60,8 +63,8 @@ xs2n c1 b_n s2 vdd vss tgate
 xs4p c1 b_p s4 vdd vss tgate
 xs4n c3 b_n s4 vdd vss tgate
 
-xcha a_p a_n sp sn vcm ib_a az_a azb_a xfer_a vdd vss channel
-xchb b_p b_n sp sn vcm ib_b az_b azb_b xfer_b vdd vss channel
-xsum sp sn outp outn vcm clr store ib_s vdd vss summer
+xcha a_p a_n sp sn vcm ib_a az_a azb_a xfer_a vdd vss channel dda_factor={dda_factor} sampler_factor={sampler_factor}
+xchb b_p b_n sp sn vcm ib_b az_b azb_b xfer_b vdd vss channel dda_factor={dda_factor} sampler_factor={sampler_factor}
+xsum sp sn outp outn vcm clr store ib_s vdd vss summer mismatch_factor={summer_factor}
 xbias ibench ib_a ib_b ib_s vcm vdd vss bias
 .ends frontend

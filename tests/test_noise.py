@@ -1,4 +1,7 @@
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -49,3 +52,43 @@ def test_mismatched_axes_fail(tmp_path):
     (tmp_path / "axes.txt").write_text("1e3 2e-9 1e3 2e-9\n2e3 2e-9 3e3 1e-9\n")
     with pytest.raises(MeasureError, match="frequency axis"):
         noise.read_spectrum(tmp_path / "axes.txt")
+
+
+@pytest.fixture
+def divider_raw(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = (Path(__file__).parent / "cases" / "divider_noise.sp").read_text()
+    raw = tmp_path / "divider.raw"
+    (tmp_path / "divider.sp").write_text(deck.replace("$rawfile", str(raw)))
+    subprocess.run(["ngspice", "-b", "divider.sp"], check=True, capture_output=True, cwd=tmp_path)
+    return raw
+
+
+def test_contributions_split_a_divider_by_block(divider_raw):
+    # each resistor's noise reaches the tap through the other: 3 to 1 for 1k over 3k
+    shares, whole = noise.contributions(divider_raw)
+    assert set(shares) == {"plate", "summer"}
+    assert shares["plate"] / whole == pytest.approx(0.75, rel=0.01)
+    assert shares["summer"] / whole == pytest.approx(0.25, rel=0.01)
+
+
+def test_components_are_not_counted_twice():
+    names = ["onoise_spectrum", "onoise.m.xchb.xamp.xdda.x0.msky130_fd_pr__pfet_01v8",
+             "onoise.m.xchb.xamp.xdda.x0.msky130_fd_pr__pfet_01v8.id",
+             "onoise_r.xplate.r12", "onoise_r.xplate.r12_thermal", "onoise.m.xsp.xmn1.mx"]
+    assert noise.device_groups(names) == {
+        "onoise.m.xchb.xamp.xdda.x0.msky130_fd_pr__pfet_01v8": "dda",
+        "onoise_r.xplate.r12": "plate",
+        "onoise.m.xsp.xmn1.mx": "switches",
+    }
+
+
+def test_unknown_instance_fails():
+    with pytest.raises(MeasureError, match="no budget group"):
+        noise.device_groups(["onoise_r.xmystery.r1"])
+
+
+def test_missing_contributions_fail(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        noise.contributions(tmp_path / "none.raw")

@@ -9,14 +9,19 @@
 .include adc_load.spice
 .model spin_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/spin_sequencer.vvp"]
 
+* The scales multiply the kit's mismatch in one group of blocks each, and
+* plate_excess sets the plate offset; the error budget varies them.
 .subckt chain_bench vbench vdd vh clk rst_n outp outn adcp adcn track
-xplate c1 c2 c3 c4 vh hall_plate
++ plate_excess=100 switch_scale=1 dda_scale=1 sampler_scale=1 summer_scale=1
+xplate c1 c2 c3 c4 vh hall_plate excess={plate_excess}
 xplatebias vbench bias_in bias_out plate_bias
 
 * 10 uA bias reference, folding back as the ramp starts
 bref vdd ibench i = 10u*max(0, min(1, (v(vdd)-v(ibench))/0.1))
 
 xfe c1 c2 c3 c4 bias_in bias_out outp outn track clk rst_n ibench vdd 0 frontend
++ mismatch_factor={mismatch_factor*switch_scale} dda_factor={mismatch_factor*dda_scale}
++ sampler_factor={mismatch_factor*sampler_scale} summer_factor={mismatch_factor*summer_scale}
 xadc outp outn adcp adcn track vbench 0 adc_load
 .ends chain_bench
 

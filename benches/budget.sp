@@ -1,0 +1,24 @@
+corspin budget: zero field with one group of blocks matched, optional supply ripple
+.include $ROOT/benches/models/chain.spice
+.param t0=0.58125u h=15.625n delay=19.53125n ripple=0
+.param plate_excess=100 switch_scale=1 dda_scale=1 sampler_scale=1 summer_scale=1
+
+* ripple as in the ripple bench, at the worst delay of the ripple sweep
+vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
+vripple vbench vsup_dc pulse({-ripple/2} {ripple/2} {t0-2*h+delay} 1n 1n {h-1n} {2*h})
+vmeas vbench vdd_pkg 0
+rpkg vdd_pkg vdd 0.2
+xclock clk rst_n bench_clock t0={t0}
+vvh vh 0 0
+
+xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
++ plate_excess={plate_excess} switch_scale={switch_scale} dda_scale={dda_scale}
++ sampler_scale={sampler_scale} summer_scale={summer_scale}
+
+.control
+set num_threads=1
+save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
+tran 1n 4u
+write budget.raw
+.endc
+.end
