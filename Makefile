@@ -44,7 +44,7 @@ build/extracted/dda_merged.spice: build/layout/dda.gds build/xschem/dda.spice co
 STEP_RUN := build/signoff/chain/spec/step/typical
 chain: all
 	signoff sim signoff/corspin.toml step --corner typical --out build/signoff/chain
-	python3 -m corspin.plot $(STEP_RUN)/step.raw build/vout_cycle.png
+	python3 -m corspin.plot cycle $(STEP_RUN)/step.raw build/vout_cycle.png
 	@echo "plot: build/vout_cycle.png"
 
 test: pytest signoff

@@ -1,9 +1,9 @@
 corspin chain: 100 kHz supply sine at zero field
 .include $ROOT/benches/models/chain.spice
-.param t0=0.58125u
+.param t0=0.58125u ftone=100k
 
 vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
-vtone vbench vsup_dc sin(0 50m 100k {t0})
+vtone vbench vsup_dc sin(0 50m {ftone} {t0})
 vmeas vbench vdd_pkg 0
 rpkg vdd_pkg vdd 0.2
 xclock clk rst_n bench_clock t0={t0}

@@ -235,6 +235,17 @@ def psrr(path, frequency):
     return {"psrr_db": 20 * np.log10(supply_amplitude / max(input_amplitude, 1e-12))}
 
 
+def tone_frequency():
+    """The supply tone of the psrr bench: 100 kHz unless a run sets ftone."""
+    text = os.environ.get("SIGNOFF_FTONE") or os.environ.get("SIGNOFF_ftone")
+    if text is None:
+        return 100e3
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"ftone {text} is not a frequency") from None
+
+
 BENCHES = {
     "step": lambda path: step(path, regular_cycles=3, paused_cycle=3),
     "sine": sine,
@@ -242,7 +253,7 @@ BENCHES = {
     "ripple": lambda path: zero_field(path, "error_uv"),
     "ripple_pair": ripple_pair,
     "ripple_sweep": ripple_sweep,
-    "psrr": lambda path: psrr(path, 100e3),
+    "psrr": lambda path: psrr(path, tone_frequency()),
     "budget": budget,
 }
 

@@ -202,3 +202,20 @@ def test_track_in_every_phase_fails():
     # a converter would also sample in phi1 and phi3, where only channel A's charge is present
     with pytest.raises(MeasureError, match="away from every hold"):
         check_track_phases(range(3, 17))
+
+
+def test_psrr_tone_defaults_to_100_khz(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FTONE", raising=False)
+    monkeypatch.delenv("SIGNOFF_ftone", raising=False)
+    assert chain.tone_frequency() == 100e3
+
+
+def test_psrr_tone_follows_the_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FTONE", "400000.0")
+    assert chain.tone_frequency() == 400e3
+
+
+def test_garbled_psrr_tone_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FTONE", "fast")
+    with pytest.raises(MeasureError, match="not a frequency"):
+        chain.tone_frequency()

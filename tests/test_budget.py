@@ -1,0 +1,53 @@
+import pytest
+
+from corspin import budget
+
+GROUPS = ["design", "plate", "switches", "dda", "sampler", "summer"]
+
+
+def write_variant(folder, name, values):
+    for sample, value in values.items():
+        run = folder / name / "spec" / "budget" / f"typical_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"signed_uv = {value}\nerror_uv = {abs(value)}\n")
+
+
+def test_share_is_base_less_the_run_without():
+    assert budget.shares({1: 30.0, 2: -10.0}, {1: 20.0, 2: -25.0}) == {1: 10.0, 2: 15.0}
+
+
+def test_worst_is_the_largest_magnitude_in_both_orders():
+    assert budget.worst({1: -40.0, 2: 12.0}) == 40.0
+    assert budget.worst({1: 12.0, 2: -40.0}) == 40.0
+
+
+def test_offset_shares_from_runs(tmp_path):
+    write_variant(tmp_path, "design", {1: 50.0, 2: -20.0})
+    write_variant(tmp_path, "plate", {1: 30.0, 2: -5.0})
+    for group in GROUPS[2:]:
+        write_variant(tmp_path, group, {1: 50.0, 2: -20.0})
+    design, rows = budget.offset_budget(tmp_path)
+    assert design == {1: 50.0, 2: -20.0}
+    assert rows["plate"] == {1: 20.0, 2: -15.0}
+    assert rows["dda"] == {1: 0.0, 2: 0.0}
+
+
+def test_different_samples_fail(tmp_path):
+    write_variant(tmp_path, "design", {1: 50.0, 2: -20.0})
+    write_variant(tmp_path, "plate", {1: 30.0})
+    with pytest.raises(budget.BudgetError, match="different samples"):
+        budget.shares(budget.signed_by_sample(tmp_path / "design"),
+                      budget.signed_by_sample(tmp_path / "plate"))
+
+
+def test_missing_variant_fails(tmp_path):
+    with pytest.raises(budget.BudgetError, match="no sample"):
+        budget.signed_by_sample(tmp_path / "dda")
+
+
+def test_garbled_log_fails(tmp_path):
+    run = tmp_path / "dda" / "spec" / "budget" / "typical_sample_1"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("signed_uv = twelve\n")
+    with pytest.raises(budget.BudgetError, match="no signed_uv"):
+        budget.signed_by_sample(tmp_path / "dda")
