@@ -75,3 +75,13 @@ build/crossings/%.log:
 	@mkdir -p build/crossings
 	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 	  --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# The sequencer through the stock OpenROAD flow by hand, with the figures of the flow
+# bench and a picture of the routed layout
+PYTHON_EXE ?= python3
+.PHONY: flow
+flow:
+	python3 -m corspin.flow build/flow
+	$(PYTHON_EXE) -m corspin.layout_png build/flow/results/sky130hd/spin_sequencer/base/6_final.gds \
+	  build/flow/sequencer_layout.png 600
+	@echo "picture: build/flow/sequencer_layout.png"
