@@ -108,3 +108,13 @@ build/budget/noise.log:
 build/budget/%.log:
 	-signoff sim benches/budget.toml budget --corner typical --samples $(BUDGET_SAMPLES) -j 1 \
 	  $(BUDGET_AT_$*) --out build/budget/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# The sequencer through the stock OpenROAD flow by hand, with the figures of the flow
+# bench and a picture of the routed layout
+PYTHON_EXE ?= python3
+.PHONY: flow
+flow:
+	python3 -m corspin.flow build/flow
+	$(PYTHON_EXE) -m corspin.layout_png build/flow/results/sky130hd/spin_sequencer/base/6_final.gds \
+	  build/flow/sequencer_layout.png 600
+	@echo "picture: build/flow/sequencer_layout.png"
