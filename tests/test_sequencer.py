@@ -1,0 +1,119 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from corspin import sequencer
+from corspin.sequencer import SequencerError
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl/spin_sequencer.sv"
+IDEAL_MODEL = ROOT / "tests/cases/frontend_ideal.sv"
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is missing")
+
+GOOD_LOG = """\
+level checks = 11254 over 524 table edges, 17 outputs each half period
+table: 0
+failures = 0
+sequencer_tb end
+"""
+
+
+def write(tmp_path, text, name="sequencer_tb.log"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_good_log_reads_zero(tmp_path):
+    assert sequencer.read_log(write(tmp_path, GOOD_LOG), "failures", "sequencer_tb") == 0
+
+
+def test_log_with_failures_reads_their_count(tmp_path):
+    text = GOOD_LOG.replace("table: 0", "FAIL s1 is 0\ntable: 17").replace("= 0", "= 17")
+    assert sequencer.read_log(write(tmp_path, text), "failures", "sequencer_tb") == 17
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(SequencerError, match="missing"):
+        sequencer.read_log(tmp_path / "sequencer_tb.log", "failures", "sequencer_tb")
+
+
+def test_cut_log_fails(tmp_path):
+    text = GOOD_LOG.replace("sequencer_tb end\n", "")
+    with pytest.raises(SequencerError, match="stops before the end"):
+        sequencer.read_log(write(tmp_path, text), "failures", "sequencer_tb")
+
+
+@pytest.mark.parametrize("line", ["failures = x", "failures = -3", "failures = 2.5", "failures ="])
+def test_garbled_figure_fails(tmp_path, line):
+    text = GOOD_LOG.replace("failures = 0", line)
+    with pytest.raises(SequencerError):
+        sequencer.read_log(write(tmp_path, text), "failures", "sequencer_tb")
+
+
+def test_figure_twice_or_never_fails(tmp_path):
+    twice = GOOD_LOG.replace("failures = 0", "failures = 0\nfailures = 3")
+    with pytest.raises(SequencerError, match="2 times"):
+        sequencer.read_log(write(tmp_path, twice), "failures", "sequencer_tb")
+    never = GOOD_LOG.replace("failures = 0", "")
+    with pytest.raises(SequencerError, match="0 times"):
+        sequencer.read_log(write(tmp_path, never), "failures", "sequencer_tb")
+
+
+def edited_rtl(tmp_path, old, new):
+    text = RTL.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "spin_sequencer.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def sequencer_log(tmp_path, rtl):
+    log = sequencer.run_bench("sequencer_tb", [ROOT / "tb/sequencer_tb.sv", rtl, IDEAL_MODEL],
+                              tmp_path / "run")
+    return log.read_text(), sequencer.read_log(log, "failures", "sequencer_tb")
+
+
+@needs_icarus
+def test_bench_counts_a_late_edge(tmp_path):
+    # xfer_a closes at 6 h instead of 5 h in every phi1 and phi3: 15 such phases
+    # after the first release and 6 after the second
+    rtl = edited_rtl(tmp_path, "!odd && (k >= 5)", "!odd && (k >= 6)")
+    text, failures = sequencer_log(tmp_path, rtl)
+    assert "FAIL xfer_a is 0 at release 1, cycle 0, phi1, 5 h, table says 1" in text
+    assert failures >= 21
+
+
+@needs_icarus
+def test_bench_counts_a_bias_gap(tmp_path):
+    # b opens 1 h before the next one closes, so the plate bias loses its path
+    rtl = edited_rtl(tmp_path, "v[phase] = 1'b1;", "v[phase] = (k < 15);")
+    text, failures = sequencer_log(tmp_path, rtl)
+    assert "the plate bias has no single path" in text
+    assert failures > 0
+
+
+@needs_icarus
+def test_reset_bench_counts_an_unreset_register(tmp_path):
+    rtl = edited_rtl(tmp_path, "    if (!rst_n) armed <= 1'b0;\n    else if", "    if")
+    log = sequencer.run_bench("reset_tb", [ROOT / "tb/reset_tb.sv", rtl], tmp_path / "run")
+    assert sequencer.read_log(log, "unknown_outputs", "reset_tb") > 0
+
+
+@needs_icarus
+def test_compile_error_exits_without_figures(tmp_path, capsys):
+    rtl = edited_rtl(tmp_path, "endmodule", "endmodul")
+    code = sequencer.main(["--out", str(tmp_path / "run"), "--rtl", str(rtl), "--model", str(IDEAL_MODEL)])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert "does not compile" in captured.err
+    assert "failures =" not in captured.out
+
+
+def test_missing_model_exits_without_figures(tmp_path, capsys):
+    code = sequencer.main(["--out", str(tmp_path / "run"), "--model", str(tmp_path / "none.sv")])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert "= " not in captured.out
