@@ -53,7 +53,7 @@ module reset_tb;
     repeat (20) @(posedge clk);
     if (!$isunknown(level)) $fatal(1, "outputs are known before the first reset: %b", level);
 
-    // reset in the middle of a phase, released in the clock's high half
+    // reset between clock edges while the phase is unknown, released in the clock's high half
     repeat (7) @(negedge clk);
     #(Half / 2);
     rst_n = 1'b0;
