@@ -14,7 +14,7 @@ class SequencerError(RuntimeError):
     pass
 
 
-# bench, its sources after the RTL, the figure it prints
+# bench, its own sources, the count it prints, whether it drives the model
 BENCHES = [
     ("sequencer_tb", ["tb/sequencer_tb.sv"], "failures", True),
     ("reset_tb", ["tb/reset_tb.sv"], "unknown_outputs", False),

@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -9,8 +8,6 @@ from corspin.sequencer import SequencerError
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/spin_sequencer.sv"
 IDEAL_MODEL = ROOT / "tests/cases/frontend_ideal.sv"
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is missing")
 
 GOOD_LOG = """\
 level checks = 11254 over 524 table edges, 17 outputs each half period
@@ -76,7 +73,6 @@ def sequencer_log(tmp_path, rtl):
     return log.read_text(), sequencer.read_log(log, "failures", "sequencer_tb")
 
 
-@needs_icarus
 def test_bench_counts_a_late_edge(tmp_path):
     # xfer_a closes at 6 h instead of 5 h in every phi1 and phi3: 15 such phases
     # after the first release and 6 after the second
@@ -86,7 +82,6 @@ def test_bench_counts_a_late_edge(tmp_path):
     assert failures >= 21
 
 
-@needs_icarus
 def test_bench_counts_a_bias_gap(tmp_path):
     # b opens 1 h before the next one closes, so the plate bias loses its path
     rtl = edited_rtl(tmp_path, "v[phase] = 1'b1;", "v[phase] = (k < 15);")
@@ -95,14 +90,12 @@ def test_bench_counts_a_bias_gap(tmp_path):
     assert failures > 0
 
 
-@needs_icarus
 def test_reset_bench_counts_an_unreset_register(tmp_path):
     rtl = edited_rtl(tmp_path, "    if (!rst_n) armed <= 1'b0;\n    else if", "    if")
     log = sequencer.run_bench("reset_tb", [ROOT / "tb/reset_tb.sv", rtl], tmp_path / "run")
     assert sequencer.read_log(log, "unknown_outputs", "reset_tb") > 0
 
 
-@needs_icarus
 def test_compile_error_exits_without_figures(tmp_path, capsys):
     rtl = edited_rtl(tmp_path, "endmodule", "endmodul")
     code = sequencer.main(["--out", str(tmp_path / "run"), "--rtl", str(rtl), "--model", str(IDEAL_MODEL)])
