@@ -97,7 +97,6 @@ module sequencer_tb;
   endtask
 
   initial begin
-    #0;
     // bias TGs share bias_in and bias_out; b_k hands over to b_k+1 on one edge
     for (int k = 0; k < 4; k++)
       for (int j = k + 1; j < 4; j++)
