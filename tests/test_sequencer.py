@@ -67,10 +67,27 @@ def edited_rtl(tmp_path, old, new):
     return path
 
 
-def sequencer_log(tmp_path, rtl):
-    log = sequencer.run_bench("sequencer_tb", [ROOT / "tb/sequencer_tb.sv", rtl, IDEAL_MODEL],
+def sequencer_log(tmp_path, rtl, model=IDEAL_MODEL):
+    log = sequencer.run_bench("sequencer_tb", [ROOT / "tb/sequencer_tb.sv", rtl, model],
                               tmp_path / "run")
     return log.read_text(), sequencer.read_log(log, "failures", "sequencer_tb")
+
+
+def output_failures(text):
+    lines = [line for line in text.splitlines() if line.startswith("output: ")]
+    assert len(lines) == 1
+    return int(lines[0].split()[1])
+
+
+# a stand-in with half or twice the gain, the wrong sign or the 5 mV plate offset left in
+@pytest.mark.parametrize("output, caught", [("40.0 * vh", False), ("20.0 * vh", True),
+                                            ("80.0 * vh", True), ("-40.0 * vh", True),
+                                            ("40.0 * (vh + 5e-3)", True)])
+def test_held_output_against_40_vh(tmp_path, output, caught):
+    model = tmp_path / "frontend_model.sv"
+    model.write_text(IDEAL_MODEL.read_text().replace("40.0 * vh", output))
+    text, _ = sequencer_log(tmp_path, RTL, model)
+    assert (output_failures(text) > 0) == caught
 
 
 def test_bench_counts_a_late_edge(tmp_path):
