@@ -19,7 +19,7 @@ vclk3 clk3 clk2 pulse(0 {vdd} {tp+46*h+3*pause} 1n 1n {h-1n} {2*h} 8)
 vclk4 clk4 clk3 pulse(0 {vdd} {tp+62*h+4*pause} 1n 1n {h-1n} {2*h} 12)
 rclk clk4 clk 50
 
-vrst rst 0 pwl(0 0 {t0+h} 0 {t0+h+1n} {vdd})
+vrst rst 0 pwl(0 0 {t0+h/2} 0 {t0+h/2+1n} {vdd})
 rrst rst rst_n 1k
 
 * plate: +20 mV in phi1 and phi2, -20 mV in phi3 and phi4, following the pauses

@@ -56,12 +56,21 @@ module spin_sequencer (
   logic [Outputs-1:0] rise_hold;
   logic [Outputs-1:0] fall_hold;
 
-  // Reset holds half period 0 of phi1, so b1 conducts from power-up
+  // Reset holds half period 0 of phi1, so b1 conducts from power-up.
+  // Half period 1 starts on the first falling edge after release. A release in
+  // the clock's low half must not let the next rising edge step to half period
+  // 2 first, so the rising-edge registers wait until a falling edge has passed.
+  logic started;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) started <= 1'b0;
+    else started <= 1'b1;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count <= '0;
       rise_hold <= span(6'd0);
-    end else begin
+    end else if (started) begin
       count <= count + 5'd1;
       rise_hold <= span({count + 5'd1, 1'b0});
     end

@@ -70,7 +70,8 @@ module sequencer_tb;
   end
 
   // h counts half periods from the release of reset; track waits for the first phi4
-  function automatic bit expected(input int index, input int h);
+  function automatic bit expected(input int index, input int at);
+    int h = at < 0 ? 0 : at;
     int phase = (h / 16) % 4;
     int k = h % 16;
     bit high = phases[index][phase] && k >= from[index] && k < to[index];
@@ -155,8 +156,9 @@ module sequencer_tb;
     if (count <= Shown) $display("FAIL %s", text);
   endtask
 
-  // Half-period grid: the clock's high half is even, so a release while clk is
-  // low starts in h1 and the first rising edge brings h2
+  // Half-period grid: the clock's high half is even, and h1 starts on the first
+  // falling edge after release. A release while clk is low is counted as h -1,
+  // which holds the levels of h0, so the next high half is h0.
   bit running = 1'b0;
   int h = 0;
   int release_count = 0;
@@ -318,7 +320,7 @@ module sequencer_tb;
   task automatic release_reset;
     release_count++;
     rst_n = 1'b1;
-    h = clk ? 0 : 1;
+    h = clk ? 0 : -1;
     have_previous = 1'b0;
     running = 1'b1;
     #(Half / 4);

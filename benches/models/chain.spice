@@ -26,10 +26,11 @@ xadc outp outn adcp adcn track vbench 0 adc_load
 .ends chain_bench
 
 * Free-running 32 MHz clock with 1 ns edges from a 50 ohm source, and reset
-* released at t0 + h, so that phi1 starts at t0.
+* released at t0 + h/2, in the high half before the falling edge that starts
+* half period 1, so that phi1 starts at t0.
 .subckt bench_clock clk rst_n t0=0.58125u h=15.625n
 vclk clksrc 0 pulse(0 {vdd} {t0-2*h} 1n 1n {h-1n} {2*h})
 rclk clksrc clk 50
-vrst rst 0 pwl(0 0 {t0+h} 0 {t0+h+1n} {vdd})
+vrst rst 0 pwl(0 0 {t0+h/2} 0 {t0+h/2+1n} {vdd})
 rrst rst rst_n 1k
 .ends bench_clock

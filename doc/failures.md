@@ -157,3 +157,21 @@ counted as caught. The bench now starts the operating point with both sides
 of the loop break at mid-rail, which converges without the fallback, and
 sweeps to 10 GHz. The faulty OTA then reads 14.0 degrees at slow_cold; the
 real design's figures moved by under 0.1 degree.
+
+## Sequencer
+
+**A reset released in the clock's low half cut the first half periods of
+phi1.** The sequencer's own bench (tb/sequencer_tb.sv) releases its second
+reset while clk is low, and s1, az_b and azb_b closed at 3 h of that phi1
+instead of 1 h. Reset loads the rising-edge register with half periods 0 and
+1 and the falling-edge register with 63 and 0. After a release in the low
+half the first edge is a rising one, which loaded half periods 2 and 3 while
+the falling-edge register still held 63 and 0, so only b1 and store stayed
+on until the falling edge. A release in the high half was correct, and the
+chain benches released reset on a falling edge, where d_cosim decides which
+comes first. The rising-edge registers now wait until a falling edge has
+passed since the release, so half period 1 always starts on the first
+falling edge after it, and the chain benches release reset at t0 + h/2, in
+the high half before that edge. The bench then counts no failure, and a
+release in the low half holds phi1's first half period until the falling
+edge.
