@@ -458,7 +458,7 @@ def summer_figures(folder):
     _, _, tau = fit_exponential(t, v, SUMMER_STEP_AT)
     caps = read_printed(folder / "summer_caps.txt", ["cs_f", "cf_f", "caz_f"])
     return {
-        "summer_gain": abs(final - base) / SUMMER_STEP,
+        "summer_gain": (final - base) / SUMMER_STEP,
         "summer_tau": tau,
         "cs": caps["cs_f"],
         "cf": caps["cf_f"],

@@ -242,7 +242,7 @@ def test_dda_figures_of_a_slower_dda(tmp_path):
 def summer_run(folder, gain, tau, caps="cs_f = 1.0e-12\ncf_f = 5.0e-13\ncaz_f = 2.0e-12\n"):
     t = np.arange(0.0, model.SUMMER_STEP_END, 0.1e-9)
     v = np.where(t < model.SUMMER_STEP_AT, 0.01,
-                 0.01 - gain * model.SUMMER_STEP * (1 - np.exp(-(t - model.SUMMER_STEP_AT) / tau)))
+                 0.01 + gain * model.SUMMER_STEP * (1 - np.exp(-(t - model.SUMMER_STEP_AT) / tau)))
     write_rows(folder / "summer_step.txt", t, v)
     (folder / "summer_caps.txt").write_text(caps)
 
@@ -282,3 +282,12 @@ def test_model_noise_matches_its_budget(compiled):
     reset = 2 * kt / 2e-12
     variance = 2 ** 2 * (2 * sense ** 2 + 2 * autozero ** 2 + 3 * sampler) + (1 + 2 * 1e-12 / 0.5e-12) ** 2 * reset
     assert np.std(values) == pytest.approx(math.sqrt(variance), rel=0.08)
+
+
+def test_inverted_summer_fails_its_range(tmp_path):
+    summer_run(tmp_path, -2.0, 12e-9)
+    figures = model.summer_figures(tmp_path)
+    parameters = {name: low for name, (low, high) in model.RANGES.items()}
+    parameters.update(figures)
+    with pytest.raises(MeasureError, match="summer_gain"):
+        model.check_ranges(parameters)
