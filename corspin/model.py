@@ -478,7 +478,7 @@ def chain_gain(folder):
 # Model runs
 
 def held_samples(path, first_pair, last_pair=None):
-    """Held samples of a model run with their reference VH, pairs numbered as in timing.Grid."""
+    """Hold instants, held samples and their reference VH of a model run, pairs numbered as in timing.Grid."""
     traces = read_model_run(path)
     t_vh, vh = traces["vh"]
     holds, held = traces["hold"]
@@ -493,7 +493,7 @@ def held_samples(path, first_pair, last_pair=None):
             raise ModelError(f"the model holds {len(match)} times at {sample.hold:.6g} s, not once")
         values.append(held[match[0]])
         references.append(0.5 * (np.interp(sample.vh_a, t_vh, vh) + np.interp(sample.vh_b, t_vh, vh)))
-    return np.array(values), np.array(references)
+    return np.array([sample.hold for sample in expected]), np.array(values), np.array(references)
 
 
 def gain_of(values, references):
@@ -515,7 +515,7 @@ def model_step(folder, vvp, arguments, name="model_step.txt"):
     command = ["vvp", "-N", str(vvp), *arguments, "+noise=0", "+stimulus=step", f"+cycles={LAST_HALF // 64 + 1}",
                f"+out={name}"]
     seconds = run(command, folder, name.replace(".txt", ".log"))
-    values, references = held_samples(folder / name, *GAIN_PAIRS)
+    _, values, references = held_samples(folder / name, *GAIN_PAIRS)
     return gain_of(values, references), seconds
 
 
@@ -525,7 +525,7 @@ def model_tone(folder, vvp, arguments, name="model_tone.txt"):
     command = ["vvp", "-N", str(vvp), *arguments, "+stimulus=tone", f"+cycles={cycles}",
                f"+amplitude={FULL_SCALE_VH:g}", f"+frequency={TONE:g}", f"+out={name}"]
     seconds = run(command, folder, name.replace(".txt", ".log"))
-    values, _ = held_samples(folder / name, first_pair)
+    _, values, _ = held_samples(folder / name, first_pair)
     values = values[:TONE_SAMPLES]
     if len(values) != TONE_SAMPLES:
         raise ModelError(f"the tone run holds {len(values)} samples, not {TONE_SAMPLES}")

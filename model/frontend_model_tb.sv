@@ -12,6 +12,8 @@ module frontend_model_tb;
   real amplitude = 20e-3;
   real frequency = 100e3;
   real supply = 1.8;
+  real ripple = 0.0;
+  real ripple_frequency = 100e3;
   string out = "model_run.txt";
 
   logic clk = 1'b0;
@@ -47,6 +49,8 @@ module frontend_model_tb;
     void'($value$plusargs("amplitude=%f", amplitude));
     void'($value$plusargs("frequency=%f", frequency));
     void'($value$plusargs("vdd=%f", supply));
+    void'($value$plusargs("ripple=%f", ripple));
+    void'($value$plusargs("ripple_frequency=%f", ripple_frequency));
     void'($value$plusargs("out=%s", out));
     if (stimulus != "step" && stimulus != "tone") $fatal(1, "unknown stimulus %s", stimulus);
     vdd = supply;
@@ -58,6 +62,7 @@ module frontend_model_tb;
     for (int k = first; k <= last; k++) begin
       #(t0 + k * Half - $realtime);
       vh = plate(k);
+      vdd = supply + ripple * $sin(2.0 * 3.14159265358979 * ripple_frequency * k * Half * 1e-9);
       $fwrite(file, "vh %.6f %.12e\n", $realtime, vh);
     end
     $fclose(file);

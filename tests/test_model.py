@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from corspin import model, timing
+from corspin import measure, model, timing
 from corspin.measure import MeasureError
 
 CASES = model.ROOT / "tests" / "cases"
@@ -131,7 +131,7 @@ def write_run(path, holds, level=0.8):
 
 def test_gain_of_a_written_run(tmp_path):
     write_run(tmp_path / "run.txt", holds=5)
-    values, references = model.held_samples(tmp_path / "run.txt", *model.GAIN_PAIRS)
+    _, values, references = model.held_samples(tmp_path / "run.txt", *model.GAIN_PAIRS)
     assert model.gain_of(values, references) == pytest.approx(40.0, rel=1e-9)
 
 
@@ -180,7 +180,7 @@ def test_model_cancels_plate_offset(compiled):
     for offset in ("5e-3", "-5e-3"):
         model.run(["vvp", "-N", str(vvp), *quiet, f"+plate_offset={offset}", "+cycles=3", "+out=zero.txt"],
                   folder, "zero.log")
-        values, _ = model.held_samples(folder / "zero.txt", 2)
+        _, values, _ = model.held_samples(folder / "zero.txt", 2)
         assert np.max(np.abs(values)) < 1e-6
 
 
@@ -274,7 +274,7 @@ def test_model_noise_matches_its_budget(compiled):
     folder, vvp = compiled
     model.run(["vvp", "-N", str(vvp), "+amplitude=0", "+stimulus=tone", "+cycles=1002", "+out=quiet.txt"],
               folder, "quiet.log")
-    values, _ = model.held_samples(folder / "quiet.txt", 2)
+    _, values, _ = model.held_samples(folder / "quiet.txt", 2)
     kt = 1.380649e-23 * 300.15
     sense = 10 * 8.5e-9 * math.sqrt(1 / (4 * (15e-9 + 12e-9)))
     autozero = 10 * 8.5e-9 * math.sqrt(1 / (4 * (15e-9 + 22e3 * 1e-12)))
@@ -291,3 +291,18 @@ def test_inverted_summer_fails_its_range(tmp_path):
     parameters.update(figures)
     with pytest.raises(MeasureError, match="summer_gain"):
         model.check_ranges(parameters)
+
+
+def test_supply_sine_passes_auto_zero_as_a_difference(compiled):
+    # A 100 kHz supply sine reaches a held sample as the difference between each channel's
+    # sense sample and its auto-zero sample, 17 h and 16 h before it.
+    folder, vvp = compiled
+    coupling, ripple, frequency = 0.01, 0.1, 100e3
+    arguments = ["+noise=0", "+amplitude=0", "+stimulus=tone", "+cycles=42", f"+ripple={ripple}",
+                 f"+dda_supply_100k={coupling}", "+out=ripple.txt"]
+    model.run(["vvp", "-N", str(vvp), *arguments], folder, "ripple.log")
+    instants, values, _ = model.held_samples(folder / "ripple.txt", 2)
+    w = 2 * np.pi * frequency * timing.HALF
+    difference = abs(np.exp(-1j * w * 15) - np.exp(-1j * w * 32) + 1 - np.exp(-1j * w * 16))
+    expected = 40 / 2 * coupling * ripple * difference
+    assert measure.tone_amplitude(instants, values, frequency) == pytest.approx(expected, rel=0.1)
