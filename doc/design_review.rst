@@ -74,14 +74,18 @@ results table.
      - minor
      - The model prints its own gain under a project row; a second fault
        entry aims at it.
-     - not built yet (the model), listed in signoff/pending
+     - ``model`` at every corner, project row model_own_gain; fault
+       dda_r1_short_model (the R1 short gives a model gain of 35.96 at
+       typical)
    * - M3
      - Break-before-make without exceptions leaves the plate bias with no
        path at each phase edge.
      - minor
      - Bias gates switch on the edge, and a sense gate opens on the edge
        where its contact becomes a bias contact.
-     - sequencer RTL; its self-checking bench is not built yet (pending)
+     - ``sequencer`` (tb/sequencer_tb.sv), row sequencer_bench: 747
+       break-before-make checks on 27 pairs of switches, with exactly these
+       two exceptions
    * - S1
      - Without mismatch the ripple bench hides the main ripple path.
      - serious
@@ -166,9 +170,10 @@ results table.
      - track marked the first sample after reset as valid.
      - minor
      - track stays low until the first phi4 after reset.
-     - chain measurement fails on an earlier track
-       (``tests/test_chain.py``); the sequencer's own bench with its reset
-       case is not built yet (pending)
+     - ``sequencer``, row sequencer_bench: track is checked in every half
+       period after two resets, one released in each half of the clock;
+       the chain measurement fails on an earlier track
+       (``tests/test_chain.py``)
    * - V5
      - Channel B's reference instant was one half period late.
      - minor

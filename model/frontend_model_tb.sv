@@ -79,7 +79,8 @@ module frontend_model_tb;
     end
   end
 
-  initial #(t0 + Half) rst_n = 1'b1;
+  // released in the high half before the falling edge that starts half period 1
+  initial #(t0 + Half / 2) rst_n = 1'b1;
 
   // read 1 ps after the hold, once the model has taken it
   always @(negedge track) begin
