@@ -193,16 +193,16 @@ C {lab_pin.sym} 1880 100 0 0 {name=l40 sig_type=std_logic lab=gate_bottom}
 C {lab_pin.sym} 1920 100 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {VCM divider, four units a side} 0 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 420 0 0 {name=RD1
-L=11
+L=16
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 390 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 450 0 0 {name=l43 sig_type=std_logic lab=tap_1}
 C {lab_pin.sym} -20 420 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {2.6 kohm units, 86 uA at 1.8 V, 0.11 us with the reservoir: VCM must settle early in a run and hold against the switched capacitors} 40 400 0 0 0.2 0.2 {}
+T {3.8 kohm units, 59 uA at 1.8 V, 0.16 us with the reservoir: low enough that VCM recovers from the switched capacitors within a phase, and high enough to leave the sequencer's flops their share of the supply current} 40 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 250 420 0 0 {name=RD2
-L=11
+L=16
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 250 390 0 0 {name=l45 sig_type=std_logic lab=tap_1}
 C {lab_pin.sym} 250 450 0 0 {name=l46 sig_type=std_logic lab=tap_2}
 C {lab_pin.sym} 230 420 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 500 420 0 0 {name=RD3
-L=11
+L=16
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 500 390 0 0 {name=l48 sig_type=std_logic lab=tap_2}
 C {lab_pin.sym} 500 450 0 0 {name=l49 sig_type=std_logic lab=tap_3}
 C {lab_pin.sym} 480 420 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 750 420 0 0 {name=RD4
-L=11
+L=16
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 750 390 0 0 {name=l51 sig_type=std_logic lab=tap_3}
 C {lab_pin.sym} 750 450 0 0 {name=l52 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 730 420 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1000 420 0 0 {name=RD5
-L=11
+L=16
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1000 390 0 0 {name=l54 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1000 450 0 0 {name=l55 sig_type=std_logic lab=tap_5}
 C {lab_pin.sym} 980 420 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1250 420 0 0 {name=RD6
-L=11
+L=16
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 1250 390 0 0 {name=l57 sig_type=std_logic lab=tap_5}
 C {lab_pin.sym} 1250 450 0 0 {name=l58 sig_type=std_logic lab=tap_6}
 C {lab_pin.sym} 1230 420 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1500 420 0 0 {name=RD7
-L=11
+L=16
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 1500 390 0 0 {name=l60 sig_type=std_logic lab=tap_6}
 C {lab_pin.sym} 1500 450 0 0 {name=l61 sig_type=std_logic lab=tap_7}
 C {lab_pin.sym} 1480 420 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1750 420 0 0 {name=RD8
-L=11
+L=16
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}

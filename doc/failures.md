@@ -175,3 +175,15 @@ falling edge after it, and the chain benches release reset at t0 + h/2, in
 the high half before that edge. The bench then counts no failure, and a
 release in the low half holds phi1's first half period until the falling
 edge.
+
+**With the sequencer's flops the front end drew more than 1.4 mA.** The
+flow's power report gives 83.9 uW for the routed sequencer at 32 MHz
+(47 uA at 1.8 V), which d_cosim leaves out of the transistor runs, and the
+step bench's 1.363 mA at typical then became 1.410 mA. The VCM divider took
+80 uA of the bias cell's 120 uA. Its units were lengthened from 11 to 22 um
+first, which halved that current, but VCM then recovered so slowly from the
+switched capacitors that the step bench's output still moved 0.124 mV over
+the last 100 ns of a pause at slow_cold, -40 C, and the run failed its
+stillness check (0.05 mV before). Units of 16 um keep that drift at
+0.091 mV, draw 57 uA, and bring the step bench to 1.339 mA at typical, or
+1.386 mA with the sequencer (step, typical and slow_cold, outside CI).
