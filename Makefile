@@ -86,7 +86,8 @@ BUDGET_AT_switches := --at switch_scale=0
 BUDGET_AT_dda := --at dda_scale=0
 BUDGET_AT_sampler := --at sampler_scale=0
 BUDGET_AT_summer := --at summer_scale=0
-BUDGET_GROUPS := design plate switches dda sampler summer
+BUDGET_AT_matched := --at switch_scale=0 --at dda_scale=0 --at sampler_scale=0 --at summer_scale=0
+BUDGET_GROUPS := design plate switches dda sampler summer matched
 BUDGET_RUNS := $(BUDGET_GROUPS:%=build/budget/%.log) \
   $(filter-out build/budget/ripple_plate.log,$(BUDGET_GROUPS:%=build/budget/ripple_%.log)) \
   build/budget/noise.log

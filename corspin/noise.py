@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import raw
 from .measure import GAIN, MeasureError
 
 BOLTZMANN = 1.380649e-23
@@ -98,19 +99,11 @@ def device_groups(names):
 
 def contributions(path):
     """Mean square at the output of each budget group, from a raw file of .noise with ptspersum."""
-    from spicelib import RawRead
-
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise MeasureError(f"noise contributions {path} are missing or empty")
-    try:
-        raw = RawRead(str(path), verbose=False)
-        names = raw.get_trace_names()
-        frequency = np.abs(np.asarray(raw.get_trace("frequency").get_wave(), dtype=complex))
-        wave = {n: np.real(np.asarray(raw.get_trace(n).get_wave(), dtype=complex)) for n in names
-                if n.lower().startswith("onoise")}
-    except Exception as error:
-        raise MeasureError(f"noise contributions {path} can't be read: {error}") from error
+    vectors = raw.read_real(path)
+    if "frequency" not in vectors:
+        raise MeasureError(f"noise contributions {path} have no frequency axis")
+    frequency = np.abs(vectors["frequency"])
+    wave = {n: v for n, v in vectors.items() if n.lower().startswith("onoise")}
     total = next((wave[n] for n in wave if n.lower() == "onoise_spectrum"), None)
     if total is None:
         raise MeasureError(f"noise contributions {path} have no onoise_spectrum")

@@ -2,7 +2,7 @@ import pytest
 
 from corspin import budget
 
-GROUPS = ["design", "plate", "switches", "dda", "sampler", "summer"]
+GROUPS = ["design", "plate", "switches", "dda", "sampler", "summer", "matched"]
 
 
 def write_variant(folder, name, values):
@@ -26,8 +26,9 @@ def test_offset_shares_from_runs(tmp_path):
     write_variant(tmp_path, "plate", {1: 30.0, 2: -5.0})
     for group in GROUPS[2:]:
         write_variant(tmp_path, group, {1: 50.0, 2: -20.0})
-    design, rows = budget.offset_budget(tmp_path)
+    design, matched, rows = budget.offset_budget(tmp_path)
     assert design == {1: 50.0, 2: -20.0}
+    assert matched == {1: 50.0, 2: -20.0}
     assert rows["plate"] == {1: 20.0, 2: -15.0}
     assert rows["dda"] == {1: 0.0, 2: 0.0}
 
@@ -51,3 +52,10 @@ def test_garbled_log_fails(tmp_path):
     (run / "post.log").write_text("signed_uv = twelve\n")
     with pytest.raises(budget.BudgetError, match="no signed_uv"):
         budget.signed_by_sample(tmp_path / "dda")
+
+
+def test_sum_row_adds_each_sample_before_taking_the_worst():
+    rows = {"dda": {1: 10.0, 2: -30.0}, "summer": {1: 5.0, 2: 20.0}}
+    lines = budget.share_lines({1: 1.0, 2: 1.0}, rows, "total", {1: 16.0, 2: -9.0})
+    assert "| sum of the rows above, sample by sample | 16.0 |" in lines[-2]
+    assert lines[-1].startswith("| total | 16.0 |")

@@ -62,3 +62,24 @@ def test_cut_raw_fails(tmp_path, rc_raw):
 def test_unknown_trace_fails(rc_raw):
     with pytest.raises(MeasureError):
         raw.read(rc_raw, ["v(nowhere)"])
+
+
+def test_read_real_gives_every_vector(rc_raw):
+    vectors = raw.read_real(rc_raw)
+    t, traces = raw.read(rc_raw, ["v(out)"])
+    assert np.allclose(np.abs(vectors["time"]), t)
+    assert np.allclose(vectors["v(out)"], traces["v(out)"])
+
+
+def test_read_real_cut_short_fails(rc_raw, tmp_path):
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(rc_raw.read_bytes()[:-8])
+    with pytest.raises(MeasureError, match="bytes of data"):
+        raw.read_real(cut)
+
+
+def test_read_real_of_text_fails(tmp_path):
+    text = tmp_path / "text.raw"
+    text.write_text("Title: x\nFlags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\nValues:\n0 0\n")
+    with pytest.raises(MeasureError, match="not a binary raw file"):
+        raw.read_real(text)

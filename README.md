@@ -117,7 +117,9 @@ schematic before the chain benches use it.
 ```
 make chain      # builds every view, runs the step bench at typical, plots build/vout_cycle.png
 make layout     # draws the DDA with Magic into build/layout/dda.gds
+make flow       # the sequencer through OpenROAD into build/flow, with its figures and a picture
 make crossings  # block benches at the crossings of the ranges, writes doc/crossings.md (outside CI)
+make budget     # error budget runs, writes doc/budget.md (outside CI)
 make test       # pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -128,7 +130,8 @@ what it needs. The project needs these tools:
 |---|---|
 | signoff | the project's sign-off; only a SIGNOFF PASS verdict is signed off, and SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice 45 with XSPICE and its Icarus bridge (ivlng) | every bench; d_cosim runs the sequencer |
-| Icarus Verilog | compiles rtl/spin_sequencer.sv for d_cosim |
+| Icarus Verilog | compiles rtl/spin_sequencer.sv for d_cosim; runs the real-number model, the sequencer's bench and reset test, and the routed sequencer for its switching activity |
+| OpenROAD-flow-scripts under $FLOW_HOME, with OpenROAD, OpenSTA and Yosys (its built-in slang reader) | the sequencer's flow on sky130_fd_sc_hd, its timing at the slow and fast corners and its power |
 | xschem | netlists the leaf cells with the PDK's symbols |
 | Magic, netgen, KLayout | Magic draws the DDA from layout/dda.tcl; signoff runs DRC (KLayout and Magic), extraction and LVS (netgen) |
 | sky130A under $PDK_ROOT | device models, xschem symbols, sky130_fd_sc_hd cells |
@@ -144,7 +147,10 @@ what it needs. The project needs these tools:
 | sign-off configurations | signoff/corspin.toml (the front end, kind models, with the locked limits), signoff/dda.toml (the drawn DDA, kind analog) |
 | crossings | benches/crossings.toml and `make crossings`, outside CI; record in doc/crossings.md |
 | levels above them (SPICE, instances only) | spice/channel.spice, spice/summer.spice, spice/frontend.spice |
-| sequencer (SystemVerilog) | rtl/spin_sequencer.sv |
+| sequencer (SystemVerilog) | rtl/spin_sequencer.sv; its self-checking bench and reset test in tb/, run by corspin/sequencer.py |
+| sequencer layout | flow/ (ORFS configuration, SDC, run script, notes in flow/README.md), run by corspin/flow.py; picture doc/sequencer_layout.png |
+| real-number model (SystemVerilog) | model/frontend_model.sv and its testbench, fitted and compared by corspin/model.py |
+| datasheet and error budget | doc/datasheet.md; doc/budget.md from `make budget` (benches/budget.toml, corspin/budget.py) |
 | bench models (not IP) | benches/models/hall_plate.spice, adc_load.spice, chain.spice |
 | benches | benches/*.sp, with their measurements in corspin/; each is a [[bench]] of signoff/corspin.toml except benches/sc_transfer.sp |
 | sizing bench, not in signoff | benches/sc_transfer.sp: sampler and summer charge transfer with ideal channel outputs, used while sizing them; no row reads it and CI does not run it |
@@ -160,7 +166,7 @@ what it needs. The project needs these tools:
 | outp, outn | out | differential output, 40*VH, common mode VDD/2 |
 | track | out | high while the ADC may track, 1 h to 14 h of phi2 and phi4 |
 | clk | in | 32 MHz clock |
-| rst_n | in | reset, low active; starts in phi1 |
+| rst_n | in | reset, low active; holds phi1 at 0 h with b1 on, and half period 1 starts on the first falling clock edge after release |
 | ibench | in | 10 uA bias reference into the pin |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
