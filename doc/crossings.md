@@ -3,7 +3,7 @@
 Each block's shortest bench, run once at the crossings of the specification's
 ranges, outside CI. The figures and verdicts are what `signoff sim` printed, on
 the schematics with the DDA's extraction in both channels. This file is written
-by `make crossings` (corspin/crossings.py); its runs were made at 7a00845
+by `make crossings` (corspin/crossings.py); its runs were made at fb8a598
 (git describe, -dirty meaning uncommitted changes).
 
 | crossing | corner |
@@ -23,10 +23,10 @@ by `make crossings` (corspin/crossings.py); its runs were made at 7a00845
 | tgate, tgate_bias | tgate_ron | ss_passives_low | bias_switch_drop | 27.69 mV | met |
 | tgate, tgate_bias | tgate_ron | ff_passives_high | sense_switch_ron | 0.484 kohm | met |
 | tgate, tgate_bias | tgate_ron | ff_passives_high | bias_switch_drop | 14.15 mV | met |
-| bias | bias | ss_cold | vcm_accuracy | -5.81e-10 mV | met |
-| bias | bias | ff_hot_low_vdd | vcm_accuracy | -2.642e-11 mV | met |
-| bias | bias | ss_passives_low | vcm_accuracy | 6.439e-12 mV | met |
-| bias | bias | ff_passives_high | vcm_accuracy | -5.284e-10 mV | met |
+| bias | bias | ss_cold | vcm_accuracy | -1.01e-09 mV | met |
+| bias | bias | ff_hot_low_vdd | vcm_accuracy | -2.957e-10 mV | met |
+| bias | bias | ss_passives_low | vcm_accuracy | -1.886e-10 mV | met |
+| bias | bias | ff_passives_high | vcm_accuracy | -7.42e-10 mV | met |
 | dda | dda_loop | ss_cold | dda_pm | 76.1 deg | met |
 | dda | dda_loop | ff_hot_low_vdd | dda_pm | 73.27 deg | met |
 | dda | dda_loop | ss_passives_low | dda_pm | 73.69 deg | met |
@@ -39,27 +39,27 @@ by `make crossings` (corspin/crossings.py); its runs were made at 7a00845
 | dda, summer_ota | cm_loop | ss_passives_low | summer_cm_pm | 67.56 deg | met |
 | dda, summer_ota | cm_loop | ff_passives_high | dda_cm_pm | 82.9 deg | met |
 | dda, summer_ota | cm_loop | ff_passives_high | summer_cm_pm | 75.14 deg | met |
-| summer_ota, summer_net | summer_loop | ss_cold | summer_pm | 85.02 deg | met |
-| summer_ota, summer_net | summer_loop | ff_hot_low_vdd | summer_pm | 68.08 deg | met |
-| summer_ota, summer_net | summer_loop | ss_passives_low | summer_pm | 75.14 deg | met |
+| summer_ota, summer_net | summer_loop | ss_cold | summer_pm | 85.04 deg | met |
+| summer_ota, summer_net | summer_loop | ff_hot_low_vdd | summer_pm | 68.02 deg | met |
+| summer_ota, summer_net | summer_loop | ss_passives_low | summer_pm | 75.2 deg | met |
 | summer_ota, summer_net | summer_loop | ff_passives_high | summer_pm | 86.53 deg | met |
-| sampler, summer_net | noise | ss_cold | noise | 37.22 uVrms | met |
+| sampler, summer_net | noise | ss_cold | noise | 37.23 uVrms | met |
 | sampler, summer_net | noise | ff_hot_low_vdd | noise | 49.37 uVrms | missed |
-| sampler, summer_net | noise | ss_passives_low | noise | 39.24 uVrms | met |
+| sampler, summer_net | noise | ss_passives_low | noise | 39.22 uVrms | met |
 | sampler, summer_net | noise | ff_passives_high | noise | 43.34 uVrms | missed |
-| front end | step | ss_cold | gain | 40.1 V/V | met |
-| front end | step | ss_cold | settling | 0.6968 mV | met |
-| front end | step | ss_cold | function_corners | 0.2695 % | met |
-| front end | step | ss_cold | supply_current | 1.319 mA | met |
-| front end | step | ff_hot_low_vdd | gain | 40.17 V/V | met |
-| front end | step | ff_hot_low_vdd | settling | 0.3685 mV | met |
-| front end | step | ff_hot_low_vdd | function_corners | 0.4408 % | met |
-| front end | step | ff_hot_low_vdd | supply_current | 1.366 mA | met |
-| front end | step | ss_passives_low | gain | 40.16 V/V | met |
-| front end | step | ss_passives_low | settling | 0.4959 mV | met |
-| front end | step | ss_passives_low | function_corners | 0.4354 % | met |
-| front end | step | ss_passives_low | supply_current | 1.331 mA | met |
-| front end | step | ff_passives_high | gain | 40.12 V/V | met |
-| front end | step | ff_passives_high | settling | 0.6811 mV | met |
-| front end | step | ff_passives_high | function_corners | 0.3156 % | met |
-| front end | step | ff_passives_high | supply_current | 1.388 mA | met |
+| front end | step | ss_cold | gain | 40.11 V/V | met |
+| front end | step | ss_cold | settling | 0.7836 mV | met |
+| front end | step | ss_cold | function_corners | 0.3083 % | met |
+| front end | step | ss_cold | supply_current | 1.297 mA | met |
+| front end | step | ff_hot_low_vdd | gain | 40.18 V/V | met |
+| front end | step | ff_hot_low_vdd | settling | 0.4856 mV | met |
+| front end | step | ff_hot_low_vdd | function_corners | 0.4646 % | met |
+| front end | step | ff_hot_low_vdd | supply_current | 1.343 mA | met |
+| front end | step | ss_passives_low | gain | 40.17 V/V | met |
+| front end | step | ss_passives_low | settling | 0.6118 mV | met |
+| front end | step | ss_passives_low | function_corners | 0.4644 % | met |
+| front end | step | ss_passives_low | supply_current | 1.305 mA | met |
+| front end | step | ff_passives_high | gain | 40.13 V/V | met |
+| front end | step | ff_passives_high | settling | 0.7177 mV | met |
+| front end | step | ff_passives_high | function_corners | 0.3499 % | met |
+| front end | step | ff_passives_high | supply_current | 1.367 mA | met |
