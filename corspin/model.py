@@ -318,8 +318,10 @@ ran dan an 200
 rbp vcm bp 200
 rbn vcm bn 200
 
-* phi1 from 0: clr to 2 h, store to 4 h, xfer_a from 7 h; channel B stays in auto-zero
-vclr clr 0 pwl(0 {{vdd}} 31.25n {{vdd}} 31.75n 0)
+* phi1 from 0: clr to 2 h, store to 4 h, xfer_a from 7 h; channel B stays in auto-zero.
+* clr closes just after the operating point: held closed at DC, it would let the OTA's
+* output stage push its imbalance current into VCM, which the chain does for 2 h at most.
+vclr clr 0 pwl(0 0 0.5n 0 1n {{vdd}} 31.25n {{vdd}} 31.75n 0)
 vstore store 0 pwl(0 {{vdd}} 62.5n {{vdd}} 63n 0)
 vazba azba 0 pwl(0 {{vdd}} 93.75n {{vdd}} 94.25n 0)
 vxfera xfera 0 pwl(0 0 109.375n 0 109.875n {{vdd}})

@@ -187,3 +187,18 @@ the last 100 ns of a pause at slow_cold, -40 C, and the run failed its
 stillness check (0.05 mV before). Units of 16 um keep that drift at
 0.091 mV, draw 57 uA, and bring the step bench to 1.339 mA at typical, or
 1.386 mA with the sequencer (step, typical and slow_cold, outside CI).
+
+## Model
+
+**The model's summer fit at slow_cold found a false operating point.** The
+first CI run with the model failed model_gain at slow_cold (5.5 %, model gain
+37.9): the summer block run fitted a gain of 1.90 and a 33 ns time constant,
+where the same run had given 2.00 and 14 ns before the VCM divider's units
+were lengthened. The block deck computed its operating point with clr
+closed. Held at DC, the clear switches tie the summer's outputs to VCM, the
+OTA's common-mode loop then sees no error, and its output stage's current
+imbalance flows into VCM, which the operating point put at 1.42 V instead of
+0.81 V. The OTA had not recovered by the end of the step. In the chain clr is
+closed for 2 h at a time and the 20 pF reservoir takes that charge. The deck
+now closes clr just after the operating point, and the fit gives 2.00 and
+14 ns again, with a model gain error of 0.63 % at slow_cold.
