@@ -39,56 +39,83 @@ and at the hold.
 The plot shows the third spinning cycle of the step bench at typical: the
 plate toggles between +20 mV and -20 mV every two phases, the summer output
 collects channel A's charge in phi1 and phi3 and channel B's in phi2 and phi4,
-and the ADC capacitors hold 40*VH. It is written by `make chain`
+and the ADC capacitors hold 40*VH. It comes from a step run at typical at
+commit 492be85, and `make chain` draws the same plot into build/
 (corspin/plot.py).
+
+The sequencer has a self-checking bench of its own (tb/sequencer_tb.sv), which
+drives the real-number model through whole spinning cycles and checks every
+edge of the timing table, break-before-make with its two exceptions, the
+track window and the held output, and a reset test that counts any unknown
+output after reset. It goes through OpenROAD on sky130_fd_sc_hd by the stock
+flow (flow/), clocked on both edges at 32 MHz. The real-number model
+(model/frontend_model.sv) is fitted at each corner from block runs of the same
+netlists, compared with a transistor chain run on its gain, and records the
+SNDR of a full-scale 100 kHz tone, which is too long a record for the
+transistors.
 
 ## Results
 
 Every figure below comes from `signoff run signoff/corspin.toml` in the CI
-run (`.ci/run`) of a clean clone of commit 943da61, whose verdict was SIGNOFF
+run (`.ci/run`) of a clean clone of commit 880c250, whose verdict was SIGNOFF
 OPEN: every failed item is on the pending list. The DDA is drawn, and every
-bench that holds one (the chain benches, noise, dda_loop and cm_loop)
-simulates its extraction in both channels. The other cells are schematics
-with estimated wire loads, which is why signoff prints "on the schematic"
-for most rows. Limits are the specification's, and the rows marked
-"project" are the project's own.
+bench that holds one (the chain benches, noise, dda_loop, cm_loop and the
+model's block and chain runs) simulates its extraction in both channels. The
+other cells are schematics with estimated wire loads, which is why signoff
+prints "on the schematic" for most rows. Limits are the specification's, and
+the rows marked "project" are the project's own. The datasheet
+([doc/datasheet.md](doc/datasheet.md)) gives the error budget, the minimum,
+typical and maximum of every row, the area and the supply current with the
+sequencer's share.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| gain | 38.8 to 41.2 V/V | 40.05 to 40.18 | step, every corner |
+| gain | 38.8 to 41.2 V/V | 40.06 to 40.18 | step, every corner |
 | function_typical (100 kHz sine) | 4 % | 1.34 % | sine, typical |
-| function_corners (plate step) | 4 % | 1.09 % | step, slow_cold |
-| settling | 1.5 mV | 0.94 mV | step, slow_cold at 125 C; 0.74 mV at -40 C |
-| offset | 200 uV | 52.0 uV | offset, slow_cold, sample 1 of 20 |
-| offset_stretch | 50 uV | 52.0 uV (stretch, unmet) | offset, slow_cold, sample 1 |
+| function_corners (plate step) | 4 % | 0.95 % | step, slow_cold |
+| settling | 1.5 mV | 1.00 mV | step, slow_cold at 125 C; 0.90 mV at -40 C |
+| offset | 200 uV | 52.6 uV | offset, slow_cold, sample 1 of 20 |
+| offset_stretch | 50 uV | 52.6 uV (stretch, unmet) | offset, slow_cold, sample 1 |
 | noise | 40 uVrms | **48.5 uVrms** (unmet) | noise, fast_hot; 35.4 at slow_cold, 39.8 at typical |
-| ripple | 200 uV | 11.6 uV | ripple, slow_cold, no mismatch, 0 ns delay |
-| psrr | 50 dB | 89.3 dB | psrr, typical, sample 3 of 20 |
-| supply_current | 1.4 mA | 1.36 mA | step, typical |
+| ripple | 200 uV | 10.3 uV | ripple, slow_cold, no mismatch, 0 ns delay |
+| psrr | 50 dB | 89.2 dB | psrr, typical, worst of 20 samples |
+| supply_current | 1.4 mA | 1.339 mA | step, typical; 1.389 mA with the sequencer's 50 uA from the flow |
 | dda_pm | 55 deg | 72.7 deg | dda_loop, fast_hot |
 | summer_pm | 55 deg | 69.6 deg | summer_loop (transfer), fast_hot |
 | dda_cm_pm | 55 deg | 64.6 deg | cm_loop, fast_hot |
 | summer_cm_pm | 55 deg | 60.3 deg | cm_loop, fast_hot |
-| ripple_phase (project) | 200 uV | 60.0 uV | ripple_sweep, slow_cold, sample 1 of 2, worst at 23.4 ns |
-| ripple_mismatch (project) | 200 uV | 67.8 uV | ripple_pair, slow_cold, sample 1 of 10, at d0 = 19.5 ns or d0 + h |
+| model_gain | 2 % | 0.63 % | model, slow_cold |
+| sndr (stretch) | 50 dB | 51.6 dB | model, fast_hot |
+| sequencer_bench | 0 | 0 | sequencer (Icarus) |
+| sequencer_reset | 0 | 0 | sequencer (Icarus) |
+| flow_violations | 0 | 0 | flow |
+| flow_slow_slack | 0 ns | 0.815 ns | flow, ss 100 C 1.60 V, 5 % derate |
+| flow_fast_slack | 0 ns | 0.223 ns | flow, ff -40 C 1.95 V, 5 % derate |
+| model_own_gain (project) | 38.8 to 41.2 V/V | 39.86 to 40.02 | model, slow_cold |
+| ripple_phase (project) | 200 uV | 61.1 uV | ripple_sweep, slow_cold |
+| ripple_mismatch (project) | 200 uV | 69.3 uV | ripple_pair, slow_cold, at d0 = 19.5 ns or d0 + h |
 | sense_switch_ron (project) | 1.5 kohm | 1.15 kohm | tgate_ron, slow_cold |
 | bias_switch_drop (project) | 50 mV | 27.7 mV | tgate_ron, slow_cold |
 | vcm_accuracy (project) | -5 to 5 mV | 0.0 mV | bias, every corner; VCM comes from a divider of equal poly units, so at DC it holds VDD/2 by construction, and the row guards that ratio |
 
-Both planted faults of this configuration were caught in that run: one R1
-unit shorted on each side of the DDA, in schematic and layout alike (gain
-falls by 10 %), and the summer OTA without its Miller capacitors. The noise
-row misses at fast_hot after three recorded attempts (doc/failures.md),
-because the DDA's input pairs alone take more of the 40 uVrms than the row
-leaves for the DDA's transistors within the supply current. The model, the
-sequencer's own bench and flow, and the datasheet are not built yet. These
-are listed, with reasons and best figures, in [signoff/pending](signoff/pending).
+All five planted faults were caught in that run. One R1 unit shorted on each
+side of the DDA, in schematic and layout alike, takes the gain to 36.05 to
+36.15, and in its second entry the model's own gain to 35.87 to 36.02,
+because the model is fitted from the faulty DDA. The summer OTA without its
+Miller capacitors keeps 14.0 degrees at slow_cold, and phi2 and phi3 swapped
+in the sequencer's phase decode give 3,310 failures in its bench. The fifth,
+an input-pair finger cut in the DDA layout, belongs to signoff/dda.toml. The
+noise row misses at fast_hot after three recorded attempts
+(doc/failures.md), because the DDA's input pairs alone take more of the
+40 uVrms than the row leaves for the DDA's transistors within the supply
+current, and it is listed with its best figure in
+[signoff/pending](signoff/pending).
 
 The same CI run passed `signoff run signoff/dda.toml` (SIGNOFF PASS): the
-drawn DDA is clean in DRC (KLayout and Magic) and LVS, its loop holds 72.7
-degrees of phase margin at fast_hot on its extraction, and its planted fault
-(one input-pair finger cut from its net) fails LVS as intended. The block
-benches were also run once at four crossings of the ranges, outside CI
+drawn DDA is clean in DRC (KLayout and Magic) and LVS, its loop holds
+72.7 degrees of phase margin at fast_hot on its extraction, and its planted
+fault (one input-pair finger cut from its net) fails LVS as intended. The
+block benches were also run once at four crossings of the ranges, outside CI
 ([doc/crossings.md](doc/crossings.md)). Every row held there except noise,
 which reads 49.4 uVrms at ff, 1.62 V, 125 C and is already pending.
 
@@ -202,24 +229,34 @@ less than separate runs because the 1.6 us of power-up is paid once. With
 the DDA's extraction the 4 us ripple run at slow_cold takes 58 s of one core.
 
 The table gives the median wall time of one run inside the CI run of commit
-943da61, where signoff kept eight single-threaded runs going on eight cores.
+880c250, where signoff kept eight single-threaded runs going on eight cores,
+from each run folder's first file to its last.
 
 | bench | simulated time | runs in CI | wall s of one run |
 |---|---|---|---|
-| step | 6.4 us | 5 | 79 |
-| sine | 11.7 us | 1 | 180 |
-| offset | 4 us | 60 (20 samples, 3 corners) | 59 |
-| ripple | 4 us | 3 | 88 |
-| ripple_sweep | 17.6 us | 6 (2 samples, 3 corners) | 342 |
-| ripple_pair | 6.6 us | 30 (10 samples, 3 corners) | 115 |
-| psrr | 11.7 us | 20 (samples at typical) | 157 |
-| noise | .noise, 4 configurations | 3 | 11 |
-| dda_loop, summer_loop, cm_loop | AC | 3 each | 1 to 8 |
+| step | 6.4 us | 5 | 63 |
+| sine | 11.7 us | 1 | 148 |
+| offset | 4 us | 60 (20 samples, 3 corners) | 48 |
+| ripple | 4 us | 3 | 50 |
+| ripple_sweep | 17.6 us | 6 (2 samples, 3 corners) | 355 |
+| ripple_pair | 6.6 us | 30 (10 samples, 3 corners) | 114 |
+| psrr | 11.7 us | 20 (samples at typical) | 153 |
+| noise | .noise, 4 configurations | 3 | 10 |
+| dda_loop, summer_loop, cm_loop | AC | 3 each | 1 to 3 |
 | tgate_ron, bias | short transients | 1 and 3 | under 4 |
+| model | block runs, a 3.1 us chain run and two Icarus runs | 3 | 47 |
+| sequencer | two Icarus benches | 1 | under 1 |
+| flow | OpenROAD flow, KLayout DRC, OpenSTA at two corners, gate-level activity | 1 | 93 |
 
-That CI run took 31 minutes in all on this machine's 8 cores (1864 s from
-install to verdict): 1738 s for the spec rows of signoff/corspin.toml, 79 s
-for its two planted faults and under a minute for signoff/dda.toml, as signoff
-printed them. The runs add up to about 13,400 s of simulation, mostly the
-offset, psrr and ripple mismatch runs, so a machine with 2 cores would take
-nearly two hours.
+Of a model run, the block runs took 8 to 13 s of one core, the chain run
+39 to 41 s and the model in Icarus 5.1 to 5.4 s (compile, the gain run
+and the 4,000-sample 51.6 record of 2 ms), as the bench printed them at the
+three corners.
+
+That CI run took 31 minutes in all on this machine's 8 cores (1850 s
+from install to verdict): 1638 s for the spec rows of
+signoff/corspin.toml, 159 s for its four planted faults and
+under a minute for signoff/dda.toml, as signoff printed them. That is over the
+30 minutes aimed at. The runs add up to about 12,500 s of simulation, mostly
+the offset, psrr and ripple mismatch runs, so a machine with 2 cores would
+take nearly two hours.

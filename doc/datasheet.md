@@ -41,12 +41,13 @@ run loses when that group is matched. Noise comes from the noise bench, whose
 | summer | 11.1 | 5 | budget, summer_scale = 0 |
 | systematic (every group matched) | 1.7 | | budget, all scales 0 |
 | designed run, worst of 5 samples at typical | 33.9 | 40 | budget |
-| worst of the offset row, 20 samples at 3 corners | CI_OFFSET | 200 | CI, offset |
+| worst of the offset row, 20 samples at 3 corners | 52.6 (slow_cold, sample 1) | 200 | CI, offset |
 
-The shares do not add up to the total. Each group's mismatch also sets part of
-the two channels' gain mismatch, through which the plate's 5 mV reaches the
-output, so the plate term is spread over the switch, DDA and sampler lines as
-well as its own. The largest line is the group of spin switches, switch drivers
+The shares do not add up to the total, because one group's mismatch acts on
+another's error. The plate's 5 mV, for one, reaches the output only through
+the channels' gain mismatch, which the other groups set. Added sample by
+sample, the lines reach 92 uV where the designed run reads 34 uV, so they
+partly cancel. The largest line is the group of spin switches, switch drivers
 and bias, which the budget runs do not split further. Per-sample figures are in
 doc/budget.md.
 
@@ -86,13 +87,40 @@ less its error without it.
 | summer | 1.5 | 30 | budget, summer_scale = 0 |
 | systematic (every group matched) | 14.5 | | budget, all scales 0 |
 | ripple part, designed run | 16.3 | 80 | budget |
-| error under ripple with the offset, worst of the project rows | CI_RIPPLE | 200 | CI, ripple_phase and ripple_mismatch |
+| error under ripple with the offset, worst of the project rows | 69.3 (ripple_mismatch, slow_cold) | 200 | CI, ripple_phase and ripple_mismatch |
 
 The bench plate is not on the IP's supply, so it has no ripple line.
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+The table is written by `python3 -m corspin.electrical` from the values of
+the CI run of commit 880c250 (build/signoff/corspin/spec/values.csv), over
+every corner, temperature and mismatch sample that the rows run. The ports
+and the track timing are in the README.
+
+| parameter | min | typ | max | unit | simulated on |
+|---|---|---|---|---|---|
+| gain, VOUT / VH | 40.06 | 40.06 | 40.18 | V/V | schematic, DDA extracted |
+| error on a 100 kHz full-scale sine, of full scale | 1.344 | 1.344 | 1.344 | % | schematic, DDA extracted |
+| error on a full-scale plate step, of full scale | 0.1837 | 0.1837 | 0.9524 | % | schematic, DDA extracted |
+| settling error 200 ns after a phase edge (full-scale step) | 0.8954 |  | 0.9961 | mV | schematic, DDA extracted |
+| residual offset, input-referred, magnitude in each mismatch sample | 0.904 | 14.62 | 52.64 | uV | schematic, DDA extracted |
+| input-referred noise within 1 MHz (estimate from .noise) | 35.36 | 39.85 | 48.54 | uVrms | schematic, DDA extracted |
+| error under 50 mV, 32 MHz supply ripple at 0 ns, nominal | 5.93 | 5.93 | 10.29 | uV | schematic, DDA extracted |
+| error under ripple, delay swept over 31.25 ns | 17.08 | 36.69 | 61.13 | uV | schematic, DDA extracted |
+| error under ripple, mismatch run, delays d0 and d0 + h | 9.48 | 29.77 | 69.34 | uV | schematic, DDA extracted |
+| PSRR at 100 kHz, input-referred, mismatch run | 89.23 | 100.1 | 108.5 | dB | schematic, DDA extracted |
+| supply current (plate bias excluded) | 1.339 | 1.339 | 1.339 | mA | schematic, DDA extracted |
+| DDA loop phase margin | 72.7 | 74.52 | 87.19 | deg | DDA extracted |
+| summer loop phase margin, transfer and storage | 69.57 | 90.48 | 103.2 | deg | schematic |
+| DDA common-mode loop phase margin | 64.63 | 76.13 | 85.16 | deg | DDA extracted |
+| summer common-mode loop phase margin | 60.33 | 71.6 | 84.19 | deg | schematic |
+| sense and auto-zero switch on-resistance at VDD/2 | 1.152 |  | 1.152 | kohm | schematic |
+| plate bias switch drop at 200 uA | 27.69 |  | 27.69 | mV | schematic |
+| VCM against VDD/2 | -1.058e-09 | -1.058e-09 | -3.194e-10 | mV | schematic |
+| model gain against the transistor chain | 0.1942 | 0.275 | 0.6301 | % | model and schematic, DDA extracted |
+| model gain, VOUT / VH | 39.86 | 39.95 | 40.02 | V/V | model |
+| SNDR, full-scale 100 kHz tone within 1 MHz | 51.57 | 53.41 | 55.09 | dB | model |
 
 The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res
 and cap high, and for settling also at 125 C) and fast_hot (ff, 1.98 V, 125 C,
@@ -102,19 +130,19 @@ once at four crossings of the ranges outside CI (doc/crossings.md).
 
 | logic and model | figure | run |
 |---|---|---|
-| sequencer bench failures (timing table, break-before-make, track, held output) | SEQ_FAILURES | CI, sequencer |
-| outputs unknown after reset | SEQ_UNKNOWN | CI, sequencer |
-| sequencer routing and DRC violations | FLOW_VIOLATIONS | CI, flow |
-| sequencer worst slack, slow corner (ss, 100 C, 1.60 V, 5 % derate) | FLOW_SLOW ns | CI, flow |
-| sequencer worst slack, fast corner (ff, -40 C, 1.95 V, 5 % derate) | FLOW_FAST ns | CI, flow |
+| sequencer bench failures (timing table, break-before-make, track, held output) | 0 | CI, sequencer |
+| outputs unknown after reset | 0 | CI, sequencer |
+| sequencer routing and DRC violations | 0 | CI, flow |
+| sequencer worst slack, slow corner (ss, 100 C, 1.60 V, 5 % derate) | 0.815 ns (hold; setup 2.674 ns) | CI, flow |
+| sequencer worst slack, fast corner (ff, -40 C, 1.95 V, 5 % derate) | 0.223 ns (hold; setup 4.439 ns) | CI, flow |
 
 ## Supply current
 
 | part | current at typical | source |
 |---|---|---|
-| front end, transistors (two DDAs, summer, bias, switches and drivers) | CI_IDD mA | CI, step (schematics, DDA extracted) |
-| sequencer, 31 registers at 32 MHz | FLOW_POWER uW, FLOW_CURRENT mA at 1.8 V | CI, flow: OpenSTA power of the routed netlist, activity from its own gate-level run |
-| total | TOTAL_IDD mA (limit 1.4) | |
+| front end, transistors (two DDAs, summer, bias, switches and drivers) | 1.339 mA | CI, step (schematics, DDA extracted) |
+| sequencer at 32 MHz | 90.6 uW, 0.050 mA at 1.8 V | CI, flow: OpenSTA power of the routed netlist, activity from its own gate-level run |
+| total | 1.389 mA (limit 1.4) | sum of the two lines |
 
 The sequencer runs inside d_cosim in every chain bench, so its current is not
 in the transistor figure and is added here from the flow's power report. The
@@ -133,8 +161,8 @@ plate's 200 uA bias comes from outside and is excluded.
 | summer network (Cf, Caz and switches) | 1 | 2,647 | sum of device areas |
 | bias and VCM (20 pF reservoir) | 1 | 11,659 | sum of device areas |
 | switch drivers (sky130_fd_sc_hd__buf_2) | 19 | 5 | cell outline |
-| sequencer | 1 | FLOW_AREA | routed die from the flow (FLOW_CELL_AREA um^2 of cells) |
-| total | | TOTAL_AREA | |
+| sequencer | 1 | 3,883 | routed die from the flow (1,695 um^2 of its 190 cells) |
+| total | | 97,700 | 79 % of it drawn (the DDAs and the sequencer) |
 
 A sum of device areas (`python3 -m corspin.area`) leaves out wiring, spacing,
 wells and guard rings, so a drawn block comes out larger: the DDA's devices
@@ -158,8 +186,9 @@ The dashed line is the 1.5 mV limit and the dotted line the 200 ns instant.
 
 Input-referred noise density of the sensing configuration at each corner, from
 .noise (budget run at commit 492be85). The vertical line marks the 1 MHz band
-edge. The rise above 30 MHz is the loops' roll-off, which the sampled noise
-folds into the band.
+edge. Above 30 MHz the input-referred density rises only because the loops'
+gain rolls off. The estimate integrates the output noise up to 1 GHz, since
+sampling folds all of it into the band.
 
 ![PSRR against frequency](psrr_frequency.png)
 
@@ -170,4 +199,30 @@ the specification sets at 100 kHz.
 
 ## Real-number model
 
-MODEL_TABLE
+The real-number SystemVerilog model (model/frontend_model.sv) describes the
+bench plate, both channels and the summer with the ADC's hold capacitor. Each
+block settles exponentially between the sequencer's edges, and its noise comes
+from a seeded generator written in the model, so one seed gives one record.
+The model bench (corspin/model.py) fits it at each corner from short block
+runs of the same netlists (the DDA's extraction and the schematics): the DDA's
+closed-loop gain and time constant, its input offset, noise density and supply
+coupling, the capacitors, and the summer's gain and time constant. It then
+compares the model's gain with a short transistor chain run and records a
+full-scale 100 kHz tone for SNDR within 1 MHz, from the model alone.
+
+| corner | model gain | chain gain | difference | SNDR | DDA gain | DDA time constant | DDA noise | summer gain |
+|---|---|---|---|---|---|---|---|---|
+| typical | 39.95 | 40.06 | 0.28 % | 53.4 dB | 9.999 | 15.1 ns | 10.1 nV/rtHz | 1.998 |
+| slow_cold | 39.86 | 40.11 | 0.63 % | 55.1 dB | 9.974 | 14.9 ns | 8.5 nV/rtHz | 1.998 |
+| fast_hot | 40.02 | 40.10 | 0.19 % | 51.6 dB | 10.025 | 17.2 ns | 12.7 nV/rtHz | 1.996 |
+
+The rows model_gain (difference at most 2 %) and model_own_gain (38.8 to
+41.2) hold at every corner, and SNDR, a stretch row, is above 50 dB. The SNDR
+record holds 4,000 held samples at 2 MS/s (2 ms, exactly 200 periods of the
+tone), with a Blackman-Harris window. The planted R1 short in the DDA moves
+the model's own gain to 35.87 to 36.02 over the three corners, outside its
+row, because the model is fitted from the faulty DDA (CI, fault
+dda_r1_short_model). The model leaves out the summer OTA's own noise
+(only kT/Caz is in), the plate and sense switch noise, and supply ripple
+through switch charge injection. Its fitted DDA offset is nominal (no
+mismatch), so the model does not predict the residual offset.
