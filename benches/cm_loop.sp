@@ -162,5 +162,6 @@ let summer_margin = 180 + summer_ph_ugf
 let summer_pm_deg = summer_margin - 360*floor((summer_margin + 180)/360)
 let summer_ugf_mhz = summer_ugf/1e6
 print summer_pm_deg summer_ugf_mhz
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -112,5 +112,6 @@ if valid
   let dc_gain_db = sense_db[0]
   print ugf_mhz az_ugf_mhz dc_gain_db
 end
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

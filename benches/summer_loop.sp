@@ -109,5 +109,6 @@ foreach mode 0 1
   let dc_gain_db = vecmax(t_db)
   print pm_deg ugf_mhz dc_gain_db
 end
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end
