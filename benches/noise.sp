@@ -42,11 +42,20 @@ rdan san vcm 1e12 noisy=0
 ecsp csp 0 dap xsampler.bp 1
 ecs cs csp xsampler.bn dan 1
 
-* Storage: summer in unity gain into Caz, summing nodes at VCM
+* Storage: summer in unity gain into Caz, summing nodes at VCM. As store opens,
+* the error frozen on Caz moves the summing node under both channels' transfers,
+* so it reaches the held output 1 + 2*Cs/Cf times, while the charge frozen on Cf
+* reaches it once with the other sign.
 xnetr spr snr npr nnr outpr outnr vcm2 0 vdd vdd 0 summer_net
 xotar npr nnr outpr outnr cmr cmr vcm2 ib_s2 vdd 0 summer_ota
+.param storage_gain = 5
+.csparam storage_gain = {storage_gain}
 ecazp cazp 0 spr npr 1
 ecaz caz cazp nnr snr 1
+ecfp cfp 0 spr xnetr.fp 1
+ecf cf cfp xnetr.fn snr 1
+ecazg cazg 0 caz 0 {storage_gain}
+estored stored cazg 0 cf 1
 vinr spr_probe 0 dc 0 ac 1
 
 * Poly units alone, as the divider and the azb path use them: a silent
@@ -63,6 +72,7 @@ vcref cref 0 dc 0 ac 1
 
 .control
 set num_threads=1
+print storage_gain > storage_gain.txt
 op
 ac lin 1 1meg 1meg
 let cap_factor = abs(i(vcref))/(2*pi*1meg*1p)
@@ -81,7 +91,7 @@ setplot noise3
 write noise_az.raw
 wrdata noise_az.txt onoise_spectrum inoise_spectrum
 
-noise v(caz) vinr dec 20 10k 1g 1
+noise v(stored) vinr dec 20 10k 1g 1
 setplot noise5
 write noise_store.raw
 wrdata noise_store.txt onoise_spectrum onoise_spectrum
@@ -93,5 +103,6 @@ wrdata noise_unit.txt onoise_spectrum onoise_spectrum
 noise v(azbunit) vunit dec 1 100k 1meg
 setplot noise9
 wrdata noise_azbunit.txt onoise_spectrum onoise_spectrum
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -13,13 +13,22 @@ from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import raw, timing
 from .measure import GAIN, MeasureError
 
 BOLTZMANN = 1.380649e-23
 CS = 1e-12
 CF = 0.5e-12
 R1_UNITS, R2_UNITS = 9, 1
+
+# From the auto-zero sample to the sense sample of one DDA: channel A's azb opens at
+# 14 h and its xfer at 15 h of the next phase, channel B's sense is frozen by the hold
+# at 14 h of the next phase.
+AUTOZERO_TO_SENSE = {"a": 17 * timing.HALF, "b": 16 * timing.HALF}
+
+# The DDA that senses in the bench's sensing configuration, and the one that auto-zeroes
+SENSE_DDA = ("xchb", "xamp", "xdda")
+AUTOZERO_DDA = ("xdda",)
 
 # A unit whose .noise is under this share of its thermal noise counts as silent.
 SILENT_SHARE = 0.1
@@ -117,6 +126,67 @@ def contributions(path):
     return shares, whole
 
 
+def storage_gain(cs, cf):
+    """Times an error frozen on Caz reaches the held output, once both channels' Cs have joined."""
+    return 1 + 2 * cs / cf
+
+
+def check_storage_gain(path, cs=CS, cf=CF):
+    """The storage gain that the bench weighted v(caz) with must be the network's."""
+    path = Path(path)
+    text = path.read_text() if path.is_file() else ""
+    found = re.findall(r"^storage_gain\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the run gives storage_gain {len(found)} times, not once")
+    if abs(float(found[0]) - storage_gain(cs, cf)) > 1e-6:
+        raise MeasureError(f"the bench weights Caz by {float(found[0]):g}, the network by {storage_gain(cs, cf):g}")
+    return float(found[0])
+
+
+def device_path(name):
+    """Instance path of a contribution, and the vector's kind with its component."""
+    words = name.lower().split(".")
+    head = 2 if words[0] == "onoise" else 1
+    return tuple(words[:head]), tuple(words[head:])
+
+
+def flicker_spectra(vectors, prefix):
+    """Flicker densities of every device under the instance path prefix, keyed by the rest of the path."""
+    found = {}
+    for name, wave in vectors.items():
+        head, path = device_path(name)
+        if not re.search(r"[._]1overf$", name.lower()) or path[:len(prefix)] != prefix:
+            continue
+        found[head + path[len(prefix):]] = np.abs(np.asarray(wave))
+    return found
+
+
+def correlated_flicker(frequency, sense, autozero, transfer, interval):
+    """Flicker of one DDA in its sense sample less its auto-zero sample taken interval earlier.
+
+    Both samples see the DDA's flicker through the same gain at low frequency, so each
+    device's part reaches the held output as |S - T*A*exp(-j*w*interval)|^2. The sum of
+    the two spectra and their cross term over the bench's frequency axis is returned.
+    """
+    if not sense or set(sense) != set(autozero):
+        raise MeasureError("the sense and auto-zero runs give different sets of DDA flicker sources")
+    frequency = np.asarray(frequency, dtype=float)
+    both = sum(np.asarray(sense[k]) ** 2 + (transfer * np.asarray(autozero[k])) ** 2 for k in sense)
+    cross = sum(2 * transfer * np.asarray(sense[k]) * np.asarray(autozero[k]) for k in sense)
+
+    # The cross term is a smooth density times a cosine that turns every 1/interval,
+    # so it is interpolated onto a linear grid fine enough for the cosine.
+    step = 1 / (40 * interval)
+    fine = np.unique(np.concatenate([
+        np.geomspace(frequency[0], min(frequency[-1], 20 * step), 400),
+        np.arange(frequency[0], frequency[-1], step), [frequency[-1]]]))
+    positive = np.maximum(cross, 1e-300)
+    cross_fine = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(positive)))
+    cross_fine[cross_fine <= 1e-290] = 0.0
+    independent = float(np.trapezoid(both, frequency))
+    return independent, independent - float(np.trapezoid(cross_fine * np.cos(2 * np.pi * fine * interval), fine))
+
+
 def estimate(folder, temperature, cap_factor):
     kt = BOLTZMANN * (temperature + 273.15)
     cs = CS * cap_factor
@@ -126,6 +196,7 @@ def estimate(folder, temperature, cap_factor):
     f, sense_out, sense_in = read_spectrum(folder / "noise_sense.txt")
     f_az, az_out, az_in = read_spectrum(folder / "noise_az.txt")
     f_st, store_out, _ = read_spectrum(folder / "noise_store.txt")
+    gain_on_caz = check_storage_gain(folder / "storage_gain.txt", cs, cf)
     _, unit_out, _ = read_spectrum(folder / "noise_unit.txt")
     _, azb_unit_out, _ = read_spectrum(folder / "noise_azbunit.txt")
 
@@ -145,8 +216,24 @@ def estimate(folder, temperature, cap_factor):
     parts["divider_autozero"] = 2 * transfer ** 2 * divider_density * bandwidth_power(f_az, az_out, az_in)
     # the azb event's series poly is silent too, so its kT/C goes in whole
     parts["sampler_ktc"] = 2 * transfer ** 2 * (2 * kt / cs if azb_silent else 0.0)
-    # storage residue on Caz returns through the noise gain of the summing node
-    parts["summer_reset"] = (1 + transfer) ** 2 * integrate(f_st, store_out)
+    # the bench reads storage as the held output sees it: Caz times the storage gain, less Cf
+    parts["summer_reset"] = integrate(f_st, store_out)
+
+    # The DDA's flicker is common to its auto-zero and sense samples, so the pair
+    # cancels most of it, where the lines above count the two samples as independent.
+    sense_vectors = raw.read_real(folder / "noise_sense.raw")
+    az_vectors = raw.read_real(folder / "noise_az.raw")
+    if not np.allclose(np.abs(sense_vectors["frequency"]), np.abs(az_vectors["frequency"])):
+        raise MeasureError("the sense and auto-zero runs have different frequency axes")
+    flicker_sense = flicker_spectra(sense_vectors, SENSE_DDA)
+    flicker_az = flicker_spectra(az_vectors, AUTOZERO_DDA)
+    flicker_independent, flicker_weighted = 0.0, 0.0
+    for interval in AUTOZERO_TO_SENSE.values():
+        independent, weighted = correlated_flicker(np.abs(sense_vectors["frequency"]), flicker_sense, flicker_az,
+                                                   transfer, interval)
+        flicker_independent += independent
+        flicker_weighted += weighted
+    parts["dda_flicker_correlation"] = flicker_weighted - flicker_independent
 
     # each part's own noise split by the block that makes it
     budget = {}
@@ -155,13 +242,19 @@ def estimate(folder, temperature, cap_factor):
         shares, whole = contributions(folder / raw_name)
         for group, value in shares.items():
             budget[group] = budget.get(group, 0.0) + parts[part] * value / whole
-    budget["dda"] = budget.get("dda", 0.0) + parts["divider_sense"] + parts["divider_autozero"]
+    budget["dda"] = (budget.get("dda", 0.0) + parts["divider_sense"] + parts["divider_autozero"]
+                     + parts["dda_flicker_correlation"])
     budget["sampler"] = budget.get("sampler", 0.0) + parts["sampler_ktc"]
 
     total = sum(parts.values())
     figures = {"input_uvrms": np.sqrt(total) / GAIN * 1e6}
     for name, value in parts.items():
-        figures[f"{name}_uvrms"] = np.sqrt(value) / GAIN * 1e6
+        if name != "dda_flicker_correlation":
+            figures[f"{name}_uvrms"] = np.sqrt(value) / GAIN * 1e6
+    uv2 = 1e12 / GAIN ** 2
+    figures["dda_flicker_independent_uv2"] = flicker_independent * uv2
+    figures["dda_flicker_weighted_uv2"] = flicker_weighted * uv2
+    figures["storage_gain"] = gain_on_caz
     if budget.pop("probe", 0.0) > CONTRIBUTION_TOLERANCE * total:
         raise MeasureError("the lone poly units reach the outputs of the held configurations")
     for group, value in sorted(budget.items()):
@@ -185,7 +278,8 @@ def main():
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print("note: input noise is an estimate from .noise in each held configuration, "
-          "with kT/C and silent poly units added by hand")
+          "with kT/C and silent poly units added by hand; the DDA's flicker is weighted for its "
+          "correlated auto-zero and sense samples, not counted twice")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

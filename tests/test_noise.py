@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from corspin import noise
+from corspin import noise, raw
 from corspin.measure import MeasureError
 
 KT = noise.BOLTZMANN * 300.0
@@ -92,3 +92,89 @@ def test_unknown_instance_fails():
 def test_missing_contributions_fail(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         noise.contributions(tmp_path / "none.raw")
+
+
+@pytest.fixture(scope="module")
+def storage_run(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path_factory.mktemp("storage")
+    deck = (Path(__file__).parent / "cases" / "storage_gain.sp").read_text()
+    raw_path = folder / "storage.raw"
+    for name, value in (("$cs", noise.CS), ("$cf", noise.CF), ("$caz", 2e-12), ("$rawfile", str(raw_path))):
+        deck = deck.replace(name, f"{value:g}" if isinstance(value, float) else value)
+    (folder / "storage.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "storage.sp"], check=True, capture_output=True, cwd=folder)
+    vectors = raw.read_real(raw_path)
+    return vectors["time"], vectors["v(out)"]
+
+
+def test_storage_error_grows_one_three_five(storage_run):
+    # 1 mV on Caz after store, then channel A joins at 100 ns and channel B at 200 ns
+    time, out = storage_run
+    held = [np.interp(instant, time, out) / 1e-3 for instant in (40e-9, 90e-9, 190e-9, 290e-9)]
+    assert held == pytest.approx([0.0, 1.0, 3.0, 5.0], abs=0.01)
+    assert held[3] == pytest.approx(noise.storage_gain(noise.CS, noise.CF), rel=0.002)
+
+
+def test_charge_on_cf_reaches_the_output_once_with_the_other_sign(storage_run):
+    time, out = storage_run
+    assert (np.interp(390e-9, time, out) - np.interp(290e-9, time, out)) / 1e-3 == pytest.approx(-1.0, abs=0.01)
+
+
+def test_storage_gain_of_the_bench_is_checked(tmp_path):
+    (tmp_path / "storage_gain.txt").write_text("storage_gain = 5.000000e+00\n")
+    assert noise.check_storage_gain(tmp_path / "storage_gain.txt") == 5.0
+    (tmp_path / "storage_gain.txt").write_text("storage_gain = 3.000000e+00\n")
+    with pytest.raises(MeasureError, match="network by 5"):
+        noise.check_storage_gain(tmp_path / "storage_gain.txt")
+    with pytest.raises(MeasureError, match="0 times"):
+        noise.check_storage_gain(tmp_path / "none.txt")
+
+
+def flat_flicker(level=2e-8, transfer=2.0):
+    frequency = np.logspace(4, 9, 101)
+    sense = {("onoise", "m", "x0", "m0", "1overf"): np.full_like(frequency, level)}
+    autozero = {("onoise", "m", "x0", "m0", "1overf"): np.full_like(frequency, level / transfer)}
+    return frequency, sense, autozero
+
+
+def test_flicker_sampled_at_once_cancels():
+    frequency, sense, autozero = flat_flicker()
+    independent, weighted = noise.correlated_flicker(frequency, sense, autozero, 2.0, 1e-15)
+    assert independent == pytest.approx(2 * 4e-16 * (1e9 - 1e4), rel=1e-6)
+    assert abs(weighted) < 1e-4 * independent
+
+
+def test_flicker_weighting_of_a_white_band():
+    # equal white densities s: the pair gives 2 s^2 (band - sin(2 pi f dt) / (2 pi dt)) over the band
+    frequency = np.linspace(0.0, 1e6, 401)[1:]
+    s = 1e-8
+    sense = {("onoise_r", "x1", "rbody_1overf"): np.full_like(frequency, s)}
+    autozero = {("onoise_r", "x1", "rbody_1overf"): np.full_like(frequency, s)}
+    dt = 265e-9
+    low, high = frequency[0], frequency[-1]
+    expected = 2 * s ** 2 * ((high - low) - (np.sin(2 * np.pi * high * dt) - np.sin(2 * np.pi * low * dt))
+                             / (2 * np.pi * dt))
+    _, weighted = noise.correlated_flicker(frequency, sense, autozero, 1.0, dt)
+    assert weighted == pytest.approx(expected, rel=0.01)
+
+
+def test_flicker_of_unpaired_devices_fails():
+    frequency, sense, autozero = flat_flicker()
+    with pytest.raises(MeasureError, match="different sets"):
+        noise.correlated_flicker(frequency, sense, {}, 2.0, 265e-9)
+
+
+def test_flicker_spectra_keep_one_dda():
+    vectors = {
+        "onoise.m.xchb.xamp.xdda.x0.msky130_fd_pr__pfet_01v8.1overf": np.ones(3),
+        "onoise.m.xchb.xamp.xdda.x0.msky130_fd_pr__pfet_01v8.id": np.ones(3),
+        "onoise_r.xchb.xamp.xdda.x80.x0.rbody_1overf": np.ones(3),
+        "onoise.m.xdda.x0.msky130_fd_pr__pfet_01v8.1overf": np.ones(3),
+        "onoise.m.xsp.xmn1.mx.1overf": np.ones(3),
+    }
+    assert set(noise.flicker_spectra(vectors, noise.SENSE_DDA)) == {
+        ("onoise", "m", "x0", "msky130_fd_pr__pfet_01v8", "1overf"), ("onoise_r", "x80", "x0", "rbody_1overf")}
+    assert set(noise.flicker_spectra(vectors, noise.AUTOZERO_DDA)) == {
+        ("onoise", "m", "x0", "msky130_fd_pr__pfet_01v8", "1overf")}

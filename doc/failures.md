@@ -202,3 +202,26 @@ imbalance flows into VCM, which the operating point put at 1.42 V instead of
 closed for 2 h at a time and the 20 pF reservoir takes that charge. The deck
 now closes clr just after the operating point, and the fit gives 2.00 and
 14 ns again, with a model gain error of 0.63 % at slow_cold.
+
+## Noise as the output sees it, and the model's noise
+
+**The noise bench undercounted the summer's storage noise.** The estimate
+took the error frozen on Caz back to the output through the noise gain of the
+summing node, 1 + Cs/Cf, and read only v(caz). That error moves the summing
+node under both channels' transfers, so it reaches the held output
+1 + 2*Cs/Cf = 5 times, and the charge frozen on Cf as storage ends reaches it
+once with the other sign. An ideal-switch transient of the summer network
+(tests/cases/storage_gain.sp) shows 1, 3 and 5 mV at the output for 1 mV on
+Caz and -1 mV for 1 mV on Cf. The bench now reads 5*v(caz) - v(cf) in one
+.noise run, and the storage term at fast_hot went from 130 to 376 uV^2.
+
+**The DDA's flicker was counted twice.** The auto-zero and sense samples of
+one DDA lie 16 h (channel B) and 17 h (channel A) apart and share its 1/f
+noise, which the two samples cancel in good part. The estimate now weights
+each device's flicker by |S - T*A*exp(-j*w*dt)|^2, which takes the DDA's
+flicker at fast_hot from 45.0 to 24.5 uV^2.
+
+With both, the noise row reads 50.81 uVrms at fast_hot, 41.53 at typical and
+36.40 at slow_cold (noise bench, no mismatch), against 48.5, 39.8 and 35.4
+before. The row stays unmet. Its bandwidth floor comes from the transfer
+timing, which the held transfer or a switched Miller capacitor changes.
