@@ -40,18 +40,32 @@ SUMMER_STEP_AT = 200e-9
 SUMMER_STEP_END = 450e-9
 SUMMER_STEP = 0.2
 
-# white band of the DDA's input-referred noise: above its flicker corner, below its loop's corner
-NOISE_BAND = (1e6, 4e6)
+# a step across one sampler's Cs with azb closed, driven from ideal sources
+AZB_STEP_AT = 250e-9
+AZB_STEP = 0.1
+
+# supply coupling: the two figures the model takes, and the sweep that places the split between them
+SUPPLY_LOW = 100e3
+SUPPLY_HIGH = 32e6
+SUPPLY_SWEEP_POINTS = 20
+
 CAP_FREQUENCY = 1e6
+
+# the model's PSRR point: a 100 kHz supply sine of 50 mV amplitude at zero field, as the psrr bench
+PSRR_FREQUENCY = 100e3
+PSRR_AMPLITUDE = 50e-3
+PSRR_PAIRS = 40
 
 # physical ranges of the fitted parameters
 RANGES = {
     "dda_gain": (5.0, 20.0),
     "dda_tau": (1e-9, 50e-9),
     "dda_offset": (-10e-3, 10e-3),
-    "dda_noise": (1e-9, 100e-9),
     "dda_supply_100k": (0.0, 1.0),
     "dda_supply_32m": (0.0, 1.0),
+    "supply_split": (SUPPLY_LOW, SUPPLY_HIGH),
+    "azb_ohm": (2e3, 200e3),
+    "held_noise": (40e-6, 8e-3),
     "cs": (0.5e-12, 2e-12),
     "cf": (0.25e-12, 1e-12),
     "caz": (1e-12, 4e-12),
@@ -234,8 +248,9 @@ def deck_head(title, header, netlist):
     return f"corspin model: {title}\n.include {header}\n.include {netlist}\n"
 
 
-def dda_deck(header, netlist, unit):
-    return deck_head("DDA closed-loop step, supply coupling and noise", header, netlist) + f"""
+def dda_deck(header, netlist):
+    return deck_head("DDA closed-loop step and supply coupling", header, netlist) + f"""
+.option klu
 vdd vdd 0 dc {{vdd}} ac 1
 bref vdd ibench i = 10u
 xbias ibench ib_a ib_b ib_s vcm vdd 0 bias
@@ -255,40 +270,20 @@ xcs outp outn sp sn vcm 0 vdd vdd 0 sampler
 vsp sp vcm 0
 vsn sn vcm 0
 
-* Noise: a second DDA fed from ideal sources, so that its own noise is read
-vnoise ninp nplate dc 0 ac 1
-vnplate nplate 0 {{vdd/2}}
-vninn ninn 0 {{vdd/2}}
-xddan ninp ninn ntapp ntapn ntapp ntapn ncm ncm noutp noutn vcm ib_b vdd 0 dda
-xcsn noutp noutn nsp nsn vcm 0 vdd vdd 0 sampler
-vnsp nsp vcm 0
-vnsn nsn vcm 0
-
-* one divider unit alone, to see whether .noise hears it
-xunit unit 0 0 {unit}
-vunit unit_source 0 dc 0 ac 1
-runit unit_source unit 1e12 noisy=0
-
 .control
 set num_threads=1
-
-* noise first, so that its plots are noise1 and noise3
-noise v(noutp,noutn) vnoise dec 40 100k 10meg
-setplot noise1
-wrdata dda_noise.txt inoise_spectrum
-noise v(unit) vunit dec 1 100k 1meg
-setplot noise3
-wrdata dda_unit.txt onoise_spectrum
 
 tran 0.1n {DDA_STEP_END} 0 0.2n
 wrdata dda_step.txt v(outp)-v(outn)
 
-ac lin 1 100k 100k
+ac lin 1 {SUPPLY_LOW:g} {SUPPLY_LOW:g}
 let coupling_100k = mag(v(outp)-v(outn))
 print coupling_100k > dda_supply.txt
-ac lin 1 32meg 32meg
+ac lin 1 {SUPPLY_HIGH:g} {SUPPLY_HIGH:g}
 let coupling_32m = mag(v(outp)-v(outn))
 print coupling_32m >> dda_supply.txt
+ac dec {SUPPLY_SWEEP_POINTS} {SUPPLY_LOW:g} {SUPPLY_HIGH:g}
+wrdata dda_supply_sweep.txt mag(v(outp)-v(outn))
 
 .endc
 .end
@@ -302,8 +297,10 @@ def summer_deck(header, netlist, caps):
     currents = " ".join(f"vcap_{name}#branch" for name in caps)
     prints = "\n".join(f"let {name}_f = mag(i(vcap_{name}))/(2*pi*{CAP_FREQUENCY:g})\nprint {name}_f >> summer_caps.txt"
                        for name in caps)
-    return deck_head("summer charge transfer from one channel, and the capacitors", header, netlist) + f"""
+    return deck_head("summer charge transfer from one channel, the azb path and the capacitors",
+                     header, netlist) + f"""
 .include {ROOT}/benches/models/adc_load.spice
+.option klu
 
 vdd vdd 0 {{vdd}}
 bref vdd ibench i = 10u
@@ -331,15 +328,26 @@ xnet sp sn np nn outp outn vcm clr store vdd 0 summer_net
 xota np nn outp outn cm cm vcm ib_s vdd 0 summer_ota
 xadc outp outn adcp adcn vdd vdd 0 adc_load
 
+* A third sampler in auto-zero, its Cs driven by an ideal step across VCM. Its VCM is a
+* copy, so that its azb current does not load the summer's.
+bvcmc vcmc 0 v = v(vcm)
+vazb azbstep 0 pwl(0 0 {AZB_STEP_AT} 0 {AZB_STEP_AT + 0.1e-9} {AZB_STEP})
+bcp cp 0 v = v(vcmc) + v(azbstep)/2
+bcn cn 0 v = v(vcmc) - v(azbstep)/2
+xsc cp cn csp csn vcmc vdd 0 vdd 0 sampler
+vcsp csp vcmc 0
+vcsn csn vcmc 0
+
 * the netlist's Cs, Cf and Caz of one side, each driven alone
 {measured}
 {sources}
 
 .control
 set num_threads=1
-save outp outn {currents}
+save outp outn xsc.bp xsc.bn {currents}
 tran 0.1n {SUMMER_STEP_END} 0 0.2n
 wrdata summer_step.txt v(outp)-v(outn)
+wrdata azb_step.txt v(xsc.bp)-v(xsc.bn)
 ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
 {prints}
 .endc
@@ -357,6 +365,14 @@ def chain_bench(path):
     Path(path).write_text(text)
 
 
+def noise_deck(header, netlist):
+    """The noise bench as a block run: its own deck, with the run's models and cells included."""
+    lines = (ROOT / "benches" / "noise.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if not lines or lines[0].startswith("."):
+        raise ModelError("benches/noise.sp has no title line")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+
+
 def chain_deck(header, netlist):
     h = timing.HALF
     stop = T0 + (LAST_HALF + 2) * h
@@ -367,6 +383,7 @@ def chain_deck(header, netlist):
         points.append(f"{edge:.6g} {-level:g} {edge + 1e-9:.6g} {level:g}")
     return deck_head("plate step through the transistor chain, the reference gain", header, netlist) + f"""
 .include model_chain_bench.spice
+.option klu
 
 * supply ramped from zero, clock from t0 - 2 h, reset released at t0 + h
 vsup vbench 0 pwl(0 0 0.5u {{vdd}})
@@ -417,7 +434,7 @@ def ngspice(deck):
 
 # Block fits
 
-def dda_figures(folder, temperature, unit_ohm):
+def dda_figures(folder):
     data = read_columns(folder / "dda_step.txt", 2)
     t, v = data[:, 0], data[:, 1]
     before = lambda instant: float(np.interp(instant - 2e-9, t, v))
@@ -427,29 +444,63 @@ def dda_figures(folder, temperature, unit_ohm):
     _, _, tau_fall = fit_exponential(t, v, DDA_STEP_DOWN)
 
     supply = read_printed(folder / "dda_supply.txt", ["coupling_100k", "coupling_32m"])
-
-    spectrum = read_columns(folder / "dda_noise.txt", 2)
-    band = (spectrum[:, 0] >= NOISE_BAND[0]) & (spectrum[:, 0] <= NOISE_BAND[1])
-    if np.count_nonzero(band) < 3:
-        raise ModelError("the noise run holds too few points in its white band")
-    transistors = float(np.mean(spectrum[band, 1] ** 2))
-    unit_noise = read_columns(folder / "dda_unit.txt", 2)[0, 1]
-
-    # A silent poly unit is added by hand: 4kT times R1||R2 at each input.
-    kt = noise.BOLTZMANN * (temperature + 273.15)
-    silent = unit_noise ** 2 < noise.SILENT_SHARE * 4 * kt * unit_ohm
-    parallel = unit_ohm * noise.R1_UNITS * noise.R2_UNITS / (noise.R1_UNITS + noise.R2_UNITS)
-    divider = 2 * 4 * kt * parallel if silent else 0.0
+    sweep = read_columns(folder / "dda_supply_sweep.txt", 2)
+    split = fit_supply_split(sweep[:, 0], sweep[:, 1], supply["coupling_100k"], supply["coupling_32m"])
+    inside = (sweep[:, 0] >= SUPPLY_LOW * 0.999) & (sweep[:, 0] <= SUPPLY_HIGH * 1.001)
+    fitted = split_coupling(sweep[inside, 0], supply["coupling_100k"], supply["coupling_32m"], split)
+    worst = float(np.max(np.abs(20 * np.log10(fitted / sweep[inside, 1]))))
 
     return {
         "dda_gain": gain,
         "dda_tau": 0.5 * (tau_rise + tau_fall),
         "dda_offset": rest / gain,
-        "dda_noise": math.sqrt(transistors + divider),
         "dda_supply_100k": supply["coupling_100k"] / gain,
         "dda_supply_32m": supply["coupling_32m"] / gain,
-        "dda_divider_added": 1.0 if silent else 0.0,
+        "supply_split": split,
+        "supply_fit_error_db": worst,
     }
+
+
+def split_coupling(frequency, low, high, split):
+    """|H| of the model's supply coupling: low below split, high above, blended by one pole."""
+    x = 1j * np.asarray(frequency, dtype=float) / split
+    return np.abs((low + high * x) / (1 + x))
+
+
+def fit_supply_split(frequency, coupling, low, high):
+    """The split frequency that best matches the swept coupling on a log scale."""
+    frequency = np.asarray(frequency, dtype=float)
+    coupling = np.asarray(coupling, dtype=float)
+    inside = (frequency >= SUPPLY_LOW * 0.999) & (frequency <= SUPPLY_HIGH * 1.001)
+    if np.count_nonzero(inside) < 5:
+        raise ModelError("the supply sweep holds too few points between its two figures")
+    if low <= 0 or high <= 0 or np.any(coupling[inside] <= 0):
+        raise ModelError("the supply coupling is not positive, so no split can be fitted")
+    frequency, coupling = frequency[inside], coupling[inside]
+    error = lambda split: float(np.sum(np.log(split_coupling(frequency, low, high, split) / coupling) ** 2))
+    logs = np.linspace(math.log(SUPPLY_LOW), math.log(SUPPLY_HIGH), 241)
+    best = min(logs, key=lambda x: error(math.exp(x)))
+    step = logs[1] - logs[0]
+    fine = np.linspace(best - step, best + step, 81)
+    return float(math.exp(min(fine, key=lambda x: error(math.exp(x)))))
+
+
+def azb_ohm(folder, cs):
+    """Resistance of the azb path as the model's auto-zero lag takes it: tau over Cs."""
+    data = read_columns(folder / "azb_step.txt", 2)
+    _, _, tau = fit_exponential(data[:, 0], data[:, 1], AZB_STEP_AT + 0.2e-9)
+    return tau / cs
+
+
+def noise_figures(folder, temperature):
+    """Input noise of a held sample from the noise bench's estimate, and the held output noise it gives."""
+    text = (folder / "cap_factor.txt").read_text() if (folder / "cap_factor.txt").is_file() else ""
+    match = re.search(rf"^cap_factor\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
+    if not match:
+        raise ModelError("the noise run wrote no cap_factor")
+    figures = noise.estimate(folder, temperature, float(match.group(1)))
+    return {"noise_input_uvrms": figures["input_uvrms"],
+            "held_noise": figures["input_uvrms"] * 1e-6 * measure.GAIN}
 
 
 def summer_figures(folder):
@@ -505,10 +556,9 @@ def gain_of(values, references):
     return float(np.dot(x, values - values.mean()) / np.dot(x, x))
 
 
-def plusargs(parameters, vdd, temperature):
-    names = list(RANGES) + ["azb_ohm"]
-    args = [f"+{name}={parameters[name]:.9g}" for name in names if name in parameters]
-    return args + [f"+vdd={vdd:g}", f"+temp={temperature:g}", f"+seed={NOISE_SEED}",
+def plusargs(parameters, vdd):
+    args = [f"+{name}={parameters[name]:.9g}" for name in RANGES if name in parameters]
+    return args + [f"+vdd={vdd:g}", f"+seed={NOISE_SEED}",
                    f"+plate_offset={PLATE_OFFSET:g}", f"+t0={T0 * 1e9:.6f}"]
 
 
@@ -532,6 +582,18 @@ def model_tone(folder, vvp, arguments, name="model_tone.txt"):
     if len(values) != TONE_SAMPLES:
         raise ModelError(f"the tone run holds {len(values)} samples, not {TONE_SAMPLES}")
     return sndr_db(values, SAMPLE_RATE, TONE, BAND), seconds
+
+
+def model_psrr(folder, vvp, arguments, name="model_psrr.txt"):
+    """PSRR at 100 kHz: input-referred held tone against the supply sine, at zero field and without noise."""
+    first_pair = 2
+    command = ["vvp", "-N", str(vvp), *arguments, "+noise=0", "+stimulus=tone", "+amplitude=0",
+               f"+cycles={PSRR_PAIRS // 2 + first_pair}", f"+ripple={PSRR_AMPLITUDE:g}",
+               f"+ripple_frequency={PSRR_FREQUENCY:g}", f"+out={name}"]
+    seconds = run(command, folder, name.replace(".txt", ".log"))
+    instants, values, _ = held_samples(folder / name, first_pair)
+    held = measure.tone_amplitude(instants, values / measure.GAIN, PSRR_FREQUENCY)
+    return 20 * math.log10(PSRR_AMPLITUDE / max(held, 1e-12)), seconds
 
 
 def compile_model(folder):
@@ -559,9 +621,9 @@ def main():
         "cf": capacitors(netlist, "summer_net", "sp", "fp"),
         "caz": capacitors(netlist, "summer_net", "sp", "np"),
     }
-    unit_line = "sky130_fd_pr__res_high_po_5p73 l=16"
-    (folder / "model_dda.sp").write_text(dda_deck(header, netlist, unit_line))
+    (folder / "model_dda.sp").write_text(dda_deck(header, netlist))
     (folder / "model_summer.sp").write_text(summer_deck(header, netlist, caps))
+    (folder / "model_noise.sp").write_text(noise_deck(header, netlist))
     chain_bench(folder / "model_chain_bench.spice")
     (folder / "model_chain.sp").write_text(chain_deck(header, netlist))
 
@@ -582,15 +644,20 @@ def main():
 def fit_and_compare(folder, vdd, temperature, chain_run, cpu):
     cpu["blocks"] = run(ngspice("model_dda.sp"), folder, "model_dda.log")
     cpu["blocks"] += run(ngspice("model_summer.sp"), folder, "model_summer.log")
+    cpu["noise"] = run(ngspice("model_noise.sp"), folder, "model_noise.log")
     vvp, cpu["model"] = compile_model(folder)
 
-    parameters = dda_figures(folder, temperature, noise.DIVIDER_UNIT)
+    parameters = dda_figures(folder)
     parameters.update(summer_figures(folder))
+    parameters["azb_ohm"] = azb_ohm(folder, parameters["cs"])
+    parameters.update(noise_figures(folder, temperature))
     check_ranges(parameters)
-    arguments = plusargs(parameters, vdd, temperature)
+    arguments = plusargs(parameters, vdd)
     gain, seconds = model_step(folder, vvp, arguments)
     cpu["model"] += seconds
     sndr, seconds = model_tone(folder, vvp, arguments)
+    cpu["model"] += seconds
+    psrr, seconds = model_psrr(folder, vvp, arguments)
     cpu["model"] += seconds
 
     cpu["chain"] = finish(chain_run, folder, "model_chain.log")
@@ -600,6 +667,7 @@ def fit_and_compare(folder, vdd, temperature, chain_run, cpu):
         "gain": gain,
         "gain_error_pct": abs(gain - transistors) / abs(transistors) * 100,
         "sndr_db": sndr,
+        "psrr_db": psrr,
         "chain_gain": transistors,
         **parameters,
         "sndr_samples": TONE_SAMPLES,

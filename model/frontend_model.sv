@@ -1,12 +1,11 @@
 // Real-number model of the corspin front end: bench plate, two channels (DDA and sampler)
 // and the summer with the ADC's hold capacitor. Every block keeps its state as the value at
-// its last event and settles exponentially between events, which the sequencer places on
-// the half-period grid. Parameters come from plusargs, with the design's values as defaults.
+// its last event and settles exponentially between events, which the sequencer and the
+// supply place. The noise of the whole front end is one figure per held sample, added as
+// the ADC holds. Parameters come from plusargs, with the design's values as defaults.
 `timescale 1ns / 1ps
 
 package model_support;
-
-  localparam real Boltzmann = 1.380649e-23;
 
   function automatic longint unsigned seeded(input longint unsigned seed, input int stream);
     longint unsigned z;
@@ -35,8 +34,12 @@ package model_support;
     return $sqrt(-2.0 * $ln(uniform(x))) * $cos(2.0 * 3.14159265358979 * uniform(advance(x)));
   endfunction
 
-  function automatic real kelvin(input real celsius);
-    return celsius + 273.15;
+  // second of two first-order lags in cascade: the part of a step of the first that is
+  // still on its way through the second after elapsed
+  function automatic real cascade(input real elapsed, input real first, input real second);
+    if ($abs(first - second) > 1e-3 * second)
+      return first / (first - second) * ($exp(-elapsed / first) - $exp(-elapsed / second));
+    return elapsed / second * $exp(-elapsed / second);
   endfunction
 
   // a plusarg name=value, or the design's value without one
@@ -52,9 +55,7 @@ endpackage
 // One channel: DDA in its divider loop, then the sampler's two Cs.
 // Its outputs describe the bottom-plate voltage d(t) = final + (level - final) * exp(-(t - stamp) / tau)
 // that a closed xfer switch hands to the summing node.
-module dda_channel #(
-    parameter int Stream = 0
-) (
+module dda_channel (
     input  real  vplate,       // voltage across the sense pair, V
     input  logic sense,        // sense TGs closed
     input  logic az,           // both DDA inputs on VCM
@@ -63,28 +64,19 @@ module dda_channel #(
     input  real  vdd,
     output real  stamp,        // s
     output real  level,        // V
-    output real  final_level,  // V
-    output real  sense_noise,  // DDA noise frozen by the coming sense sample, V at the DDA output
-    output real  ktc_noise     // kT/C left on Cs as xfer opens, V
+    output real  final_level   // V
 );
   import model_support::*;
-
-  // split between the two supply coupling figures
-  localparam real SupplySplit = 1.8e6;
 
   real gain = setting("dda_gain", 10.0);
   real tau = setting("dda_tau", 15e-9);
   real offset = setting("dda_offset", 0.0);
-  real density = setting("dda_noise", 8.5e-9);
   real supply_low = setting("dda_supply_100k", 0.0);
   real supply_high = setting("dda_supply_32m", 0.0);
+  real supply_split = setting("supply_split", 1.8e6);
   real vdd_nominal = setting("vdd", 1.8);
   real cs = setting("cs", 1e-12);
   real azb_ohm = setting("azb_ohm", 22e3);
-  real summer_tau = setting("summer_tau", 12e-9);
-  real celsius = setting("temp", 27.0);
-  real noise_on = setting("noise", 1.0);
-  longint unsigned state = seeded(longint'(setting("seed", 1.0)), Stream);
 
   real vin = 0.0;
   real vdd_slow;
@@ -93,13 +85,6 @@ module dda_channel #(
   real stored = 0.0;
   real last = 0.0;
   logic azb_was = 1'b0;
-  logic xfer_was = 1'b0;
-
-  // +noise=0 turns every noise source off
-  function automatic real gaussian();
-    state = advance(advance(state));
-    return noise_on * normal(state);
-  endfunction
 
   initial begin
     vdd_slow = vdd_nominal;
@@ -108,40 +93,19 @@ module dda_channel #(
     stored = vout;
   end
 
-  // noise bandwidths: DDA and summer in cascade while sensing, DDA and the azb poly in auto-zero
-  function automatic real sense_sigma();
-    return gain * density * $sqrt(1.0 / (4.0 * (tau + summer_tau)));
-  endfunction
-
-  function automatic real autozero_sigma();
-    return gain * density * $sqrt(1.0 / (4.0 * (tau + azb_ohm * cs)));
-  endfunction
-
-  function automatic real ktc_sigma();
-    return $sqrt(2.0 * Boltzmann * kelvin(celsius) / cs);
-  endfunction
-
   always @(vplate or sense or az or azb or xfer or vdd) begin
-    real now, elapsed, supply;
+    real now, elapsed, supply, ta;
     now = $realtime * 1e-9;
     elapsed = now - last;
     last = now;
 
-    // settle over the interval just ended
+    // Settle over the interval just ended. While azb is closed, Cs follows the DDA
+    // through the azb path, so the auto-zero sample sees both lags in cascade.
+    ta = azb_ohm * cs;
+    if (azb_was)
+      stored = target + (stored - target) * $exp(-elapsed / ta) + (vout - target) * cascade(elapsed, tau, ta);
     vout = target + (vout - target) * $exp(-elapsed / tau);
-    vdd_slow = vdd + (vdd_slow - vdd) * $exp(-elapsed * 2.0 * 3.14159265358979 * SupplySplit);
-
-    // auto-zero sample as azb opens
-    if (azb_was && !azb) stored = vout + autozero_sigma() * gaussian() + ktc_sigma() * gaussian();
-    if (azb) stored = vout;
-
-    // noise of the sense sample that this transfer ends in
-    if (xfer && !xfer_was) begin
-      sense_noise = sense_sigma() * gaussian();
-      ktc_noise = ktc_sigma() * gaussian();
-    end
-    azb_was = azb;
-    xfer_was = xfer;
+    vdd_slow = vdd + (vdd_slow - vdd) * $exp(-elapsed * 2.0 * 3.14159265358979 * supply_split);
 
     // inputs on the plate, on VCM, or left floating with their last value
     if (sense) vin = vplate;
@@ -150,6 +114,7 @@ module dda_channel #(
     supply = supply_low * (vdd_slow - vdd_nominal) + supply_high * (vdd - vdd_slow);
     target = gain * (vin + offset + supply);
 
+    azb_was = azb;
     stamp = now;
     level = vout - stored;
     final_level = target - stored;
@@ -160,19 +125,15 @@ endmodule
 
 // Summer: both channels' charge into Cf, its own offset stored on Caz at the start of phi1
 // and phi3, and the ADC's hold capacitor. The output y follows
-// dy/dt = (x - y) / tau, with x = frozen + (1 + joined * Cs / Cf) * e + gain * sum of live d(t).
+// dy/dt = (x - y) / tau, with x = frozen + gain * sum of live d(t).
 module summer (
     input  real  a_stamp,
     input  real  a_level,
     input  real  a_final,
-    input  real  a_sense_noise,
-    input  real  a_ktc_noise,
     input  logic xfer_a,
     input  real  b_stamp,
     input  real  b_level,
     input  real  b_final,
-    input  real  b_sense_noise,
-    input  real  b_ktc_noise,
     input  logic xfer_b,
     input  logic clr,
     input  logic store,
@@ -185,18 +146,16 @@ module summer (
   real gain = setting("summer_gain", 2.0);
   real tau = setting("summer_tau", 12e-9);
   real dda_tau = setting("dda_tau", 15e-9);
-  real cs = setting("cs", 1e-12);
-  real cf = setting("cf", 0.5e-12);
-  real caz = setting("caz", 2e-12);
-  real celsius = setting("temp", 27.0);
+  // 36 uVrms at the input, the design's aim, times 40
+  real held_noise = setting("held_noise", 1.44e-3);
   real noise_on = setting("noise", 1.0);
   longint unsigned state = seeded(longint'(setting("seed", 1.0)), 2);
 
   real y = 0.0;
   real frozen = 0.0;
-  real reset_error = 0.0;
-  int joined = 0;
   real last = 0.0;
+  real a_was[3] = '{0.0, 0.0, 0.0};
+  real b_was[3] = '{0.0, 0.0, 0.0};
   logic xfer_a_was = 1'b0;
   logic xfer_b_was = 1'b0;
   logic clr_was = 1'b0;
@@ -208,7 +167,7 @@ module summer (
     vadc = 0.0;
   end
 
-  // +noise=0 turns every noise source off
+  // +noise=0 turns the noise off
   function automatic real gaussian();
     state = advance(advance(state));
     return noise_on * normal(state);
@@ -221,61 +180,43 @@ module summer (
 
   always @(a_stamp or a_level or a_final or xfer_a or b_stamp or b_level or b_final or xfer_b
            or clr or store or track) begin
-    real now, elapsed, settled, moving, decay, cascade;
+    real now, elapsed, settled, moving;
     now = $realtime * 1e-9;
     elapsed = now - last;
 
-    // settle over the interval just ended, with the switches as they were
-    if (clr_was || store_was) begin
-      settled = 0.0;
-      moving = 0.0;
-    end else begin
-      settled = frozen + (1.0 + joined * cs / cf) * reset_error;
-      moving = 0.0;
+    // Settle over the interval just ended, with the switches and the channels' courses
+    // as they were. A channel that has moved at this instant already shows its new
+    // course, which holds only from now on.
+    settled = 0.0;
+    moving = 0.0;
+    if (!clr_was && !store_was) begin
+      settled = frozen;
       if (xfer_a_was) begin
-        settled += gain * a_final;
-        moving += gain * (delivered(last, a_stamp, a_level, a_final) - a_final);
+        settled += gain * a_was[2];
+        moving += gain * (delivered(last, a_was[0], a_was[1], a_was[2]) - a_was[2]);
       end
       if (xfer_b_was) begin
-        settled += gain * b_final;
-        moving += gain * (delivered(last, b_stamp, b_level, b_final) - b_final);
+        settled += gain * b_was[2];
+        moving += gain * (delivered(last, b_was[0], b_was[1], b_was[2]) - b_was[2]);
       end
     end
-    decay = $exp(-elapsed / tau);
-    if ($abs(dda_tau - tau) > 1e-3 * tau)
-      cascade = dda_tau / (dda_tau - tau) * ($exp(-elapsed / dda_tau) - decay);
-    else
-      cascade = elapsed / tau * decay;
-    y = settled + (y - settled) * decay + moving * cascade;
+    y = settled + (y - settled) * $exp(-elapsed / tau) + moving * cascade(elapsed, dda_tau, tau);
     last = now;
 
-    // clear, then the reset noise that Caz keeps as store opens
-    if (clr && !clr_was) begin
-      frozen = 0.0;
-      reset_error = 0.0;
-      joined = 0;
-    end
-    if (store_was && !store) begin
-      reset_error = $sqrt(2.0 * Boltzmann * kelvin(celsius) / caz) * gaussian();
-      joined = 0;
-    end
+    if (clr && !clr_was) frozen = 0.0;
 
     // a channel's charge freezes as its xfer switch opens
-    if (xfer_a && !xfer_a_was) joined += 1;
-    if (xfer_b && !xfer_b_was) joined += 1;
-    if (xfer_a_was && !xfer_a)
-      frozen += gain * (delivered(now, a_stamp, a_level, a_final) + a_sense_noise + a_ktc_noise);
-    if (xfer_b_was && !xfer_b)
-      frozen += gain * (delivered(now, b_stamp, b_level, b_final) + b_sense_noise + b_ktc_noise);
+    if (xfer_a_was && !xfer_a) frozen += gain * delivered(now, a_stamp, a_level, a_final);
+    if (xfer_b_was && !xfer_b) frozen += gain * delivered(now, b_stamp, b_level, b_final);
 
     vout = y;
 
-    // The hold freezes the DDA noise of a channel that is still live at once, because the
-    // ADC samples it wideband through the summer.
+    // the noise of every block, as one figure per held sample
     if (track) vadc = y;
-    else if (track_was)
-      vadc = y + (xfer_a ? gain * a_sense_noise : 0.0) + (xfer_b ? gain * b_sense_noise : 0.0);
+    else if (track_was) vadc = y + held_noise * gaussian();
 
+    a_was = '{a_stamp, a_level, a_final};
+    b_was = '{b_stamp, b_level, b_final};
     xfer_a_was = xfer_a;
     xfer_b_was = xfer_b;
     clr_was = clr;
@@ -316,24 +257,20 @@ module frontend_model (
                 : (s[1] || s[3]) ? vh + plate_offset
                 : vh;
 
-  real a_stamp, a_level, a_final, a_sense_noise, a_ktc_noise;
-  real b_stamp, b_level, b_final, b_sense_noise, b_ktc_noise;
+  real a_stamp, a_level, a_final;
+  real b_stamp, b_level, b_final;
 
-  dda_channel #(.Stream(0)) channel_a (
+  dda_channel channel_a (
       .vplate(vplate), .sense(s[0] || s[2]), .az(az_a), .azb(azb_a), .xfer(xfer_a), .vdd(vdd),
-      .stamp(a_stamp), .level(a_level), .final_level(a_final),
-      .sense_noise(a_sense_noise), .ktc_noise(a_ktc_noise));
+      .stamp(a_stamp), .level(a_level), .final_level(a_final));
 
-  dda_channel #(.Stream(1)) channel_b (
+  dda_channel channel_b (
       .vplate(vplate), .sense(s[1] || s[3]), .az(az_b), .azb(azb_b), .xfer(xfer_b), .vdd(vdd),
-      .stamp(b_stamp), .level(b_level), .final_level(b_final),
-      .sense_noise(b_sense_noise), .ktc_noise(b_ktc_noise));
+      .stamp(b_stamp), .level(b_level), .final_level(b_final));
 
   summer summing_stage (
-      .a_stamp(a_stamp), .a_level(a_level), .a_final(a_final),
-      .a_sense_noise(a_sense_noise), .a_ktc_noise(a_ktc_noise), .xfer_a(xfer_a),
-      .b_stamp(b_stamp), .b_level(b_level), .b_final(b_final),
-      .b_sense_noise(b_sense_noise), .b_ktc_noise(b_ktc_noise), .xfer_b(xfer_b),
+      .a_stamp(a_stamp), .a_level(a_level), .a_final(a_final), .xfer_a(xfer_a),
+      .b_stamp(b_stamp), .b_level(b_level), .b_final(b_final), .xfer_b(xfer_b),
       .clr(clr), .store(store), .track(track), .vout(vout), .vadc(vadc));
 
 endmodule

@@ -6,14 +6,16 @@ module frontend_model_tb;
   localparam real Half = 15.625;
 
   // grid: half period k starts at t0 + k * Half, in ns
-  real t0 = 581.25;
+  real t0 = model_support::setting("t0", 581.25);
   int cycles = 3;
   string stimulus = "step";
   real amplitude = 20e-3;
   real frequency = 100e3;
-  real supply = 1.8;
-  real ripple = 0.0;
-  real ripple_frequency = 100e3;
+  real supply = model_support::setting("vdd", 1.8);
+  real ripple = model_support::setting("ripple", 0.0);
+  real ripple_frequency = model_support::setting("ripple_frequency", 100e3);
+  real ripple_delay = model_support::setting("ripple_delay", 0.0);
+  int ripple_steps = 8;
   string out = "model_run.txt";
 
   logic clk = 1'b0;
@@ -43,17 +45,13 @@ module frontend_model_tb;
 
   initial begin
     int first, last;
-    void'($value$plusargs("t0=%f", t0));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("stimulus=%s", stimulus));
     void'($value$plusargs("amplitude=%f", amplitude));
     void'($value$plusargs("frequency=%f", frequency));
-    void'($value$plusargs("vdd=%f", supply));
-    void'($value$plusargs("ripple=%f", ripple));
-    void'($value$plusargs("ripple_frequency=%f", ripple_frequency));
+    void'($value$plusargs("ripple_steps=%d", ripple_steps));
     void'($value$plusargs("out=%s", out));
     if (stimulus != "step" && stimulus != "tone") $fatal(1, "unknown stimulus %s", stimulus);
-    vdd = supply;
     file = $fopen(out, "w");
     if (file == 0) $fatal(1, "can't write %s", out);
 
@@ -62,11 +60,26 @@ module frontend_model_tb;
     for (int k = first; k <= last; k++) begin
       #(t0 + k * Half - $realtime);
       vh = plate(k);
-      vdd = supply + ripple * $sin(2.0 * 3.14159265358979 * ripple_frequency * k * Half * 1e-9);
       $fwrite(file, "vh %.6f %.12e\n", $realtime, vh);
     end
     $fclose(file);
     $finish;
+  end
+
+  // The supply steps ripple_steps times a half period, starting ripple_delay after the
+  // grid, so that a 32 MHz ripple is not zero at every instant that the sequencer places.
+  initial begin
+    real step;
+    vdd = supply;
+    if (ripple != 0.0) begin
+      if (ripple_steps < 1) $fatal(1, "ripple_steps must be 1 or more");
+      step = Half / ripple_steps;
+      #(t0 + ripple_delay - $floor((t0 + ripple_delay) / step) * step);
+      forever begin
+        vdd = supply + ripple * $sin(2.0 * 3.14159265358979 * ripple_frequency * ($realtime - t0) * 1e-9);
+        #(step);
+      end
+    end
   end
 
   // the clock first rises at t0 - 2 h, and reset releases at t0 + h

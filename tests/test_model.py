@@ -186,57 +186,86 @@ def test_model_cancels_plate_offset(compiled):
 
 def test_slow_dda_loses_gain(compiled):
     # A DDA seven times slower is unsettled at the hold and in auto-zero. The auto-zero
-    # residue has the sign of the phase before, which makes up part of the loss.
+    # residue has the sign of the phase before, which makes up part of the loss, and a
+    # slower azb path leaves more of it.
     folder, vvp = compiled
     gain, _ = model.model_step(folder, vvp, ["+dda_tau=100e-9"], name="slow.txt")
-    assert 37.5 < gain < 39.5
+    assert 37.5 < gain < 39.9
+    slower_azb, _ = model.model_step(folder, vvp, ["+dda_tau=100e-9", "+azb_ohm=44e3"], name="slower.txt")
+    assert slower_azb > gain + 0.5
 
 
 def write_rows(path, *columns):
     path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in zip(*columns)))
 
 
-def dda_run(folder, gain=10.0, tau=15e-9, offset=1e-3, density=8e-9, unit_density=4e-9):
-    """Files of a DDA block run with a known closed-loop gain, time constant, offset and noise."""
+def dda_run(folder, gain=10.0, tau=15e-9, offset=1e-3, split=2.5e6):
+    """Files of a DDA block run with a known closed-loop gain, time constant, offset and supply coupling."""
     t = np.arange(0.0, model.DDA_STEP_END, 0.1e-9)
     rest = gain * offset
     up = rest + gain * model.DDA_STEP * (1 - np.exp(-(t - model.DDA_STEP_UP) / tau))
     down = rest - gain * model.DDA_STEP + 2 * gain * model.DDA_STEP * np.exp(-(t - model.DDA_STEP_DOWN) / tau)
     v = np.where(t < model.DDA_STEP_UP, rest, np.where(t < model.DDA_STEP_DOWN, up, down))
     write_rows(folder / "dda_step.txt", t, v)
-    (folder / "dda_supply.txt").write_text(f"coupling_100k = {gain * 1e-5:.6e}\ncoupling_32m = {gain * 3e-4:.6e}\n")
-    frequency = np.logspace(5, 7, 81)
-    write_rows(folder / "dda_noise.txt", frequency, np.full_like(frequency, density))
-    write_rows(folder / "dda_unit.txt", [1e5, 1e6], [unit_density, unit_density])
+    low, high = gain * 1e-5, gain * 3e-4
+    (folder / "dda_supply.txt").write_text(f"coupling_100k = {low:.6e}\ncoupling_32m = {high:.6e}\n")
+    frequency = np.geomspace(model.SUPPLY_LOW, model.SUPPLY_HIGH, 51)
+    write_rows(folder / "dda_supply_sweep.txt", frequency, model.split_coupling(frequency, low, high, split))
 
 
 def test_dda_figures_of_a_known_run(tmp_path):
     dda_run(tmp_path)
-    figures = model.dda_figures(tmp_path, 27.0, 1040.0)
+    figures = model.dda_figures(tmp_path)
     assert figures["dda_gain"] == pytest.approx(10.0, rel=1e-3)
     assert figures["dda_tau"] == pytest.approx(15e-9, rel=0.02)
     assert figures["dda_offset"] == pytest.approx(1e-3, rel=1e-3)
     assert figures["dda_supply_100k"] == pytest.approx(1e-5, rel=1e-3)
     assert figures["dda_supply_32m"] == pytest.approx(3e-4, rel=1e-3)
-    # a unit that makes its noise needs nothing added
-    assert figures["dda_noise"] == pytest.approx(8e-9, rel=1e-3)
-    assert figures["dda_divider_added"] == 0.0
+    assert figures["supply_split"] == pytest.approx(2.5e6, rel=0.01)
 
 
-def test_silent_divider_is_added(tmp_path):
-    dda_run(tmp_path, unit_density=0.0)
-    figures = model.dda_figures(tmp_path, 27.0, 1040.0)
-    kt = 1.380649e-23 * 300.15
-    divider = 2 * 4 * kt * 1040.0 * 9 / 10
-    assert figures["dda_noise"] == pytest.approx(math.sqrt(64e-18 + divider), rel=1e-3)
-    assert figures["dda_divider_added"] == 1.0
+@pytest.mark.parametrize("split", [300e3, 1.8e6, 12e6])
+def test_supply_split_found(split):
+    frequency = np.geomspace(model.SUPPLY_LOW, model.SUPPLY_HIGH, 51)
+    coupling = model.split_coupling(frequency, 2e-5, 3e-3, split)
+    assert model.fit_supply_split(frequency, coupling, 2e-5, 3e-3) == pytest.approx(split, rel=0.01)
+
+
+def test_supply_sweep_outside_its_figures_fails():
+    frequency = np.geomspace(1e9, 1e10, 11)
+    with pytest.raises(MeasureError, match="too few points"):
+        model.fit_supply_split(frequency, np.full_like(frequency, 1e-4), 2e-5, 3e-3)
+
+
+def test_zero_supply_coupling_fails():
+    frequency = np.geomspace(model.SUPPLY_LOW, model.SUPPLY_HIGH, 51)
+    with pytest.raises(MeasureError, match="not positive"):
+        model.fit_supply_split(frequency, np.zeros_like(frequency), 2e-5, 3e-3)
 
 
 def test_dda_figures_of_a_slower_dda(tmp_path):
     dda_run(tmp_path, gain=9.0, tau=30e-9)
-    figures = model.dda_figures(tmp_path, 27.0, 1040.0)
+    figures = model.dda_figures(tmp_path)
     assert figures["dda_gain"] == pytest.approx(9.0, rel=1e-3)
     assert figures["dda_tau"] == pytest.approx(30e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 21e-9, 40e-9])
+def test_azb_path_from_its_step(tmp_path, tau):
+    t = np.arange(0.0, model.SUMMER_STEP_END, 0.1e-9)
+    v = np.where(t < model.AZB_STEP_AT, 0.0, 0.095 * np.exp(-(t - model.AZB_STEP_AT) / tau))
+    write_rows(tmp_path / "azb_step.txt", t, v)
+    assert model.azb_ohm(tmp_path, 1.1e-12) == pytest.approx(tau / 1.1e-12, rel=0.02)
+
+
+def test_missing_azb_step_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        model.azb_ohm(tmp_path, 1e-12)
+
+
+def test_noise_figures_need_the_cap_factor(tmp_path):
+    with pytest.raises(MeasureError, match="cap_factor"):
+        model.noise_figures(tmp_path, 27.0)
 
 
 def summer_run(folder, gain, tau, caps="cs_f = 1.0e-12\ncf_f = 5.0e-13\ncaz_f = 2.0e-12\n"):
@@ -268,20 +297,21 @@ def test_summer_without_its_capacitors_fails(tmp_path):
         model.summer_figures(tmp_path)
 
 
-def test_model_noise_matches_its_budget(compiled):
-    # design defaults at zero field: each held sample carries two sense samples of the DDA,
-    # two auto-zero samples, three kT/C events on Cs and the reset noise on Caz
+@pytest.mark.parametrize("held", [0.5e-3, 2e-3])
+def test_model_noise_is_its_held_figure(compiled, held):
     folder, vvp = compiled
-    model.run(["vvp", "-N", str(vvp), "+amplitude=0", "+stimulus=tone", "+cycles=1002", "+out=quiet.txt"],
-              folder, "quiet.log")
+    model.run(["vvp", "-N", str(vvp), "+amplitude=0", "+stimulus=tone", "+cycles=1002", f"+held_noise={held}",
+               "+out=quiet.txt"], folder, "quiet.log")
     _, values, _ = model.held_samples(folder / "quiet.txt", 2)
-    kt = 1.380649e-23 * 300.15
-    sense = 10 * 8.5e-9 * math.sqrt(1 / (4 * (15e-9 + 12e-9)))
-    autozero = 10 * 8.5e-9 * math.sqrt(1 / (4 * (15e-9 + 22e3 * 1e-12)))
-    sampler = 2 * kt / 1e-12
-    reset = 2 * kt / 2e-12
-    variance = 2 ** 2 * (2 * sense ** 2 + 2 * autozero ** 2 + 3 * sampler) + (1 + 2 * 1e-12 / 0.5e-12) ** 2 * reset
-    assert np.std(values) == pytest.approx(math.sqrt(variance), rel=0.08)
+    assert np.std(values) == pytest.approx(held, rel=0.05)
+
+
+def test_noise_off_holds_no_noise(compiled):
+    folder, vvp = compiled
+    model.run(["vvp", "-N", str(vvp), "+noise=0", "+amplitude=0", "+stimulus=tone", "+cycles=22",
+               "+out=silent.txt"], folder, "silent.log")
+    _, values, _ = model.held_samples(folder / "silent.txt", 2)
+    assert np.std(values) < 1e-9
 
 
 def test_inverted_summer_fails_its_range(tmp_path):
@@ -306,3 +336,36 @@ def test_supply_sine_passes_auto_zero_as_a_difference(compiled):
     difference = abs(np.exp(-1j * w * 15) - np.exp(-1j * w * 32) + 1 - np.exp(-1j * w * 16))
     expected = 40 / 2 * coupling * ripple * difference
     assert measure.tone_amplitude(instants, values, frequency) == pytest.approx(expected, rel=0.1)
+
+
+def ripple_offset(folder, vvp, coupling, steps, delay=3.9):
+    arguments = ["+noise=0", "+amplitude=0", "+stimulus=tone", "+cycles=6", "+ripple=25e-3",
+                 "+ripple_frequency=32e6", f"+ripple_steps={steps}", f"+ripple_delay={delay}",
+                 f"+dda_supply_32m={coupling}", "+out=fast_ripple.txt"]
+    model.run(["vvp", "-N", str(vvp), *arguments], folder, "fast_ripple.log")
+    _, values, _ = model.held_samples(folder / "fast_ripple.txt", 2)
+    return float(np.mean(values))
+
+
+def test_fast_ripple_reaches_a_held_sample_off_the_grid(compiled):
+    # On the half-period grid a 32 MHz sine is zero at every step; sampled eight
+    # times a half period it reaches the held output in proportion to its coupling.
+    folder, vvp = compiled
+    quiet = ripple_offset(folder, vvp, 0.0, 8)
+    on_grid = ripple_offset(folder, vvp, 0.01, 1, delay=0.0)
+    single = ripple_offset(folder, vvp, 0.01, 8) - quiet
+    double = ripple_offset(folder, vvp, 0.02, 8) - quiet
+    assert abs(on_grid - quiet) < 1e-9
+    assert abs(single) > 1e-5
+    assert double == pytest.approx(2 * single, rel=0.01)
+
+
+def test_model_psrr_of_a_known_coupling(compiled):
+    # input-referred, the held tone is the coupling times the difference of each channel's
+    # sense and auto-zero samples, as in the test above
+    folder, vvp = compiled
+    coupling = 1e-3
+    psrr, _ = model.model_psrr(folder, vvp, [f"+dda_supply_100k={coupling}"])
+    w = 2 * np.pi * model.PSRR_FREQUENCY * timing.HALF
+    difference = abs(np.exp(-1j * w * 15) - np.exp(-1j * w * 32) + 1 - np.exp(-1j * w * 16))
+    assert psrr == pytest.approx(-20 * math.log10(coupling * difference / 2), abs=0.9)

@@ -222,6 +222,28 @@ each device's flicker by |S - T*A*exp(-j*w*dt)|^2, which takes the DDA's
 flicker at fast_hot from 45.0 to 24.5 uV^2.
 
 With both, the noise row reads 50.81 uVrms at fast_hot, 41.53 at typical and
-36.40 at slow_cold (noise bench, no mismatch), against 48.5, 39.8 and 35.4
-before. The row stays unmet. Its bandwidth floor comes from the transfer
-timing, which the held transfer or a switched Miller capacitor changes.
+36.40 at slow_cold (noise bench, no mismatch, commit d73d843), against 48.5,
+39.8 and 35.4 before. The row stays unmet. Its bandwidth floor comes from the
+transfer timing, which the held transfer or a switched Miller capacitor
+changes.
+
+**The model's SNDR left out a third of the noise.** The model drew its noise
+from a DDA fed from ideal sources, kT/C on Cs and reset noise on Caz, and at
+fast_hot held 36.9 uVrms a sample where the noise bench gives 48.5. The model
+bench now runs the noise bench's deck as a block run at its corner and adds
+that estimate (every block) as one figure per held sample. Its SNDR row then
+reads 48.79 dB at fast_hot (missed), 50.53 at typical and 51.64 at slow_cold.
+
+**Two model parameters were typed in.** azb_ohm now comes from the step
+response of a sampler in auto-zero, which the model also uses as a lag in
+cascade with the DDA in its auto-zero sample: 23.5 kohm at typical, 22.0 at
+fast_hot, 26.2 at slow_cold. The split between the two supply figures comes
+from an AC sweep of the DDA's supply coupling from 100 kHz to 32 MHz, fitted
+with the model's one-pole blend: 8.3, 7.5 and 6.7 MHz. The coupling rises
+with frequency and peaks near 16 MHz, which one pole misses by up to 7.5 dB
+(slow_cold). The model's testbench now steps the supply eight times a half
+period, off the grid, since a 32 MHz ripple is zero at every grid point. The
+model's PSRR at 100 kHz reads 122.8 dB at typical, where the psrr bench
+without mismatch gives 104.0 dB and with mismatch 89.2 dB: the model couples
+the supply through the DDA alone, not through the switch drivers or the
+plate's bias.
