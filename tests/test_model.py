@@ -369,3 +369,19 @@ def test_model_psrr_of_a_known_coupling(compiled):
     w = 2 * np.pi * model.PSRR_FREQUENCY * timing.HALF
     difference = abs(np.exp(-1j * w * 15) - np.exp(-1j * w * 32) + 1 - np.exp(-1j * w * 16))
     assert psrr == pytest.approx(-20 * math.log10(coupling * difference / 2), abs=0.9)
+
+
+def test_noise_block_run_is_the_noise_bench():
+    deck = model.noise_deck("/run/header.spice", "/run/cells.spice").splitlines()
+    bench = (model.ROOT / "benches" / "noise.sp").read_text().splitlines()
+    assert deck[0] == bench[0]
+    assert deck[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert not any("$ROOT" in line for line in deck)
+    # KLU breaks .noise
+    assert not any(line.lower().startswith(".option") and "klu" in line.lower() for line in deck)
+
+
+def test_transient_decks_use_klu():
+    caps = {"cs": ["c w=1 l=1"], "cf": ["c w=1 l=1"], "caz": ["c w=1 l=1"]}
+    for deck in (model.dda_deck("h", "n"), model.summer_deck("h", "n", caps), model.chain_deck("h", "n")):
+        assert ".option klu" in deck.splitlines()
