@@ -227,6 +227,20 @@ With both, the noise row reads 50.81 uVrms at fast_hot, 41.53 at typical and
 transfer timing, which the held transfer or a switched Miller capacitor
 changes.
 
+**At slow_cold the noise bench has no true operating point.** Every operating
+point of the deck at ss, 1.62 V, -40 C fails Newton, gmin and source
+stepping and falls back to a transient one, which cannot settle the 1 TH
+holding inductors or the nodes held by 1 Tohm. The sensing summer's inputs
+then sit 60 mV off its outputs and the summing node at 0.20 V instead of
+VCM. The deck alone converges at typical and fast_hot. The same deck with
+gmin = 1e-15 lands on another false point (summing node at 0.87 V) and gives
+34.50 uVrms instead of 36.40, the sensing part moving from 29.6 to 27.2. So
+the slow_cold figure is uncertain by about 2 uVrms. Neither node sets,
+1 Gohm or 1 Mohm holds, 0 V holds in place of the inductors, more
+iterations nor a shunt conductance made Newton converge. Parts of the deck
+converge alone (the plate with channel B, the sensing summer, the auto-zero
+channel), but the storage summer alone does not.
+
 **The model's SNDR left out a third of the noise.** The model drew its noise
 from a DDA fed from ideal sources, kT/C on Cs and reset noise on Caz, and at
 fast_hot held 36.9 uVrms a sample where the noise bench gives 48.5. The model
@@ -243,7 +257,7 @@ with the model's one-pole blend: 8.3, 7.5 and 6.7 MHz. The coupling rises
 with frequency and peaks near 16 MHz, which one pole misses by up to 7.5 dB
 (slow_cold). The model's testbench now steps the supply eight times a half
 period, off the grid, since a 32 MHz ripple is zero at every grid point. The
-model's PSRR at 100 kHz reads 122.8 dB at typical, where the psrr bench
-without mismatch gives 104.0 dB and with mismatch 89.2 dB: the model couples
-the supply through the DDA alone, not through the switch drivers or the
-plate's bias.
+model's PSRR at 100 kHz reads 122.8 dB at typical, where the psrr bench at
+typical gives 104.0 dB without mismatch, 93.2 dB for mismatch samples 1 and
+2, and 89.2 dB as the worst of 20 in CI. The model couples the supply through
+the DDA alone, not through the switch drivers or the plate's bias.
