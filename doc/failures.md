@@ -232,7 +232,7 @@ point of the deck at ss, 1.62 V, -40 C fails Newton, gmin and source
 stepping and falls back to a transient one, which cannot settle the 1 TH
 holding inductors or the nodes held by 1 Tohm. The sensing summer's inputs
 then sit 60 mV off its outputs and the summing node at 0.20 V instead of
-VCM. The deck alone converges at typical and fast_hot. The same deck with
+VCM. At typical and fast_hot the deck converges. The same deck with
 gmin = 1e-15 lands on another false point (summing node at 0.87 V) and gives
 34.50 uVrms instead of 36.40, the sensing part moving from 29.6 to 27.2. So
 the slow_cold figure is uncertain by about 2 uVrms. Neither node sets,
