@@ -185,3 +185,59 @@ results table.
      - The step bench's plate waveform follows the paused schedule, and the
        measurement fails if VH moves in a pause.
      - ``step``; ``tests/test_measure.py``
+
+Review of the built specification
+---------------------------------
+
+A second review ran the whole CI on a clean clone, reran the noise bench with
+each device's share, timed one offset run under several ngspice settings and
+ran start-up cases of its own. Its findings and the runs that now cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The noise estimate took the storage error on Caz back through
+       (1 + Cs/Cf)^2 and read v(caz) only. That error shifts the summing
+       node under both channels' transfers and reaches the output
+       1 + 2*Cs/Cf times, and the charge frozen on Cf as storage ends is
+       missed, so storage counted 130 instead of about 371 uV^2 at
+       fast_hot.
+     - serious
+     - The storage run reads 5*v(caz) - v(cf) in one .noise analysis, and
+       the estimate fails unless its gain equals 1 + 2*Cs/Cf.
+     - ``tests/test_noise.py`` on the ideal-switch transient
+       ``tests/cases/storage_gain.sp`` (1, 3, 5 times a step on Caz);
+       ``noise`` at every corner
+   * - N3
+     - The auto-zero and sense samples of one DDA share its 1/f noise, but
+       the estimate added them as independent.
+     - minor
+     - Each device's flicker is weighted for the two samples 16 h and 17 h
+       apart; the bench prints that it does.
+     - ``noise`` (its note line); ``tests/test_noise.py``
+   * - M4
+     - The model's noise came from a DDA fed from ideal sources, kT/C on Cs
+       and reset noise on Caz, and left out the plate, switches and
+       summer, so its SNDR read 51.6 dB where the transistors' noise gives
+       about 49.
+     - serious
+     - The model bench runs the noise deck at its corner and takes the
+       estimate over every block as its noise per held sample.
+     - ``model``, its sndr row (stretch) and its noise line
+   * - M5
+     - azb_ohm and the split of the supply coupling were typed in, the
+       coupling was never compared with the transistors, and a ripple
+       sampled on the half-period grid never reached a held sample.
+     - minor
+     - Both come from block runs at the corner, the model's testbench steps
+       the supply off the grid, and the model bench prints its PSRR at
+       100 kHz for comparison with the psrr bench.
+     - ``model`` (azb_ohm, supply_split, psrr_db lines); the datasheet's
+       model section
