@@ -14,10 +14,10 @@ class SequencerError(RuntimeError):
     pass
 
 
-# bench, its own sources, the count it prints, whether it drives the model
+# bench, its own sources, the counts it prints, whether it drives the model
 BENCHES = [
-    ("sequencer_tb", ["tb/sequencer_tb.sv"], "failures", True),
-    ("reset_tb", ["tb/reset_tb.sv"], "unknown_outputs", False),
+    ("sequencer_tb", ["tb/sequencer_tb.sv"], ["failures"], True),
+    ("reset_tb", ["tb/reset_tb.sv"], ["unknown_outputs", "reset_level_errors"], False),
 ]
 
 FIGURE = re.compile(r"^(\w+) = (.*)$")
@@ -71,7 +71,7 @@ def run_bench(bench, sources, out, logname=None):
 def run(out, rtl, model):
     """Both benches; the figures as a dict."""
     figures = {}
-    for bench, own, figure, needs_model in BENCHES:
+    for bench, own, names, needs_model in BENCHES:
         sources = [ROOT / name for name in own] + [rtl]
         if needs_model:
             sources.append(model)
@@ -79,7 +79,8 @@ def run(out, rtl, model):
             if not Path(source).is_file():
                 raise SequencerError(f"source {source} is missing")
         log = run_bench(bench, sources, out)
-        figures[figure] = read_log(log, figure, bench)
+        for figure in names:
+            figures[figure] = read_log(log, figure, bench)
     return figures
 
 

@@ -3,7 +3,9 @@
 // AND of a rising-edge and a falling-edge register, each holding "high in this half
 // period or the next", so edges land on the half-period grid without a clock mux.
 // This stays glitch-free because no output has a single low half period between highs.
-// track stays low until the first phi4 after reset, since no channel has auto-zeroed before it.
+// While rst_n is low the outputs hold the reset levels, from power-up on, and half period 1
+// of phi1 starts on the first falling edge after release. track stays low until the first
+// phi4 after reset, since no channel has auto-zeroed before it.
 `timescale 1ns / 1ps
 
 module spin_sequencer (
@@ -52,22 +54,33 @@ module spin_sequencer (
     return level(h) | level(h + 6'd1);
   endfunction
 
+  // Reset levels: b1 and s1 on, so that channel A senses the biased plate as in half
+  // period 1 of phi1, channel B auto-zeroing on VCM, and the summer storing with its
+  // outputs off VCM (clr open). Channel A stays out of auto-zero because a release may
+  // come any time before the falling edge where s1 must already conduct.
+  localparam logic [Outputs-1:0] ResetLevels = 17'b0_1000_1010_0001_0001;
+
   logic [4:0] count;
   logic [Outputs-1:0] rise_hold;
   logic [Outputs-1:0] fall_hold;
 
-  // Reset holds half period 0 of phi1, so b1 conducts from power-up.
+  // Icarus runs always_comb once at time zero, so a reset held low from power-up
+  // reaches the registers without any edge on rst_n.
+  logic reset;
+  always_comb reset = !rst_n;
+
   // Half period 1 starts on the first falling edge after release. A release in
   // the clock's low half must not let the next rising edge step to half period
   // 2 first, so the rising-edge registers wait until a falling edge has passed.
+  // Until then the outputs keep the reset levels.
   logic started;
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) started <= 1'b0;
+  always_ff @(negedge clk or posedge reset) begin
+    if (reset) started <= 1'b0;
     else started <= 1'b1;
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
       count <= '0;
       rise_hold <= span(6'd0);
     end else if (started) begin
@@ -76,9 +89,9 @@ module spin_sequencer (
     end
   end
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      fall_hold <= span(6'd63);
+  always_ff @(negedge clk or posedge reset) begin
+    if (reset) begin
+      fall_hold <= ResetLevels;
     end else begin
       fall_hold <= span({count, 1'b1});
     end
@@ -86,8 +99,8 @@ module spin_sequencer (
 
   // Armed at the start of the first phi4, before track rises at 1 h
   logic armed;
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) armed <= 1'b0;
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) armed <= 1'b0;
     else if (count == 5'd23) armed <= 1'b1;
   end
 

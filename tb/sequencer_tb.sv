@@ -16,7 +16,7 @@ module sequencer_tb;
   localparam real Gain = 40.0;
 
   logic clk = 1'b0;
-  logic rst_n;
+  logic rst_n = 1'b0;
   logic clock_on = 1'b1;
 
   logic [3:0] b, s;
@@ -69,13 +69,26 @@ module sequencer_tb;
     window(16, "track", 1, 14, 4'b1010);
   end
 
+  // Reset levels: b1 and s1 on, channel B in auto-zero with its bottom plates on VCM,
+  // and store on with clr open, held until half period 1 starts
+  bit reset_level[Outputs];
+
+  initial begin
+    for (int index = 0; index < Outputs; index++) reset_level[index] = 1'b0;
+    reset_level[0] = 1'b1;   // b1
+    reset_level[4] = 1'b1;   // s1
+    reset_level[9] = 1'b1;   // az_b
+    reset_level[11] = 1'b1;  // azb_b
+    reset_level[15] = 1'b1;  // store
+  end
+
   // h counts half periods from the release of reset; track waits for the first phi4
   function automatic bit expected(input int index, input int at);
-    int h = at < 0 ? 0 : at;
-    int phase = (h / 16) % 4;
-    int k = h % 16;
+    int phase = (at / 16) % 4;
+    int k = at % 16;
     bit high = phases[index][phase] && k >= from[index] && k < to[index];
-    if (index == 16 && h < 48) high = 1'b0;
+    if (at <= 0) return reset_level[index];
+    if (index == 16 && at < 48) high = 1'b0;
     return high;
   endfunction
 
@@ -303,16 +316,16 @@ module sequencer_tb;
            output_failures;
   endfunction
 
-  // Reset holds phi1 at 0 h, with b1 on
-  task automatic check_reset_state;
+  task automatic check_reset_state(input string when);
     for (int index = 0; index < Outputs; index++) begin
       level_checks++;
-      if (level[index] !== expected(index, 0)) begin
+      if (level[index] !== reset_level[index]) begin
         if (index == 16)
-          report(track_failures, $sformatf("track is %b in reset, table says 0", level[index]));
+          report(track_failures, $sformatf("track is %b in reset %s, its reset level is 0",
+                                           level[index], when));
         else
-          report(table_failures, $sformatf("%s is %b in reset, table says %b", name[index],
-                                           level[index], expected(index, 0)));
+          report(table_failures, $sformatf("%s is %b in reset %s, its reset level is %b",
+                                           name[index], level[index], when, reset_level[index]));
       end
     end
   endtask
@@ -339,12 +352,14 @@ module sequencer_tb;
   initial begin
     $timeformat(-9, 3, " ns", 0);
 
-    // reset over several clocks, released mid-way through the clock's high half
-    rst_n = 1'b0;
+    // reset from time zero, checked before the first clock edge and after several,
+    // released mid-way through the clock's high half
     #(Half / 2);
-    check_reset_state();
+    check_reset_state("before the first clock edge");
     wait_half_periods(9);
-    #(Half / 2);
+    #(Half / 4);
+    check_reset_state("after 9 clock edges");
+    #(Half / 4);
     release_reset();
 
     // first cycle and three more at +10 mV, then three at -15 mV from a phi1 edge
@@ -360,7 +375,7 @@ module sequencer_tb;
     vh = 10e-3;
     first_release_failures = total_failures();
     #(Half / 2);
-    check_reset_state();
+    check_reset_state("entered in phi2");
     wait_half_periods(8);
     if (clk) @(negedge clk);
     #(Half / 2);

@@ -108,7 +108,7 @@ def test_bench_counts_a_bias_gap(tmp_path):
 
 
 def test_reset_bench_counts_an_unreset_register(tmp_path):
-    rtl = edited_rtl(tmp_path, "    if (!rst_n) armed <= 1'b0;\n    else if", "    if")
+    rtl = edited_rtl(tmp_path, "    if (reset) armed <= 1'b0;\n    else if", "    if")
     log = sequencer.run_bench("reset_tb", [ROOT / "tb/reset_tb.sv", rtl], tmp_path / "run")
     assert sequencer.read_log(log, "unknown_outputs", "reset_tb") > 0
 
@@ -127,3 +127,38 @@ def test_missing_model_exits_without_figures(tmp_path, capsys):
     captured = capsys.readouterr()
     assert code != 0
     assert "= " not in captured.out
+
+
+def reset_log(tmp_path, rtl):
+    log = sequencer.run_bench("reset_tb", [ROOT / "tb/reset_tb.sv", rtl], tmp_path / "run")
+    return (log.read_text(), sequencer.read_log(log, "unknown_outputs", "reset_tb"),
+            sequencer.read_log(log, "reset_level_errors", "reset_tb"))
+
+
+def test_reset_bench_passes_the_design(tmp_path):
+    _, unknown, level_errors = reset_log(tmp_path, RTL)
+    assert (unknown, level_errors) == (0, 0)
+
+
+def test_reset_bench_counts_a_reset_unseen_at_time_zero(tmp_path):
+    # a continuous assignment gives no edge at time zero, so the registers stay X
+    rtl = edited_rtl(tmp_path, "always_comb reset = !rst_n;", "assign reset = !rst_n;")
+    text, unknown, level_errors = reset_log(tmp_path, rtl)
+    assert "FAIL outputs xxxxxxxxxxxxxxxxx before any clock edge" in text
+    assert unknown > 0
+    assert level_errors >= 3
+
+
+@pytest.mark.parametrize("old, new", [
+    # clr closed in reset ties the summer outputs to VCM
+    ("17'b0_1000_1010_0001_0001", "17'b0_1100_1010_0001_0001"),
+    # s1 open in reset leaves channel A's inputs floating
+    ("17'b0_1000_1010_0001_0001", "17'b0_1000_1010_0000_0001"),
+])
+def test_reset_levels_are_checked_in_both_benches(tmp_path, old, new):
+    rtl = edited_rtl(tmp_path, old, new)
+    _, _, level_errors = reset_log(tmp_path, rtl)
+    assert level_errors > 0
+    text, failures = sequencer_log(tmp_path, rtl)
+    assert "in reset before the first clock edge" in text
+    assert failures > 0
