@@ -119,3 +119,18 @@ flow:
 	$(PYTHON_EXE) -m corspin.layout_png build/flow/results/sky130hd/spin_sequencer/base/6_final.gds \
 	  build/flow/sequencer_layout.png 600
 	@echo "picture: build/flow/sequencer_layout.png"
+
+# Start-up from a 100 us supply ramp with the clock running, once at each
+# corner, outside CI (about 1,000 s of CPU a corner, two at a time)
+STARTUP_CORNERS := typical slow_cold fast_hot
+.PHONY: startup
+startup: all
+	rm -rf build/startup
+	@mkdir -p build/startup
+	git describe --always --dirty > build/startup/commit
+	$(MAKE) -j2 $(STARTUP_CORNERS:%=build/startup/%.log)
+	python3 -m corspin.startup report build/startup > doc/startup.md
+
+build/startup/%.log:
+	-signoff sim benches/startup.toml startup_clocked --corner $* -j 1 --at ramp=100u --at lead=3200 \
+	  --out build/startup/$* > $@ 2>&1; echo "exit $$?" >> $@
