@@ -154,6 +154,7 @@ module sequencer_tb;
   int order_failures = 0;
   int grid_failures = 0;
   int output_failures = 0;
+  int early_failures = 0;
 
   int first_release_failures = 0;
 
@@ -256,6 +257,11 @@ module sequencer_tb;
   realtime moved_at;
   logic [Outputs-1:0] rose, fell;
 
+  // Auto-zeros of channels A and B and the summer's store, each closed and opened
+  // again since the last release
+  realtime released_at = 0.0;
+  bit [2:0] zeroed = '0;
+
   always @(level) begin : monitor
     moved_at = $realtime;
     #0.001;
@@ -273,6 +279,10 @@ module sequencer_tb;
 
     // Asserting reset forces phi1 at once, so its edges are not held to the rules below
     if (rst_n !== 1'b1) disable monitor;
+
+    if (fell[10] && rise_time[10] > released_at) zeroed[0] = 1'b1;
+    if (fell[11] && rise_time[11] > released_at) zeroed[1] = 1'b1;
+    if (fell[15] && rise_time[15] > released_at) zeroed[2] = 1'b1;
 
     if ($countones(b) != 1)
       report(break_failures, $sformatf("b is %b at %t, the plate bias has no single path",
@@ -298,6 +308,10 @@ module sequencer_tb;
   real target, allowed, error;
 
   always @(negedge track) begin
+    if (running && rst_n === 1'b1 && zeroed != 3'b111)
+      report(early_failures, $sformatf(
+             "track flags a sample at %t before A, B and the summer have auto-zeroed since the release (%b)",
+             $realtime, {zeroed[0], zeroed[1], zeroed[2]}));
     #(Half / 2);
     if (running && rst_n === 1'b1) begin
       target = Gain * vh;
@@ -313,7 +327,7 @@ module sequencer_tb;
 
   function automatic int total_failures();
     return table_failures + track_failures + break_failures + order_failures + grid_failures +
-           output_failures;
+           output_failures + early_failures;
   endfunction
 
   task automatic check_reset_state(input string when);
@@ -333,6 +347,8 @@ module sequencer_tb;
   task automatic release_reset;
     release_count++;
     rst_n = 1'b1;
+    released_at = $realtime;
+    zeroed = '0;
     h = clk ? 0 : -1;
     have_previous = 1'b0;
     running = 1'b1;
@@ -399,6 +415,7 @@ module sequencer_tb;
     $display("order: %0d", order_failures);
     $display("off_grid: %0d", grid_failures);
     $display("output: %0d", output_failures);
+    $display("flagged_before_auto_zero: %0d", early_failures);
     $display("first reset, released with clk high: %0d; second, released with clk low: %0d",
              first_release_failures, total_failures() - first_release_failures);
     $display("failures = %0d", total_failures());

@@ -162,3 +162,12 @@ def test_reset_levels_are_checked_in_both_benches(tmp_path, old, new):
     text, failures = sequencer_log(tmp_path, rtl)
     assert "in reset before the first clock edge" in text
     assert failures > 0
+
+
+def test_bench_counts_a_sample_flagged_before_the_auto_zeros(tmp_path):
+    # armed at the first phi2: channel A's auto-zero ends at that very hold, and
+    # channel B's and the summer's began in reset
+    rtl = edited_rtl(tmp_path, "count == 5'd23", "count == 5'd7")
+    text, failures = sequencer_log(tmp_path, rtl)
+    assert "before A, B and the summer have auto-zeroed since the release (000)" in text
+    assert failures > 0

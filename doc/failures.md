@@ -202,3 +202,39 @@ imbalance flows into VCM, which the operating point put at 1.42 V instead of
 closed for 2 h at a time and the 20 pF reservoir takes that charge. The deck
 now closes clr just after the operating point, and the fit gives 2.00 and
 14 ns again, with a model gain error of 0.63 % at slow_cold.
+
+## Start-up and reset
+
+**A slow supply ramp left the chain at a false operating point when reset
+was released.** With VDD ramped over 20 us and reset held low until the ramp
+ended, the first sample that track flagged was 82.5 % low at slow_cold (140
+mV held for 800 mV) and 54.7 % low at typical (startup bench, outside CI,
+with the sequencer of 0e88a3b). d_cosim hands Icarus a reset that is low
+from time zero, so the registers' reset never fired until the first clock
+edge, and every switch was open until then. Once reset did act, it closed
+clr and store and nothing else, so the DDA inputs floated and the summer
+outputs, tied to VCM by clr, pulled VCM away from VDD/2. The sequencer now
+resets through a net that always_comb drives, which Icarus evaluates at time
+zero, and its reset levels are b1, s1, az_b, azb_b and store, with clr open.
+Channel B auto-zeroes on VCM, channel A senses the biased plate as it does
+in half period 1 of phi1, and the summer stores with its outputs off VCM.
+The reset levels are held until the first falling edge after release, where
+the table continues at half period 1 with only clr closing, so the release
+moves no switch. The startup bench now gives 0.066 % at slow_cold, 0.161 %
+at typical and 0.229 % at fast_hot, and the supply current after the slow
+ramp is within 0.001 % of that after a 0.5 us ramp (startup, 20 us ramp, at
+1550618).
+
+**Channel A could not be held in auto-zero during reset.** Both channels in
+auto-zero was the first plan. But s1 must conduct from half period 1, which
+starts on the first falling edge after release, and the chain benches
+release reset h/2 before that edge. With az_a closed in reset it would open
+at the release and s1 would close at most one half period later, and as
+little as a few picoseconds later for a release just before the edge. That
+breaks the rule that az_a and s1 are never closed within 1 h of each other.
+Holding channel A on the plate instead needs no switch to move at the
+release, and its DDA inputs still sit at a defined level near VDD/2, set by
+the plate bias through b1. Both channels auto-zero after the release before
+track flags a sample: channel A in phi2, channel B in phi3, and the summer
+stores at the start of phi3, so the first flagged sample, at 14 h of the
+first phi4, rests on auto-zeros made at the operating point.
