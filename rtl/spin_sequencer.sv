@@ -54,10 +54,10 @@ module spin_sequencer (
     return level(h) | level(h + 6'd1);
   endfunction
 
-  // Reset levels: b1 and s1 on, so that channel A senses the biased plate as in half
-  // period 1 of phi1, channel B auto-zeroing on VCM, and the summer storing with its
-  // outputs off VCM (clr open). Channel A stays out of auto-zero because a release may
-  // come any time before the falling edge where s1 must already conduct.
+  // Reset levels: b1 and s1 on, so channel A senses the biased plate as in half period 1
+  // of phi1, channel B in auto-zero on VCM, and store on with clr open, which keeps the
+  // summer's outputs off VCM. Channel A stays out of auto-zero because s1 must conduct
+  // from the first falling edge after release, which may come just after the release.
   localparam logic [Outputs-1:0] ResetLevels = 17'b0_1000_1010_0001_0001;
 
   logic [4:0] count;
