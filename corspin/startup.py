@@ -105,7 +105,7 @@ COLUMNS = [
     ("first_error_ref_pct", "first sample after the 0.5 us ramp, error (%)", "{:.3f}"),
     ("cpu_s", "CPU (s)", "{:.0f}"),
 ]
-RUN_LINE = re.compile(r"^startup_clocked (\w+): (.+)$")
+RUN_LINE = re.compile(r"^startup_clocked (\w+)[^:]*: (.+)$")
 ROW_LINE = re.compile(r"^row (\w+), (met|missed)")
 
 

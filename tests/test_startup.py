@@ -117,10 +117,10 @@ def test_missing_raw_file_fails(tmp_path, monkeypatch, capsys):
 
 
 LOG = """\
-startup_clocked {corner}: cpu_s=1012.5, first_error_pct=0.0712, first_held_mv=800.57, idd_ma=1.2903, \
+startup_clocked {corner} lead=3200.0 ramp=100u: cpu_s=1012.5, first_error_pct=0.0712, first_held_mv=800.57, idd_ma=1.2903, \
 idd_ref_ma=1.2901, current_pct=0.0155, vcm_release_mv=-1.2, first_error_ref_pct=0.0273
-row startup_clocked_first_error, met on the schematic: 0.0712 % (at most 3) at {corner}
-row startup_clocked_current, met on the schematic: 0.0155 % (at most 5) at {corner}
+row startup_clocked_first_error, met on the schematic: 0.0712 % (at most 3) at {corner} lead=3200.0 ramp=100u
+row startup_clocked_current, met on the schematic: 0.0155 % (at most 5) at {corner} lead=3200.0 ramp=100u
 exit 0
 """
 
