@@ -222,8 +222,9 @@ The reset levels are held until the first falling edge after release, where
 the table continues at half period 1 with only clr closing, so the release
 moves no switch. The startup bench now gives 0.066 % at slow_cold, 0.161 %
 at typical and 0.229 % at fast_hot, and the supply current after the slow
-ramp is within 0.001 % of that after a 0.5 us ramp (startup, 20 us ramp, at
-1550618).
+ramp is within 0.001 % of that after a 0.5 us ramp (startup, 20 us ramp with
+the clock stopped, at c03215a). With a 100 us ramp and the clock running it
+gives 0.070, 0.168 and 0.229 % (doc/startup.md).
 
 **Channel A could not be held in auto-zero during reset.** Both channels in
 auto-zero was the first plan. But s1 must conduct from half period 1, which
@@ -238,3 +239,13 @@ the plate bias through b1. Both channels auto-zero after the release before
 track flags a sample: channel A in phi2, channel B in phi3, and the summer
 stores at the start of phi3, so the first flagged sample, at 14 h of the
 first phi4, rests on auto-zeros made at the operating point.
+
+**A second chain in the start-up deck got no sequencer.** The first start-up
+bench put a reference chain with the step bench's 0.5 us ramp beside the
+slow one, in the same deck. ngspice stopped at once with "mismatched
+XSPICE/co-simulator input counts: 2/0" on the second chain's sequencer:
+d_cosim loads one Icarus simulation a process. The bench now starts one
+chain twice. After the slow start-up and three cycles, reset is asserted,
+VDD falls to zero for 1 us, and the step bench's ramp starts the chain
+again on the same grid. The reference current of that second start-up
+matches the step bench's own (1.3395 against 1.3393 mA at typical).
