@@ -16,7 +16,7 @@ module sequencer_tb;
   localparam real Gain = 40.0;
 
   logic clk = 1'b0;
-  logic rst_n;
+  logic rst_n = 1'b0;
   logic clock_on = 1'b1;
 
   logic [3:0] b, s;
@@ -69,13 +69,26 @@ module sequencer_tb;
     window(16, "track", 1, 14, 4'b1010);
   end
 
+  // Reset levels: b1 and s1 on, channel B in auto-zero with its bottom plates on VCM,
+  // and store on with clr open, held until half period 1 starts
+  bit reset_level[Outputs];
+
+  initial begin
+    for (int index = 0; index < Outputs; index++) reset_level[index] = 1'b0;
+    reset_level[0] = 1'b1;   // b1
+    reset_level[4] = 1'b1;   // s1
+    reset_level[9] = 1'b1;   // az_b
+    reset_level[11] = 1'b1;  // azb_b
+    reset_level[15] = 1'b1;  // store
+  end
+
   // h counts half periods from the release of reset; track waits for the first phi4
   function automatic bit expected(input int index, input int at);
-    int h = at < 0 ? 0 : at;
-    int phase = (h / 16) % 4;
-    int k = h % 16;
+    int phase = (at / 16) % 4;
+    int k = at % 16;
     bit high = phases[index][phase] && k >= from[index] && k < to[index];
-    if (index == 16 && h < 48) high = 1'b0;
+    if (at <= 0) return reset_level[index];
+    if (index == 16 && at < 48) high = 1'b0;
     return high;
   endfunction
 
@@ -141,6 +154,7 @@ module sequencer_tb;
   int order_failures = 0;
   int grid_failures = 0;
   int output_failures = 0;
+  int early_failures = 0;
 
   int first_release_failures = 0;
 
@@ -243,6 +257,11 @@ module sequencer_tb;
   realtime moved_at;
   logic [Outputs-1:0] rose, fell;
 
+  // Auto-zeros of channels A and B and the summer's store, each closed and opened
+  // again since the last release
+  realtime released_at = 0.0;
+  bit [2:0] zeroed = '0;
+
   always @(level) begin : monitor
     moved_at = $realtime;
     #0.001;
@@ -260,6 +279,10 @@ module sequencer_tb;
 
     // Asserting reset forces phi1 at once, so its edges are not held to the rules below
     if (rst_n !== 1'b1) disable monitor;
+
+    if (fell[10] && rise_time[10] > released_at) zeroed[0] = 1'b1;
+    if (fell[11] && rise_time[11] > released_at) zeroed[1] = 1'b1;
+    if (fell[15] && rise_time[15] > released_at) zeroed[2] = 1'b1;
 
     if ($countones(b) != 1)
       report(break_failures, $sformatf("b is %b at %t, the plate bias has no single path",
@@ -285,6 +308,10 @@ module sequencer_tb;
   real target, allowed, error;
 
   always @(negedge track) begin
+    if (running && rst_n === 1'b1 && zeroed != 3'b111)
+      report(early_failures, $sformatf(
+             "track flags a sample at %t before A, B and the summer have auto-zeroed since the release (%b)",
+             $realtime, {zeroed[0], zeroed[1], zeroed[2]}));
     #(Half / 2);
     if (running && rst_n === 1'b1) begin
       target = Gain * vh;
@@ -300,19 +327,19 @@ module sequencer_tb;
 
   function automatic int total_failures();
     return table_failures + track_failures + break_failures + order_failures + grid_failures +
-           output_failures;
+           output_failures + early_failures;
   endfunction
 
-  // Reset holds phi1 at 0 h, with b1 on
-  task automatic check_reset_state;
+  task automatic check_reset_state(input string when);
     for (int index = 0; index < Outputs; index++) begin
       level_checks++;
-      if (level[index] !== expected(index, 0)) begin
+      if (level[index] !== reset_level[index]) begin
         if (index == 16)
-          report(track_failures, $sformatf("track is %b in reset, table says 0", level[index]));
+          report(track_failures, $sformatf("track is %b in reset %s, its reset level is 0",
+                                           level[index], when));
         else
-          report(table_failures, $sformatf("%s is %b in reset, table says %b", name[index],
-                                           level[index], expected(index, 0)));
+          report(table_failures, $sformatf("%s is %b in reset %s, its reset level is %b",
+                                           name[index], level[index], when, reset_level[index]));
       end
     end
   endtask
@@ -320,6 +347,8 @@ module sequencer_tb;
   task automatic release_reset;
     release_count++;
     rst_n = 1'b1;
+    released_at = $realtime;
+    zeroed = '0;
     h = clk ? 0 : -1;
     have_previous = 1'b0;
     running = 1'b1;
@@ -339,12 +368,14 @@ module sequencer_tb;
   initial begin
     $timeformat(-9, 3, " ns", 0);
 
-    // reset over several clocks, released mid-way through the clock's high half
-    rst_n = 1'b0;
+    // reset from time zero, checked before the first clock edge and after several,
+    // released mid-way through the clock's high half
     #(Half / 2);
-    check_reset_state();
+    check_reset_state("before the first clock edge");
     wait_half_periods(9);
-    #(Half / 2);
+    #(Half / 4);
+    check_reset_state("after 9 clock edges");
+    #(Half / 4);
     release_reset();
 
     // first cycle and three more at +10 mV, then three at -15 mV from a phi1 edge
@@ -360,7 +391,7 @@ module sequencer_tb;
     vh = 10e-3;
     first_release_failures = total_failures();
     #(Half / 2);
-    check_reset_state();
+    check_reset_state("entered in phi2");
     wait_half_periods(8);
     if (clk) @(negedge clk);
     #(Half / 2);
@@ -384,6 +415,7 @@ module sequencer_tb;
     $display("order: %0d", order_failures);
     $display("off_grid: %0d", grid_failures);
     $display("output: %0d", output_failures);
+    $display("flagged_before_auto_zero: %0d", early_failures);
     $display("first reset, released with clk high: %0d; second, released with clk low: %0d",
              first_release_failures, total_failures() - first_release_failures);
     $display("failures = %0d", total_failures());
