@@ -241,3 +241,33 @@ ran start-up cases of its own. Its findings and the runs that now cover them:
        100 kHz for comparison with the psrr bench.
      - ``model`` (azb_ohm, supply_split, psrr_db lines); the datasheet's
        model section
+   * - P1
+     - With VDD ramped over 20 or 100 us and reset held low, every switch
+       stayed open until the first clock edge and reset then closed only
+       clr and store, so the DDA inputs floated, clr tied the summer's
+       outputs to VCM and pulled it to 1.42 V, and the first sample that
+       track flagged was 55 to 83 % low.
+     - serious
+     - While rst_n is low the sequencer holds b1, s1, az_b, azb_b and store
+       with clr open: channel B auto-zeroes on VCM, channel A senses the
+       biased plate, and the summer stores without pulling VCM. Channel A
+       is not held in auto-zero, because s1 closes on the first falling
+       edge after release and az_a would then open less than 1 h before
+       it; on the plate its inputs sit near VDD/2 and the release moves no
+       switch. track flags no sample before both channels and the summer
+       have auto-zeroed after the release.
+     - ``startup`` at every corner (20 us ramp, clock stopped), rows
+       startup_first_error and startup_current; ``make startup`` (100 us
+       ramp, clock running, doc/startup.md); ``sequencer`` (a flagged
+       sample needs both auto-zeros and the store since the release)
+   * - P2
+     - d_cosim hands Icarus an rst_n that is low from time zero with no
+       edge, so the asynchronous reset never fired and every output stayed
+       low until the first clock edge.
+     - minor
+     - The registers reset through a net that always_comb drives, which
+       Icarus evaluates at time zero, and the outputs hold their reset
+       levels whenever rst_n is low, with or without a clock.
+     - ``sequencer``, rows sequencer_reset and sequencer_reset_levels
+       (the reset test checks the levels before any clock edge and with the
+       clock stopped)
