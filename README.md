@@ -47,7 +47,15 @@ The sequencer has a self-checking bench of its own (tb/sequencer_tb.sv), which
 drives the real-number model through whole spinning cycles and checks every
 edge of the timing table, break-before-make with its two exceptions, the
 track window and the held output, and a reset test that counts any unknown
-output after reset. It goes through OpenROAD on sky130_fd_sc_hd by the stock
+output after reset. While rst_n is low the sequencer holds its reset levels
+from power-up on, with or without a clock: b1 and s1 on, so that channel A
+senses the biased plate, channel B auto-zeroing on VCM, and the summer
+storing with clr open, so that it cannot pull VCM away from VDD/2. The
+release moves no switch, and track flags no sample before both channels and
+the summer have auto-zeroed after it. The start-up bench ramps VDD over
+20 us with reset held and the clock stopped and checks the first flagged
+sample and the supply current after release; `make startup` repeats it with
+a 100 us ramp and the clock running (doc/startup.md). It goes through OpenROAD on sky130_fd_sc_hd by the stock
 flow (flow/), clocked on both edges at 32 MHz. The real-number model
 (model/frontend_model.sv) is fitted at each corner from block runs of the same
 netlists, compared with a transistor chain run on its gain, and records the
@@ -147,6 +155,7 @@ make layout     # draws the DDA with Magic into build/layout/dda.gds
 make flow       # the sequencer through OpenROAD into build/flow, with its figures and a picture
 make crossings  # block benches at the crossings of the ranges, writes doc/crossings.md (outside CI)
 make budget     # error budget runs, writes doc/budget.md (outside CI)
+make startup    # start-up with a 100 us supply ramp and the clock running, writes doc/startup.md (outside CI)
 make test       # pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -177,6 +186,7 @@ what it needs. The project needs these tools:
 | sequencer (SystemVerilog) | rtl/spin_sequencer.sv; its self-checking bench and reset test in tb/, run by corspin/sequencer.py |
 | sequencer layout | flow/ (ORFS configuration, SDC, run script, notes in flow/README.md), run by corspin/flow.py; picture doc/sequencer_layout.png |
 | real-number model (SystemVerilog) | model/frontend_model.sv and its testbench, fitted and compared by corspin/model.py |
+| start-up | benches/startup.sp (bench startup, in CI), benches/startup.toml and `make startup` (100 us ramp, outside CI), record in doc/startup.md (corspin/startup.py) |
 | datasheet and error budget | doc/datasheet.md; doc/budget.md from `make budget` (benches/budget.toml, corspin/budget.py) |
 | bench models (not IP) | benches/models/hall_plate.spice, adc_load.spice, chain.spice |
 | benches | benches/*.sp, with their measurements in corspin/; each is a [[bench]] of signoff/corspin.toml except benches/sc_transfer.sp |
@@ -193,7 +203,7 @@ what it needs. The project needs these tools:
 | outp, outn | out | differential output, 40*VH, common mode VDD/2 |
 | track | out | high while the ADC may track, 1 h to 14 h of phi2 and phi4 |
 | clk | in | 32 MHz clock |
-| rst_n | in | reset, low active; holds phi1 at 0 h with b1 on, and half period 1 starts on the first falling clock edge after release |
+| rst_n | in | reset, low active; from power-up on and with or without a clock, holds b1, s1, channel B's auto-zero and the summer's store with clr open; half period 1 of phi1 starts on the first falling clock edge after release |
 | ibench | in | 10 uA bias reference into the pin |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
@@ -209,7 +219,12 @@ read from the summer's output at the hold instant, because the bench ADC
 model's plain switch injects signal-dependent charge that belongs to the
 converter. Noise is an estimate from .noise in each held configuration (the
 bench prints so), with kT/C and any poly unit that .noise leaves silent added
-by hand; here both kinds of poly unit made noise, so nothing was added.
+by hand; here both kinds of poly unit made noise, so nothing was added. The
+summer's storage error is read as the held output sees it, five times the
+error on Caz less the charge frozen on Cf, because an error on Caz shifts the
+summing node under both channels' transfers. The DDA's flicker noise is
+weighted for its auto-zero and sense samples, 16 h and 17 h apart, which
+share it.
 
 The ripple rows sweep the delay between the clock and the encoder's ripple.
 A square wave delayed by half a clock period is its own negative, so the
