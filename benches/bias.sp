@@ -36,6 +36,8 @@ vpin_mid pin_mid 0 0.5
 vpin_high pin_high 0 1.2
 xcheck ibench_check pin_low pin_mid pin_high vcm_check vdd 0 bias
 
+.option klu
+
 .control
 set num_threads=1
 save vdd vcm ibench ib_a i(vmeter) i(vref_meter) i(vsense_a) i(vsense_b) i(vsense_s) i(vpin_low) i(vpin_mid) i(vpin_high)
@@ -69,5 +71,6 @@ let loss_350mv_pct = 100*(1 - held_low/held_high)
 let loss_500mv_pct = 100*(1 - held_mid/held_high)
 let vcm_ripple_mv = (vcm_max - vcm_min)*1e3
 print vcm_error_mv vcm_settle_us ib_a_ua ib_b_ua ib_s_ua idd_ua total_ua ib_a_v ibench_v loss_350mv_pct loss_500mv_pct vcm_ripple_mv
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -10,10 +10,13 @@ vvh vh 0 0
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
+.option klu
+
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
 tran 1n 4u
 write offset.raw
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

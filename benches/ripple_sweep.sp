@@ -35,10 +35,15 @@ vvh vh 0 0
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
+* No KLU here: with a source in series with the supply ramp KLU takes about
+* 40 Newton iterations a time point. The ripple bench at slow_cold spent 157 s
+* of CPU on its first 0.5 us with KLU, and 9 s on its first 1 us without.
+
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track) v(vbench)
 tran 1n 17.6u
 write ripple_sweep.raw
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

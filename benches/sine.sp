@@ -12,10 +12,13 @@ vvh vh 0 sin(0 20m 100k {t0+1u})
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
+.option klu
+
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
 tran 1n 11.7u
 write sine.raw
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

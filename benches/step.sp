@@ -32,11 +32,14 @@ vvh vh 0 pwl(0 -20m
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
+.option klu
+
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track) i(vmeas)
 save v(xchain.xfe.b1) v(xchain.xfe.b2) v(xchain.xfe.b3) v(xchain.xfe.b4)
 tran 1n 6.4u
 write step.raw
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

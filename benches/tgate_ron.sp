@@ -46,6 +46,8 @@ vcontact_out contact_out 0 {vmid-0.2}
 xbout contact_out return_out en_other vdd 0 tgate_bias
 ireturn return_out 0 200u
 
+.option klu
+
 .control
 set num_threads=1
 save i(vgate)
@@ -76,5 +78,6 @@ let en_charge_ff = -q_en/v_en*1e15
 let bias_drop_mv = (v_feed - v_in)*1e3
 let bias_out_drop_mv = (v_out - v_return)*1e3
 print ron_kohm ron_high_kohm ron_low_kohm off_leak_na en_charge_ff bias_drop_mv bias_out_drop_mv
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end
