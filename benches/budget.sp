@@ -1,6 +1,10 @@
 corspin budget: zero field with one group of blocks matched, optional supply ripple
 .include $ROOT/benches/models/chain.spice
+* Phi1 starts at t0, and the run stops after phase pair 4. Pairs 0 to 2 are
+* power-up, and pairs 3 and 4 make the spinning cycle that is measured.
 .param t0=0.58125u h=15.625n delay=19.53125n ripple=0
+.param stop={t0+160*h}
+.csparam stop={stop}
 .param plate_excess=100 switch_scale=1 dda_scale=1 sampler_scale=1 summer_scale=1
 
 * ripple as in the ripple bench, at the worst delay of the ripple sweep
@@ -22,7 +26,7 @@ xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
-tran 1n 4u
+tran 1n $&stop
 write budget.raw
 shell sh $ROOT/benches/cpu.sh
 .endc

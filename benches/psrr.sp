@@ -1,6 +1,10 @@
 corspin chain: 100 kHz supply sine at zero field
 .include $ROOT/benches/models/chain.spice
-.param t0=0.58125u ftone=100k
+* Phi1 starts at t0, and one period of the 100 kHz tone is read from phase
+* pairs 2 to 21, one held sample every 0.5 us; the run stops after pair 21.
+.param t0=0.58125u h=15.625n ftone=100k
+.param stop={t0+704*h}
+.csparam stop={stop}
 
 vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
 vtone vbench vsup_dc sin(0 50m {ftone} {t0})
@@ -18,7 +22,7 @@ xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track) v(vdd)
-tran 1n 11.7u
+tran 1n $&stop
 write psrr.raw
 shell sh $ROOT/benches/cpu.sh
 .endc

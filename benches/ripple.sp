@@ -1,6 +1,10 @@
 corspin chain: zero field under 50 mV p-p, 32 MHz supply ripple
 .include $ROOT/benches/models/chain.spice
+* Phi1 starts at t0, and the run stops after phase pair 4. Pairs 0 to 2 are
+* power-up, and pairs 3 and 4 make the spinning cycle that is measured.
 .param t0=0.58125u h=15.625n delay=0
+.param stop={t0+160*h}
+.csparam stop={stop}
 
 * The encoder's ripple rises with the clock, delay seconds later; it starts
 * with the clock, once the supply is up.
@@ -20,7 +24,7 @@ xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
-tran 1n 4u
+tran 1n $&stop
 write ripple.raw
 shell sh $ROOT/benches/cpu.sh
 .endc

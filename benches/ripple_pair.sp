@@ -3,10 +3,14 @@ corspin chain: zero field under 32 MHz supply ripple at delays d0 and d0 + h
 * delay is d0, the worst delay of ripple_sweep at typical
 .param t0=0.58125u h=15.625n delay=19.53125n
 
-* The ripple source swaps from delay to delay + h at the start of the fourth
-* spinning cycle. A square wave delayed by h is its own negative, so the swap
-* is made in the middle of an edge of both, where each crosses zero.
-.param tswap={t0 + 12*16*h + delay + 0.5n}
+* Pairs 0 to 2 are power-up, and pairs 3 and 4 are measured at d0. The ripple
+* source then swaps to delay + h at the start of pair 5, which is skipped
+* because its channel A auto-zeroed before the swap, and pairs 6 and 7 are
+* measured at d0 + h. A square wave delayed by h is its own negative, so the
+* swap is made in the middle of an edge of both, where each crosses zero.
+.param tswap={t0 + 10*16*h + delay + 0.5n}
+.param stop={t0+256*h}
+.csparam stop={stop}
 
 vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
 vfirst first 0 pulse(-25m 25m {t0-2*h+delay} 1n 1n {h-1n} {2*h})
@@ -26,7 +30,7 @@ xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track) v(vbench)
-tran 1n 6.6u
+tran 1n $&stop
 write ripple_pair.raw
 shell sh $ROOT/benches/cpu.sh
 .endc

@@ -1,14 +1,18 @@
-corspin chain: zero field under 32 MHz supply ripple, delay stepped by h/4 every two cycles
+corspin chain: zero field under 32 MHz supply ripple, delay stepped by h/4 every three phase pairs
 .include $ROOT/benches/models/chain.spice
 .param t0=0.58125u h=15.625n
 
-* Delay k (k h/4 after the clock's rising edge) runs from the start of
-* spinning cycle 2k + 1, and cycle 2k + 2 is measured. Each swap falls where
-* the old and the new square are both high, so the supply does not step.
-.param swap1={t0+64*3*h+1*h/4+5n} swap2={t0+64*5*h+2*h/4+5n}
-+ swap3={t0+64*7*h+3*h/4+5n} swap4={t0+64*9*h+4*h/4+5n}
-+ swap5={t0+64*11*h+5*h/4+5n} swap6={t0+64*13*h+6*h/4+5n}
-+ swap7={t0+64*15*h+7*h/4+5n}
+* Pairs 0 to 2 are power-up. Delay k (k h/4 after the clock's rising edge) is
+* measured on pairs 3 + 3k and 4 + 3k, and the swap to it lands at the start of
+* pair 2 + 3k, which is skipped because its channel A auto-zeroed before the
+* swap. Each swap falls where the old and the new square are both high, so
+* the supply does not step.
+.param swap1={t0+16*10*h+1*h/4+5n} swap2={t0+16*16*h+2*h/4+5n}
++ swap3={t0+16*22*h+3*h/4+5n} swap4={t0+16*28*h+4*h/4+5n}
++ swap5={t0+16*34*h+5*h/4+5n} swap6={t0+16*40*h+6*h/4+5n}
++ swap7={t0+16*46*h+7*h/4+5n}
+.param stop={t0+16*52*h}
+.csparam stop={stop}
 
 vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
 vdelay0 delay0 0 pulse(-25m 25m {t0-2*h+0*h/4} 1n 1n {h-1n} {2*h})
@@ -42,7 +46,7 @@ xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track) v(vbench)
-tran 1n 17.6u
+tran 1n $&stop
 write ripple_sweep.raw
 shell sh $ROOT/benches/cpu.sh
 .endc

@@ -1,6 +1,10 @@
 corspin chain: 100 kHz full-scale plate sine over one period
 .include $ROOT/benches/models/chain.spice
-.param t0=0.58125u
+* Phi1 starts at t0, and the period is read from phase pairs 2 to 21, one
+* held sample every 0.5 us; the run stops after pair 21.
+.param t0=0.58125u h=15.625n
+.param stop={t0+704*h}
+.csparam stop={stop}
 
 vsup vbench 0 pwl(0 0 0.5u {vdd})
 vmeas vbench vdd_pkg 0
@@ -17,7 +21,7 @@ xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
-tran 1n 11.7u
+tran 1n $&stop
 write sine.raw
 shell sh $ROOT/benches/cpu.sh
 .endc

@@ -2,9 +2,12 @@ corspin chain: full-scale plate step through all four phases, then a paused cycl
 .include $ROOT/benches/models/chain.spice
 
 * Grid: phi1 starts at t0, three free cycles, then a cycle whose clock rests
-* from 13 h to 14 h of every phase for pause seconds.
+* from 13 h to 14 h of every phase for pause seconds. Pairs 3 and 4 are
+* measured, and pair 5 only waits for the paused cycle.
 .param h=15.625n t0=0.58125u pause=400n
 .param tp={t0+192*h}
+.param stop={tp+64*h+4*pause}
+.csparam stop={stop}
 
 * supply ramped from zero through the package
 vsup vbench 0 pwl(0 0 0.5u {vdd})
@@ -16,7 +19,7 @@ vclk0 clk0 0 pulse(0 {vdd} {t0-2*h} 1n 1n {h-1n} {2*h} 104)
 vclk1 clk1 clk0 pulse(0 {vdd} {tp+14*h+pause} 1n 1n {h-1n} {2*h} 8)
 vclk2 clk2 clk1 pulse(0 {vdd} {tp+30*h+2*pause} 1n 1n {h-1n} {2*h} 8)
 vclk3 clk3 clk2 pulse(0 {vdd} {tp+46*h+3*pause} 1n 1n {h-1n} {2*h} 8)
-vclk4 clk4 clk3 pulse(0 {vdd} {tp+62*h+4*pause} 1n 1n {h-1n} {2*h} 12)
+vclk4 clk4 clk3 pulse(0 {vdd} {tp+62*h+4*pause} 1n 1n {h-1n} {2*h} 2)
 rclk clk4 clk 50
 
 vrst rst 0 pwl(0 0 {t0+h/2} 0 {t0+h/2+1n} {vdd})
@@ -38,7 +41,7 @@ xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track) i(vmeas)
 save v(xchain.xfe.b1) v(xchain.xfe.b2) v(xchain.xfe.b3) v(xchain.xfe.b4)
-tran 1n 6.4u
+tran 1n $&stop
 write step.raw
 shell sh $ROOT/benches/cpu.sh
 .endc

@@ -19,8 +19,23 @@ TRACK_TOLERANCE = 8e-9
 BIAS_GATES = [f"v(xchain.xfe.b{gate})" for gate in range(1, 5)]
 BIAS_TOLERANCE = TRACK_TOLERANCE
 
+# Power-up takes the first three phase pairs. VCM recovers about 1.3 us after
+# the 0.5 us supply ramp, and at slow_cold pair 2 (held 1.47 us after reset)
+# still reads 40 uV high at zero field, where pair 3 is within 0.6 uV of the
+# pairs after it.
+FIRST_PAIR = 3
+
+# The step bench's clock rests in the four phases from phase 12 on. Paused
+# from phase 10, settle_mv read 0.05 mV higher at slow_cold, 125 C.
+PAUSED_PHASE = 12
+
 # delays of the ripple sweep, in steps of h/4
 SWEEP_STEPS = 8
+
+# A delay swap lands at the start of a phase pair. That pair's channel A
+# auto-zeroed under the old delay, so it is skipped, and the two pairs after
+# it are measured.
+PAIRS_PER_DELAY = 3
 
 
 def crossings(t, v, level, rising):
@@ -111,20 +126,29 @@ def paused_windows(grid, first_phase, count):
     return windows
 
 
-def step(path, regular_cycles, paused_cycle):
+def measured_pairs(grid, first_pair, count=2):
+    """Held samples of count phase pairs from first_pair; the run must hold them all."""
+    samples = grid.samples(first_pair=first_pair, last_pair=first_pair + count - 1)
+    if len(samples) != count:
+        raise MeasureError(f"the run ends before phase pair {first_pair + count - 1}")
+    return samples
+
+
+def step(path, first_pair=FIRST_PAIR, paused_phase=PAUSED_PHASE):
+    """Plate step: two settled pairs, a whole spinning cycle of supply current, then four paused phases."""
     t, traces, vdd, grid, vout, vadc = load(path, ["i(vmeas)"] + BIAS_GATES)
-    samples = grid.samples(first_pair=2, last_pair=2 * regular_cycles - 1)
+    samples = measured_pairs(grid, first_pair)
     check_track(t, traces["v(track)"], grid, samples, vdd)
-    check_bias_phases(t, [traces[name] for name in BIAS_GATES], grid, 4, 4 * regular_cycles - 1, vdd)
+    check_bias_phases(t, [traces[name] for name in BIAS_GATES], grid, 4, paused_phase - 1, vdd)
     vh = traces["v(vh)"]
-    start = grid.time(16 * 4)
-    stop = grid.time(16 * 4 * regular_cycles)
+    start = grid.time(32 * first_pair)
+    stop = grid.time(32 * first_pair + 64)
     window = (t >= start) & (t <= stop)
     idd = -np.trapezoid(traces["i(vmeas)"][window], t[window]) / (t[window][-1] - t[window][0])
     return {
         "gain": measure.measured_gain(t, vout, vh, samples),
         "error_pct": measure.error_pct(t, vout, vh, samples),
-        "settle_mv": measure.settle_mv(t, vout, vh, paused_windows(grid, 4 * paused_cycle, 4)),
+        "settle_mv": measure.settle_mv(t, vout, vh, paused_windows(grid, paused_phase, 4)),
         "idd_ma": abs(idd) * 1e3,
     }
 
@@ -140,7 +164,7 @@ def sine(path):
 
 def zero_field(path, name):
     t, traces, vdd, grid, vout, vadc = load(path)
-    samples = grid.samples(first_pair=2)
+    samples = measured_pairs(grid, FIRST_PAIR)
     check_track(t, traces["v(track)"], grid, samples, vdd)
     return {name: abs(measure.residual_uv(t, vout, samples))}
 
@@ -148,10 +172,15 @@ def zero_field(path, name):
 def budget(path):
     """Zero-field error with its sign, so that the budget can take differences."""
     t, traces, vdd, grid, vout, vadc = load(path)
-    samples = grid.samples(first_pair=2)
+    samples = measured_pairs(grid, FIRST_PAIR)
     check_track(t, traces["v(track)"], grid, samples, vdd)
     signed = measure.residual_uv(t, vout, samples)
     return {"signed_uv": signed, "error_uv": abs(signed)}
+
+
+def pair_span(grid, first):
+    """From the start of phase pair first to 15 h of the last phase of the pair after it."""
+    return grid.time(32 * first), grid.time(32 * first + 63)
 
 
 def ripple_pair(path):
@@ -160,20 +189,18 @@ def ripple_pair(path):
 
 
 def ripple_pair_errors(t, traces, vdd, grid, vout):
-    """Zero-field error at delay d0 (cycles 1 and 2) and d0 + h (cycles 4 and 5), and the worse."""
+    """Zero-field error at delay d0 and, after the swap and one skipped pair, at d0 + h, and the worse."""
     clock_edges = crossings(t, traces["v(clk)"], vdd / 2, rising=True)
-    delays = [ripple_delay(t, traces["v(vbench)"], vdd, clock_edges,
-                           grid.time(64 * cycle), grid.time(64 * (cycle + 1)))
-              for cycle in (2, 4)]
-    if abs((delays[1] - delays[0]) % timing.CLOCK_PERIOD - timing.HALF) > 1e-9:
-        raise MeasureError("the ripple does not move by half a clock period at the swap")
     errors = {}
-    for name, (first, last) in (("error_d0_uv", (2, 5)), ("error_dh_uv", (8, 11))):
-        samples = grid.samples(first_pair=first, last_pair=last)
-        if len(samples) != last - first + 1:
-            raise MeasureError(f"the run ends before phase pair {last}")
+    delays = []
+    for index, name in enumerate(("error_d0_uv", "error_dh_uv")):
+        first = FIRST_PAIR + index * PAIRS_PER_DELAY
+        samples = measured_pairs(grid, first)
+        delays.append(ripple_delay(t, traces["v(vbench)"], vdd, clock_edges, *pair_span(grid, first)))
         check_track(t, traces["v(track)"], grid, samples, vdd)
         errors[name] = abs(measure.residual_uv(t, vout, samples))
+    if abs((delays[1] - delays[0]) % timing.CLOCK_PERIOD - timing.HALF) > 1e-9:
+        raise MeasureError("the ripple does not move by half a clock period at the swap")
     errors["error_uv"] = max(errors.values())
     return errors
 
@@ -197,22 +224,19 @@ def ripple_sweep(path):
 
 
 def ripple_sweep_errors(t, traces, vdd, grid, vout):
-    """Zero-field error at each delay step k of h/4, measured in spinning cycle 2k + 2."""
+    """Zero-field error at each delay step k of h/4, measured on pairs FIRST_PAIR + 3k and the next."""
     clock_edges = crossings(t, traces["v(clk)"], vdd / 2, rising=True)
     errors = {}
     first_delay = None
     for step in range(SWEEP_STEPS):
-        cycle = 2 * step + 2
-        start, stop = grid.time(64 * cycle), grid.time(64 * (cycle + 1))
-        delay = ripple_delay(t, traces["v(vbench)"], vdd, clock_edges, start, stop)
+        first = FIRST_PAIR + step * PAIRS_PER_DELAY
+        samples = measured_pairs(grid, first)
+        delay = ripple_delay(t, traces["v(vbench)"], vdd, clock_edges, *pair_span(grid, first))
         first_delay = delay if first_delay is None else first_delay
         moved = (delay - first_delay) % timing.CLOCK_PERIOD
         if abs(moved - step * timing.HALF / 4) > 1e-9:
-            raise MeasureError(f"the ripple in cycle {cycle} lies {moved * 1e9:.2f} ns after the first, "
-                               f"not {step * timing.HALF / 4 * 1e9:.2f}")
-        samples = grid.samples(first_pair=2 * cycle, last_pair=2 * cycle + 1)
-        if len(samples) != 2:
-            raise MeasureError(f"the run ends before spinning cycle {cycle}")
+            raise MeasureError(f"the ripple on pairs {first} and {first + 1} lies {moved * 1e9:.2f} ns "
+                               f"after the first, not {step * timing.HALF / 4 * 1e9:.2f}")
         check_track(t, traces["v(track)"], grid, samples, vdd)
         errors[f"error_delay{step}_uv"] = abs(measure.residual_uv(t, vout, samples))
     worst = max(range(SWEEP_STEPS), key=lambda step: errors[f"error_delay{step}_uv"])
@@ -247,7 +271,7 @@ def tone_frequency():
 
 
 BENCHES = {
-    "step": lambda path: step(path, regular_cycles=3, paused_cycle=3),
+    "step": step,
     "sine": sine,
     "offset": lambda path: zero_field(path, "residual_uv"),
     "ripple": lambda path: zero_field(path, "error_uv"),
