@@ -14,7 +14,10 @@ vvh vh 0 0
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
-.option klu
+* ngspice lowers trtol to 1 for the sequencer's XSPICE devices, and xtrtol=7
+* puts it back to 7. At slow_cold, sample 1, that moved the residual by
+* 0.8 uV against a reltol=1e-4 run.
+.option klu xtrtol=7
 
 .control
 set num_threads=1

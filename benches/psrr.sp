@@ -6,8 +6,9 @@ corspin chain: 100 kHz supply sine at zero field
 .param stop={t0+704*h}
 .csparam stop={stop}
 
-vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
-vtone vbench vsup_dc sin(0 50m {ftone} {t0})
+* One source of time carries the ramp and the tone. KLU took about 40 Newton
+* iterations a time point with a tone source in series with the ramp source.
+bsup vbench 0 v = {vdd}*min(time/0.5u, 1) + (time > {t0} ? 50m*sin(2*pi*{ftone}*(time-{t0})) : 0)
 vmeas vbench vdd_pkg 0
 rpkg vdd_pkg vdd 0.2
 xclock clk rst_n bench_clock t0={t0}
@@ -15,9 +16,10 @@ vvh vh 0 0
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
-* No KLU here: with a source in series with the supply ramp KLU takes about
-* 40 Newton iterations a time point. The ripple bench at slow_cold spent 157 s
-* of CPU on its first 0.5 us with KLU, and 9 s on its first 1 us without.
+* ngspice lowers trtol to 1 for the sequencer's XSPICE devices, and it stays
+* there: with xtrtol=3 or 7 the worst sample's figure moved by 5.2 and 6.4 dB
+* against a reltol=1e-4 run, more than a tenth of the row's margin.
+.option klu
 
 .control
 set num_threads=1

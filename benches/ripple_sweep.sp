@@ -43,6 +43,11 @@ xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 * 40 Newton iterations a time point. The ripple bench at slow_cold spent 157 s
 * of CPU on its first 0.5 us with KLU, and 9 s on its first 1 us without.
 
+* ngspice lowers trtol to 1 for the sequencer's XSPICE devices, and xtrtol=7
+* puts it back to 7. At slow_cold, sample 1, that moved the worst error by
+* 0.52 uV against a reltol=1e-4 run.
+.option xtrtol=7
+
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track) v(vbench)

@@ -16,7 +16,10 @@ vvh vh 0 sin(0 20m 100k {t0+1u})
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
-.option klu
+* ngspice lowers trtol to 1 for the sequencer's XSPICE devices, and xtrtol=7
+* puts it back to 7. At typical that moved the error by 0.004 % of full
+* scale against a reltol=1e-4 run.
+.option klu xtrtol=7
 
 .control
 set num_threads=1

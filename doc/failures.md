@@ -202,3 +202,148 @@ imbalance flows into VCM, which the operating point put at 1.42 V instead of
 closed for 2 h at a time and the 20 pF reservoir takes that charge. The deck
 now closes clr just after the operating point, and the fit gives 2.00 and
 14 ns again, with a model gain error of 0.63 % at slow_cold.
+
+## Simulation time of the chain benches
+
+The simulations of one CI run must add up to at most 6,000 s of CPU, and the
+clean-clone run of 4b7b95f spent about 12,500 s. Every figure below comes
+from single runs on this machine, either `signoff sim` at one corner or a
+rerun of one of its run folders by hand with signoff's start-up file, and
+CPU seconds are what benches/cpu.sh printed for the ngspice process. Other
+jobs shared the machine, and the same step deck at slow_cold took 30.7 s in
+one run and 42.6 s in another, so a single CPU figure is good to about 20 %.
+
+**KLU stalls when a source sits in series with the supply ramp.** KLU
+went into the step, sine and offset decks and the switch and bias decks,
+and it left the figures as they were: offset at slow_cold, sample 1, read
+52.6447 uV with it, as in CI, and the step bench at slow_cold 40.184 V/V,
+0.952 % and 0.895 mV. In the ripple decks, whose square-wave source is in
+series with the ramp source, KLU took about 40 Newton iterations a time
+point. The ripple bench at slow_cold spent 157 s on its first 0.5 us
+(205,500 iterations, 5,235 time points), where the offset deck spent 2.7 s
+(1,390 iterations, 508 points), and a zero-volt source put in series with
+the offset deck's ramp made that deck as slow. The psrr deck now draws its
+ramp and its tone from one source of time alone, which KLU runs at the
+offset deck's pace (2.6 s for 0.5 us) and which gave the same figure as
+the two sources (82.3869 against 82.3857 dB at xtrtol=7). At the default
+tolerance its worst sample then read 89.2434 dB in 117.6 s, against
+89.2276 dB in 158.3 s with the two sources and the default solver. The
+ripple decks
+keep the default solver: a square wave written as a function of time in
+one source did not follow the pulse source's edges (floor() of time missed
+the period boundary), and there was no time left to find out why.
+
+**The time-step tolerance was raised where the figure allows it.** ngspice
+lowers trtol from 7 to 1 for the sequencer's XSPICE devices, and
+`.option xtrtol=N` sets it again. Each bench was run at the default, at
+xtrtol=3 and 7, and at reltol = 1e-4 with the default xtrtol (the
+reference), on the worst sample and corner of its row, with the decks and
+the measurement of commit 317b536 (4 us offset run, pairs 2 and later).
+A raised tolerance was kept where the figure stayed within a tenth of the
+row's margin, the limit minus the reference figure.
+
+| bench, run | figure | default | xtrtol=3 | xtrtol=7 | reltol 1e-4 | tenth of margin | choice |
+|---|---|---|---|---|---|---|---|
+| offset, slow_cold, sample 1 | residual_uv | 52.645 | 53.020 | 50.985 | 51.814 | 14.8 | 7 |
+| ripple, slow_cold | error_uv | 10.291 | 10.013 | 10.400 | 10.085 | 19.0 | 7 |
+| ripple_pair, slow_cold, sample 1 | error_uv | 69.341 | 69.643 | 69.950 | 69.713 | 13.0 | 7 |
+| ripple_sweep, slow_cold, sample 1 | error_uv | 61.128 | 60.751 | 60.958 | 60.438 | 14.0 | 7 |
+| psrr, typical, sample 3 (worst of 20) | psrr_db | 89.228 | 93.969 | 82.387 | 88.784 | 3.88 | default |
+| sine, typical | error_pct | 1.3437 | 1.3442 | 1.3436 | 1.3472 | 0.265 | 7 |
+| step, slow_cold | gain | 40.1836 | 40.1854 | 40.1842 | 40.1843 | 0.10 | 7 |
+| step, slow_cold | error_pct | 0.9522 | 0.9550 | 0.9460 | 0.9610 | 0.30 | 7 |
+| step, slow_cold | settle_mv | 0.8953 | 0.8944 | 0.8899 | 0.8932 | 0.061 | 7 |
+| step, slow_cold, 125 C | settle_mv | 0.9961 | 0.9963 | 0.9983 | 0.9924 | 0.051 | 7 |
+| step, typical | idd_ma | 1.33928 | 1.33928 | 1.33949 | 1.33925 | 0.0061 | 7 |
+
+| bench, run | CPU s: default | xtrtol=3 | xtrtol=7 | reltol 1e-4 |
+|---|---|---|---|---|
+| offset, slow_cold (KLU) | 35.1 | 27.1 | 23.7 | 61.3 |
+| ripple, slow_cold | 49.3 | 45.0 | 36.5 | 135.9 |
+| ripple_pair, slow_cold | 108.3 | 81.0 | 59.9 | 190.9 |
+| ripple_sweep, slow_cold | 331.5 | 240.6 | 233.2 | 670.2 |
+| psrr, typical | 158.3 | 106.5 | 115.0 | 283.0 |
+| sine, typical (KLU) | 131.1 | 110.8 | 86.8 | 249.4 |
+| step, slow_cold (KLU) | 45.2 | 36.2 | 32.3 | 94.4 |
+| step, slow_cold, 125 C (KLU) | 43.9 | 34.9 | 33.4 | 79.9 |
+| step, typical (KLU) | 48.5 | 38.7 | 38.4 | 121.7 |
+
+The gain's tenth is taken from its nearer limit, 41.2 V/V. psrr keeps
+trtol at 1: at xtrtol=3 and 7 the input-referred tone of its worst sample,
+about 1.8 uV, moved by 0.8 and 2.0 uV and the figure by 5.2 and 6.4 dB,
+and the per-sample difference from the reference ran to 3.6 uV along the
+run, not a constant that the fit would take out. The worst psrr sample,
+3, was found from a run of all 20 samples at typical with the default
+settings (89.23 dB; the next was sample 8 at 90.10 dB).
+
+**Power-up holds the first three phase pairs.** Each held sample of an
+8.6 us offset run at slow_cold, sample 1, with xtrtol=7 and KLU, is listed
+below, input-referred. Pair 2, which the benches used to read from, is
+still 40 uV high, pair 3 is 0.24 uV from where its kind of pair settles,
+and pair 4 0.01 uV. The same run at reltol = 1e-4 settles the same way to
+41.52 uV. The first pair after a ripple delay swap is the one whose
+channel A auto-zeroed under the old delay: in the 17.6 us sweep at
+slow_cold, sample 1, it read up to 2.0 uV from the pairs after it, and the
+second pair after each swap within 0.03 uV. The benches therefore read
+their held samples from pair 3 on, skip the pair after each swap, and
+measure a spinning cycle as two consecutive pairs.
+
+| pair | hold (us) | residual (uV) | pair | hold (us) | residual (uV) |
+|---|---|---|---|---|---|
+| 0 | 1.05 | -225.81 | 6 | 4.05 | 40.80 |
+| 1 | 1.55 | 557.67 | 7 | 4.55 | 41.05 |
+| 2 | 2.05 | 80.80 | 8 | 5.05 | 40.80 |
+| 3 | 2.55 | 41.28 | 9 to 15 | 5.55 to 8.55 | 40.80 and 41.05 in turn |
+| 4 | 3.05 | 40.81 | | | |
+| 5 | 3.55 | 41.05 | | | |
+
+Reading from pair 3 moves the figures of the rows as well, because pair 2
+had counted in them: offset at slow_cold, sample 1, reads 41.05 uV, not
+52.6, and the step bench's error at slow_cold 0.32 %, not 0.95 %. The
+stretch offset row (50 uV) reads 41.05 and 12.90 uV at slow_cold for
+samples 1 and 2; the other 18 samples were not run here.
+
+**Each run stops after its last measured pair.** The lengths below are
+set in each deck by t0 (the start of phi1) and stop. If power-up gets
+shorter, FIRST_PAIR in corspin/chain.py and the decks' stop move together.
+
+| bench | before | now | why |
+|---|---|---|---|
+| offset, ripple, budget | 4 us | 3.08 us | pairs 3 and 4, one spinning cycle |
+| ripple_pair | 6.6 us | 4.58 us | pairs 3 and 4 at d0, swap, pair 5 skipped, pairs 6 and 7 at d0 + h |
+| ripple_sweep | 17.6 us | 13.58 us | eight delays of three pairs each after pairs 0 to 2, the first of each three skipped |
+| step | 6.4 us | 6.18 us | pairs 3 and 4 measured, pauses from phase 12; pausing from phase 10 (5.68 us) read settle_mv 0.052 mV higher at slow_cold, 125 C (1.048 against 0.996 mV), a tenth of the row's margin |
+| sine, psrr | 11.7 us | 11.58 us | one 100 kHz period of 20 held samples, pairs 2 to 21 |
+
+Sine and psrr still start at pair 2. At typical, where both run, pair 2
+is within 3.2 uV of the settled pairs in the step run (0.016 % of full
+scale for the sine), and starting at pair 3 would cost 0.5 us more.
+
+**CPU of one CI run.** Each bench was run at each corner with the decks
+of this branch (KLU where it is used, xtrtol=7 where chosen), and its CPU
+seconds were multiplied by its number of runs in CI. The step bench runs
+five times (three corners and slow_cold at -40 and 125 C) and three more
+for the R1-short fault; the model, noise and loop benches were not run
+here and are taken from the CI run's table.
+
+| bench | runs in CI | CPU s of one run: typical, slow_cold, fast_hot | CPU s in CI | budget |
+|---|---|---|---|---|
+| offset | 60 (20 samples, 3 corners) | 16.4, 18.3, 18.7 (samples 1 and 2) | 1,067 | 1,100 |
+| ripple_pair | 30 (10 samples, 3 corners) | 37.9, 44.1, 46.4 (samples 1 and 2) | 1,284 | 1,450 |
+| psrr | 20 (samples at typical) | 119.4 (samples 1 to 3) | 2,389 | 1,450 |
+| ripple_sweep | 6 (2 samples, 3 corners) | 144.1 and 159.0, 151.5 and 157.9, 170.0 and 217.0 | 1,000 | 1,000 |
+| step | 5, and 3 for the R1-short fault | 30.0, 30.7, 33.8; 42.6 at -40 C and 51.9 at 125 C | 284 | |
+| sine | 1 | 85.6 | 86 | |
+| ripple | 3 | 21.3, 25.1, 23.2 | 70 | |
+| bias, tgate_ron | 3 and 1 | 3.6, 4.1, 3.7; 0.8 | 12 | |
+| noise, loops, model (not run here) | 3, 9, 3 and 3 for the fault | CI run's wall times | about 330 | |
+| all the rest | | | about 780 | 700 |
+| start-up (its own budget) | | | 300 | 300 |
+| sum | | | about 6,820 | 6,000 |
+
+The sum is about 820 s over, and psrr alone is 940 s over its budget. Its
+20 samples, its one 100 kHz period and its tolerance are all that its
+figure needs, so it can't be brought to 1,450 s here without KLU in a
+form that works or another way to cut its time points. The ripple decks
+would gain most from KLU too, if their square wave could be drawn by a
+single source that KLU runs at the offset deck's pace.
