@@ -1,6 +1,10 @@
 corspin chain: zero field under 50 mV p-p, 32 MHz supply ripple
 .include $ROOT/benches/models/chain.spice
+* Phi1 starts at t0, and the run stops after phase pair 4. Pairs 0 to 2 are
+* power-up, and pairs 3 and 4 make the spinning cycle that is measured.
 .param t0=0.58125u h=15.625n delay=0
+.param stop={t0+160*h}
+.csparam stop={stop}
 
 * The encoder's ripple rises with the clock, delay seconds later; it starts
 * with the clock, once the supply is up.
@@ -13,10 +17,20 @@ vvh vh 0 0
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
+* No KLU here: with a source in series with the supply ramp KLU takes about
+* 40 Newton iterations a time point. The ripple bench at slow_cold spent 157 s
+* of CPU on its first 0.5 us with KLU, and 9 s on its first 1 us without.
+
+* ngspice lowers trtol to 1 for the sequencer's XSPICE devices, and xtrtol=7
+* puts it back to 7. At slow_cold that moved the error by 0.3 uV against a
+* reltol=1e-4 run.
+.option xtrtol=7
+
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(vh) v(outp) v(outn) v(adcp) v(adcn) v(track)
-tran 1n 4u
+tran 1n $&stop
 write ripple.raw
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end
