@@ -453,3 +453,20 @@ figure needs, so it can't be brought to 1,450 s here without KLU in a
 form that works or another way to cut its time points. The ripple decks
 would gain most from KLU too, if their square wave could be drawn by a
 single source that KLU runs at the offset deck's pace.
+
+**KLU in the ripple decks, with the supply as one source, stalled too.**
+The ripple bench's supply was written as one behavioural source from vbench
+to ground, its ramp a function of time plus the voltage of a separate pulse
+source's node, with KLU and xtrtol=7. At slow_cold the run had not finished
+after 150 s of CPU, where the deck with the pulse source in series with the
+ramp and the default solver takes 22 s (ripple, slow_cold, at 8f2b0e1's
+decks). The ripple decks keep the default solver.
+
+**The simulations of one CI run still come to more than 6,000 s of CPU.**
+Single runs at the worst corners on the merged design (reset levels from
+time zero, pairs from 3 on), with other runs sharing the machine, took
+16.7 s a offset run, 39.6 s a ripple_pair run, 104 s a psrr run, 62 s for
+sine and 28.5 s a step run. psrr's 20 runs alone come to about 2,080 s
+against the 1,450 planned, because it keeps the default time-step
+tolerance and simulates one whole period of its 100 kHz tone. The CI run's
+own sum is in the README's run table.
