@@ -271,3 +271,27 @@ ran start-up cases of its own. Its findings and the runs that now cover them:
      - ``sequencer``, rows sequencer_reset and sequencer_reset_levels
        (the reset test checks the levels before any clock edge and with the
        clock stopped)
+   * - C1
+     - A clean-clone CI run took 38 minutes on 8 cores and 16,360 s of CPU,
+       past the 120 minutes of a CI run on a machine with two cores.
+     - serious
+     - KLU in the transient decks whose figures it leaves unchanged, the
+       XSPICE time-step tolerance raised to 7 where a reltol = 1e-4 run
+       keeps the figure within a tenth of the row's margin, and every chain
+       run stopped after its last measured pair. Every deck prints the CPU
+       seconds of its ngspice run, and CI sums them by bench.
+     - the README's run table (CPU of each bench and of the whole CI run);
+       the solver and tolerance table in doc/failures.md
+   * - H5
+     - KLU alone leaves the offset and ripple runs near 6,800 s, and a
+       100 us start-up ramp with the clock running costs about 1,000 s a
+       corner.
+     - serious
+     - The start-up bench ramps over 20 us with the clock stopped (about
+       70 s a corner); the 100 us ramp with the clock running is
+       ``make startup``, outside CI. KLU stalls in the ripple decks, whose
+       ripple source sits in series with the supply ramp, so they keep the
+       default solver, and psrr keeps the default tolerance, which its
+       figure needs. The simulations of one CI run still exceed 6,000 s,
+       psrr being the part over its share; this stands in signoff/pending.
+     - the README's run table; signoff/pending

@@ -459,7 +459,7 @@ The ripple bench's supply was written as one behavioural source from vbench
 to ground, its ramp a function of time plus the voltage of a separate pulse
 source's node, with KLU and xtrtol=7. At slow_cold the run had not finished
 after 150 s of CPU, where the deck with the pulse source in series with the
-ramp and the default solver takes 22 s (ripple, slow_cold, at 8f2b0e1's
+ramp and the default solver takes 22 s (ripple, slow_cold, with f779e94's
 decks). The ripple decks keep the default solver.
 
 **The simulations of one CI run still come to more than 6,000 s of CPU.**
