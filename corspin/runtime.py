@@ -4,7 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-# cpu_s from benches/cpu.sh, cpu_NAME_s from the model bench's own runs
+# cpu_s from benches/cpu.sh in a deck's run.log, cpu_NAME_s from the model
+# bench's own runs in a command bench's command.log
 CPU_LINE = re.compile(r"^(cpu(?:_\w+)?_s) = ([-+0-9.eE]+)\s*$")
 
 # benches that run no simulation, or only a short logic one
@@ -43,7 +44,8 @@ def collect(root):
     if not root.is_dir():
         raise RuntimeReportError(f"no signoff folder at {root}")
     table = {}
-    for log in sorted(root.rglob("run.log")):
+    logs = list(root.rglob("run.log")) + list(root.rglob("command.log"))
+    for log in sorted(logs):
         key = run_key(log, root)
         if key is None:
             continue

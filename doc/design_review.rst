@@ -292,6 +292,7 @@ ran start-up cases of its own. Its findings and the runs that now cover them:
        ``make startup``, outside CI. KLU stalls in the ripple decks, whose
        ripple source sits in series with the supply ramp, so they keep the
        default solver, and psrr keeps the default tolerance, which its
-       figure needs. The simulations of one CI run still exceed 6,000 s,
-       psrr being the part over its share; this stands in signoff/pending.
-     - the README's run table; signoff/pending
+       figure needs; psrr runs over its own share, and the other benches
+       under theirs. The simulations of the clean-clone CI run of 36927f0
+       add up to 5,896 s of CPU.
+     - the README's run table

@@ -9,16 +9,16 @@ from corspin import runtime
 CPU_SCRIPT = Path(__file__).parent.parent / "benches" / "cpu.sh"
 
 
-def write_run(root, path, text):
+def write_run(root, path, text, log="run.log"):
     folder = root / path
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(text)
+    (folder / log).write_text(text)
 
 
 def test_sums_by_bench_and_fault(tmp_path):
     write_run(tmp_path, "corspin/spec/offset/typical_sample_1", "residual_uv = 3\ncpu_s = 20.5\n")
     write_run(tmp_path, "corspin/spec/offset/slow_cold_sample_1", "cpu_s = 30\n")
-    write_run(tmp_path, "corspin/spec/model/typical", "cpu_blocks_s = 10\ncpu_chain_s = 40\n")
+    write_run(tmp_path, "corspin/spec/model/typical", "cpu_blocks_s = 10\ncpu_chain_s = 40\n", "command.log")
     write_run(tmp_path, "corspin/faults/dda_r1_short/run/spec/step/typical", "cpu_s = 7\n")
     table = runtime.collect(tmp_path)
     assert table[("corspin", "", "offset")] == (2, 50.5, 0)

@@ -65,67 +65,90 @@ transistors.
 ## Results
 
 Every figure below comes from `signoff run signoff/corspin.toml` in the CI
-run (`.ci/run`) of a clean clone of commit 880c250, whose verdict was SIGNOFF
-OPEN: every failed item is on the pending list. The DDA is drawn, and every
-bench that holds one (the chain benches, noise, dda_loop, cm_loop and the
-model's block and chain runs) simulates its extraction in both channels. The
-other cells are schematics with estimated wire loads, which is why signoff
-prints "on the schematic" for most rows. Limits are the specification's, and
-the rows marked "project" are the project's own. The datasheet
-([doc/datasheet.md](doc/datasheet.md)) gives the error budget, the minimum,
-typical and maximum of every row, the area and the supply current with the
-sequencer's share.
+run (`.ci/run`, empty HOME, CI=true) of a clean clone of commit 36927f0,
+whose verdict was SIGNOFF OPEN: every failed item is on the pending list.
+The commits after it change documents, the list of rows in the datasheet's
+electrical table (corspin/electrical.py) and the CPU report's reading of
+command benches (corspin/runtime.py); no circuit, bench or row. The DDA is
+drawn, and every bench that holds one (the chain benches, start-up, noise,
+dda_loop, cm_loop and the model's block and chain runs) simulates its
+extraction in both channels. The other cells are schematics with estimated
+wire loads, which is why signoff prints "on the schematic" for most rows.
+Limits are the specification's, and the rows marked "project" are the
+project's own. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives
+the error budget, the minimum, typical and maximum of every row, the area
+and the supply current with the sequencer's share.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| gain | 38.8 to 41.2 V/V | 40.06 to 40.18 | step, every corner |
+| gain | 38.8 to 41.2 V/V | 40.06 to 40.11 | step, every corner |
 | function_typical (100 kHz sine) | 4 % | 1.34 % | sine, typical |
-| function_corners (plate step) | 4 % | 0.95 % | step, slow_cold |
-| settling | 1.5 mV | 1.00 mV | step, slow_cold at 125 C; 0.90 mV at -40 C |
-| offset | 200 uV | 52.6 uV | offset, slow_cold, sample 1 of 20 |
-| offset_stretch | 50 uV | 52.6 uV (stretch, unmet) | offset, slow_cold, sample 1 |
-| noise | 40 uVrms | **48.5 uVrms** (unmet) | noise, fast_hot; 35.4 at slow_cold, 39.8 at typical |
-| ripple | 200 uV | 10.3 uV | ripple, slow_cold, no mismatch, 0 ns delay |
-| psrr | 50 dB | 89.2 dB | psrr, typical, worst of 20 samples |
-| supply_current | 1.4 mA | 1.339 mA | step, typical; 1.389 mA with the sequencer's 50 uA from the flow |
+| function_corners (plate step) | 4 % | 0.32 % | step, slow_cold |
+| settling | 1.5 mV | 1.00 mV | step, slow_cold at 125 C; 0.89 mV at -40 C |
+| offset | 200 uV | 41.0 uV | offset, slow_cold, sample 1 of 20 |
+| offset_stretch | 50 uV | 41.0 uV (stretch, met) | offset, slow_cold, sample 1 |
+| noise | 40 uVrms | **50.8 uVrms** (unmet) | noise, fast_hot; 41.5 at typical, 36.4 at slow_cold |
+| ripple | 200 uV | 9.7 uV | ripple, fast_hot, no mismatch, 0 ns delay |
+| psrr | 50 dB | 89.3 dB | psrr, typical, sample 3, worst of 20 |
+| supply_current | 1.4 mA | 1.339 mA | step, typical; 1.388 mA with the sequencer's 49 uA from the flow |
 | dda_pm | 55 deg | 72.7 deg | dda_loop, fast_hot |
 | summer_pm | 55 deg | 69.6 deg | summer_loop (transfer), fast_hot |
 | dda_cm_pm | 55 deg | 64.6 deg | cm_loop, fast_hot |
 | summer_cm_pm | 55 deg | 60.3 deg | cm_loop, fast_hot |
-| model_gain | 2 % | 0.63 % | model, slow_cold |
-| sndr (stretch) | 50 dB | 51.6 dB | model, fast_hot |
+| model_gain | 2 % | 0.59 % | model, slow_cold |
+| sndr (stretch) | 50 dB | **48.8 dB** (stretch, missed) | model, fast_hot; 50.5 at typical, 51.6 at slow_cold |
 | sequencer_bench | 0 | 0 | sequencer (Icarus) |
 | sequencer_reset | 0 | 0 | sequencer (Icarus) |
 | flow_violations | 0 | 0 | flow |
-| flow_slow_slack | 0 ns | 0.815 ns | flow, ss 100 C 1.60 V, 5 % derate |
-| flow_fast_slack | 0 ns | 0.223 ns | flow, ff -40 C 1.95 V, 5 % derate |
-| model_own_gain (project) | 38.8 to 41.2 V/V | 39.86 to 40.02 | model, slow_cold |
-| ripple_phase (project) | 200 uV | 61.1 uV | ripple_sweep, slow_cold |
-| ripple_mismatch (project) | 200 uV | 69.3 uV | ripple_pair, slow_cold, at d0 = 19.5 ns or d0 + h |
+| flow_slow_slack | 0 ns | 0.809 ns | flow, ss 100 C 1.60 V, 5 % derate |
+| flow_fast_slack | 0 ns | 0.220 ns | flow, ff -40 C 1.95 V, 5 % derate |
+| model_own_gain (project) | 38.8 to 41.2 V/V | 39.88 to 40.03 | model, slow_cold and fast_hot |
+| ripple_phase (project) | 200 uV | 61.0 uV | ripple_sweep, slow_cold, sample 1 |
+| ripple_mismatch (project) | 200 uV | 58.7 uV | ripple_pair, slow_cold, sample 1, at d0 = 19.5 ns or d0 + h |
+| startup_first_error (project) | 3 % | 0.23 % | startup, fast_hot; 0.16 at typical, 0.07 at slow_cold |
+| startup_current (project) | 5 % | 0.0006 % | startup, slow_cold |
+| sequencer_reset_levels (project) | 0 | 0 | sequencer (Icarus), reset test |
 | sense_switch_ron (project) | 1.5 kohm | 1.15 kohm | tgate_ron, slow_cold |
 | bias_switch_drop (project) | 50 mV | 27.7 mV | tgate_ron, slow_cold |
 | vcm_accuracy (project) | -5 to 5 mV | 0.0 mV | bias, every corner; VCM comes from a divider of equal poly units, so at DC it holds VDD/2 by construction, and the row guards that ratio |
 
+The chain figures read lower than in the CI run of 880c250 (offset 52.6,
+ripple_mismatch 69.3 uV, function_corners 0.95 %) because the benches now
+read their held samples from phase pair 3 on. Pair 2, which they read from
+before, was still in power-up: in an 8.6 us offset run at slow_cold it is
+40 uV high, while pair 3 is within 0.24 uV of the settled value
+(doc/failures.md, simulation time of the chain benches). The noise row reads
+higher than before (48.5 uVrms), because the summer's storage error is now
+counted as the held output sees it. The SNDR row is printed from a model
+whose noise is the noise bench's total, and it misses its 50 dB at fast_hot;
+it is a stretch row and gates nothing.
+
 All five planted faults were caught in that run. One R1 unit shorted on each
 side of the DDA, in schematic and layout alike, takes the gain to 36.05 to
-36.15, and in its second entry the model's own gain to 35.87 to 36.02,
+36.09, and in its second entry the model's own gain to 35.89 to 36.02,
 because the model is fitted from the faulty DDA. The summer OTA without its
 Miller capacitors keeps 14.0 degrees at slow_cold, and phi2 and phi3 swapped
 in the sequencer's phase decode give 3,310 failures in its bench. The fifth,
 an input-pair finger cut in the DDA layout, belongs to signoff/dda.toml. The
-noise row misses at fast_hot after three recorded attempts
-(doc/failures.md), because the DDA's input pairs alone take more of the
-40 uVrms than the row leaves for the DDA's transistors within the supply
-current, and it is listed with its best figure in
-[signoff/pending](signoff/pending).
+noise row is listed with its best figure in [signoff/pending](signoff/pending).
+Its bandwidth floor comes from the transfer timing, because the summer follows
+the sensing DDA in real time; a held transfer or a Miller capacitor switched
+inside the phase changes that, and is the next design change.
+
+The model prints its PSRR at 100 kHz: 122.8 dB at typical, against the psrr
+bench's 104.0 dB without mismatch (signoff sim, typical, outside CI) and
+89.3 dB as the worst of 20 mismatch samples in CI. The model couples the
+supply through the DDA alone, not through the switch drivers or the plate's
+bias, so it reads high, and its supply coupling is not used for any row.
 
 The same CI run passed `signoff run signoff/dda.toml` (SIGNOFF PASS): the
 drawn DDA is clean in DRC (KLayout and Magic) and LVS, its loop holds
 72.7 degrees of phase margin at fast_hot on its extraction, and its planted
 fault (one input-pair finger cut from its net) fails LVS as intended. The
-block benches were also run once at four crossings of the ranges, outside CI
-([doc/crossings.md](doc/crossings.md)). Every row held there except noise,
-which reads 49.4 uVrms at ff, 1.62 V, 125 C and is already pending.
+block benches were run once at four crossings of the ranges at fb8a598,
+outside CI ([doc/crossings.md](doc/crossings.md)), before the noise estimate
+counted the storage term as the output sees it; they have not been rerun
+since.
 
 ## The DDA layout
 
@@ -230,8 +253,9 @@ The ripple rows sweep the delay between the clock and the encoder's ripple.
 A square wave delayed by half a clock period is its own negative, so the
 ripple part of an error changes sign there while the offset part does not.
 ripple_sweep steps the delay from 0 to 27.3 ns in steps of h/4 within one
-run, two spinning cycles a delay, and checks from the supply waveform that
-each step landed. ripple_pair runs d0 and d0 + h in one run, where d0 is
+run, three phase pairs a delay of which the first, whose channel A
+auto-zeroed under the old delay, is skipped, and checks from the supply
+waveform that each step landed. ripple_pair runs d0 and d0 + h in one run, where d0 is
 the worst delay that ripple_sweep finds at typical (19.5 ns, for both of its
 samples), and prints the worse. Both run on fixed-seed mismatch samples at
 every corner.
@@ -239,39 +263,54 @@ every corner.
 Before the ripple sweeps were sized, one step run and one ripple run were
 timed alone at slow_cold on the schematics: 53 s of one core for the 6.4 us
 step and 45 s for the 4 us ripple run. The sweeps were then folded into one
-transient a sample (17.6 us for eight delays, 6.6 us for a pair), which costs
-less than separate runs because the 1.6 us of power-up is paid once. With
-the DDA's extraction the 4 us ripple run at slow_cold takes 58 s of one core.
+transient a sample, which costs less than separate runs because power-up is
+paid once.
 
-The table gives the median wall time of one run inside the CI run of commit
-880c250, where signoff kept eight single-threaded runs going on eight cores,
-from each run folder's first file to its last.
+The simulations of one CI run must add up to at most 6,000 s of CPU, so that
+CI also finishes on a machine with two cores. The transient decks use KLU
+where it leaves the figures as they were (step, sine, offset, psrr, start-up,
+tgate_ron, bias and the model's decks); in the ripple decks, whose ripple
+source sits in series with the supply ramp, KLU takes about 40 Newton
+iterations a time point, so they keep the default solver. ngspice lowers the
+time-step tolerance trtol to 1 for the sequencer's XSPICE devices, and
+`.option xtrtol=7` sets it back wherever a reltol = 1e-4 run showed the
+figure within a tenth of its row's margin; psrr keeps the default, because
+its figure moved by 5 to 6 dB. Each chain run stops after its last measured
+phase pair, and each deck says why its length is what it is. The comparison
+and the lengths are in doc/failures.md (simulation time of the chain
+benches).
 
-| bench | simulated time | runs in CI | wall s of one run |
-|---|---|---|---|
-| step | 6.4 us | 5 | 63 |
-| sine | 11.7 us | 1 | 148 |
-| offset | 4 us | 60 (20 samples, 3 corners) | 48 |
-| ripple | 4 us | 3 | 50 |
-| ripple_sweep | 17.6 us | 6 (2 samples, 3 corners) | 355 |
-| ripple_pair | 6.6 us | 30 (10 samples, 3 corners) | 114 |
-| psrr | 11.7 us | 20 (samples at typical) | 153 |
-| noise | .noise, 4 configurations | 3 | 10 |
-| dda_loop, summer_loop, cm_loop | AC | 3 each | 1 to 3 |
-| tgate_ron, bias | short transients | 1 and 3 | under 4 |
-| model | block runs, a 3.1 us chain run and two Icarus runs | 3 | 47 |
-| sequencer | two Icarus benches | 1 | under 1 |
-| flow | OpenROAD flow, KLayout DRC, OpenSTA at two corners, gate-level activity | 1 | 93 |
+Every transient and AC deck prints the CPU seconds of its ngspice process
+(benches/cpu.sh) and the model bench its own runs', and `.ci/run` sums them
+by bench after the sign-off (corspin/runtime.py). The table gives that sum
+for the CI run of 36927f0, read again from its run folders with the report of
+the current commit, which counts the model's command.log as well (the report
+printed in that run left the model out and read 5,600 s). signoff kept eight
+single-threaded runs going on eight cores.
 
-Of a model run, the block runs took 8 to 13 s of one core, the chain run
-39 to 41 s and the model in Icarus 5.1 to 5.4 s (compile, the gain run
-and the 4,000-sample 51.6 record of 2 ms), as the bench printed them at the
-three corners.
+| bench | simulated time | runs in CI | CPU s in CI | plan |
+|---|---|---|---|---|
+| offset | 3.08 us | 60 (20 samples, 3 corners) | 967 | 1,100 |
+| ripple_pair | 4.58 us | 30 (10 samples, 3 corners) | 1,128 | 1,450 |
+| psrr | 11.58 us | 20 (samples at typical) | 2,037 | 1,450 |
+| ripple_sweep | 13.58 us | 6 (2 samples, 3 corners) | 828 | 1,000 |
+| startup | 20 us ramp with the clock stopped, then 3.1 us | 3 | 171 | 300 |
+| step | 6.18 us | 5 | 133 | |
+| sine | 11.58 us | 1 | 61 | |
+| ripple | 3.08 us | 3 | 63 | |
+| model | block runs, a 3.1 us chain run, the noise deck and two Icarus runs | 3 | 148 | |
+| noise | .noise, 3 configurations and two poly units | 3 | 40 | |
+| dda_loop, summer_loop, cm_loop | AC | 3 each | 3, 3 and 14 | |
+| tgate_ron, bias | short transients | 1 and 3 | 1 and 11 | |
+| fault dda_r1_short (step) | | 3 | 84 | |
+| fault dda_r1_short_model (model) | | 3 | 147 | |
+| fault summer_no_miller (summer_loop) | | 3 | 3 | |
+| signoff/dda.toml, dda_loop | AC | 3 | 54 | |
+| rest (all but the first five rows) | | | 765 | 700 |
+| sum | | | 5,896 | 6,000 |
 
-That CI run took 31 minutes in all on this machine's 8 cores (1850 s
-from install to verdict): 1638 s for the spec rows of
-signoff/corspin.toml, 159 s for its four planted faults and
-under a minute for signoff/dda.toml, as signoff printed them. That is over the
-30 minutes aimed at. The runs add up to about 12,500 s of simulation, mostly
-the offset, psrr and ripple mismatch runs, so a machine with 2 cores would
-take nearly two hours.
+The sequencer's two Icarus benches and the flow run no ngspice and print no
+CPU figure. The whole `.ci/run` took 14.5 minutes on this machine's 8 cores
+and 100.2 minutes of user plus 1.5 minutes of system time (bash's `times` at
+its end), which includes the flow, the builds of the four faults, the DDA's
+DRC, LVS and extraction and pytest. On two cores that is about 51 minutes.

@@ -462,11 +462,12 @@ after 150 s of CPU, where the deck with the pulse source in series with the
 ramp and the default solver takes 22 s (ripple, slow_cold, with f779e94's
 decks). The ripple decks keep the default solver.
 
-**The simulations of one CI run still come to more than 6,000 s of CPU.**
-Single runs at the worst corners on the merged design (reset levels from
-time zero, pairs from 3 on), with other runs sharing the machine, took
-16.7 s a offset run, 39.6 s a ripple_pair run, 104 s a psrr run, 62 s for
-sine and 28.5 s a step run. psrr's 20 runs alone come to about 2,080 s
-against the 1,450 planned, because it keeps the default time-step
-tolerance and simulates one whole period of its 100 kHz tone. The CI run's
-own sum is in the README's run table.
+**psrr takes more than its share of the CPU.** Single runs at the worst
+corners on the merged design (reset levels from time zero, pairs from 3 on),
+with other runs sharing the machine, took 16.7 s a offset run, 39.6 s a
+ripple_pair run, 104 s a psrr run, 62 s for sine and 28.5 s a step run.
+psrr's 20 runs come to about 2,040 s against the 1,450 planned, because it
+keeps the default time-step tolerance and simulates one whole period of its
+100 kHz tone. The other benches came in under their shares, and the clean-clone
+CI run of 36927f0 summed 5,896 s of simulation CPU in all (README, run
+table), inside the 6,000 s.
