@@ -57,20 +57,28 @@ doc/budget.md.
 |---|---|---|---|
 | bench plate (2 kohm arms) | 14.3 | 16.0 | 15 (with the switches) |
 | spin and auto-zero switches | 12.9 | 13.5 | |
-| DDA, with its divider, in the sense and auto-zero samples | 32.2 | 40.5 | 26 |
+| DDA, with its divider, in the sense and auto-zero samples | 31.9 | 40.2 | 26 |
 | sampler (azb path and switches) | 6.4 | 7.5 | 11 |
-| summer (OTA, Caz, Cf and switches) | 11.7 | 14.7 | 16 |
+| summer (OTA, Caz, Cf and switches, storage as the output sees it) | 17.0 | 21.5 | 16 |
 | bias and the ADC model | 2.1 | 2.5 | |
-| total | 39.8 | 48.5 | 36 |
+| total | 41.5 | 50.8 | 36 |
 
-These come from the noise bench at each corner (budget run, commit 492be85,
-schematics with the DDA's extraction). The noise is an estimate: ngspice has no
-periodic noise analysis, so each held configuration is run in .noise and
-integrated as the sample freezes it, with kT/C and any silent poly unit added
-by hand (none was silent here). The DDA takes more than planned. Its fitted
-input density is 10.1 nV/rtHz at typical and 12.7 at fast_hot (model bench),
-against the 8.5 the plan assumed, and it makes the row miss at fast_hot. The
-row is on the pending list after three recorded attempts (doc/failures.md).
+These come from the noise bench at each corner in the CI run of 36927f0
+(schematics with the DDA's extraction); slow_cold gives 36.4 uVrms, but its
+deck finds no true operating point there, so that figure is uncertain by about
+2 uVrms (doc/failures.md). The noise is an estimate: ngspice has no periodic
+noise analysis, so each held configuration is run in .noise and integrated as
+the sample freezes it, with kT/C and any silent poly unit added by hand (none
+was silent here). The summer's storage error is counted as the held output
+sees it, five times the error on Caz less the charge frozen on Cf, and the
+DDA's flicker is weighted for its correlated auto-zero and sense samples. The
+error budget's offset and ripple tables above are still those of 492be85.
+The DDA and the summer's storage take more than planned, and the row misses at
+fast_hot and typical. Every sampled source scales with the sensing noise
+bandwidth, which the transfer timing sets because the summer follows the
+sensing DDA in real time; the next design change holds each channel's charge
+or switches the DDA's bandwidth inside the phase. The row is on the pending
+list.
 
 ### Supply ripple (limit 200 uV)
 
@@ -94,22 +102,22 @@ The bench plate is not on the IP's supply, so it has no ripple line.
 ## Electrical characteristics
 
 The table is written by `python3 -m corspin.electrical` from the values of
-the CI run of commit 880c250 (build/signoff/corspin/spec/values.csv), over
+the CI run of commit 36927f0 (build/signoff/corspin/spec/values.csv), over
 every corner, temperature and mismatch sample that the rows run. The ports
 and the track timing are in the README.
 
 | parameter | min | typ | max | unit | simulated on |
 |---|---|---|---|---|---|
-| gain, VOUT / VH | 40.06 | 40.06 | 40.18 | V/V | schematic, DDA extracted |
+| gain, VOUT / VH | 40.06 | 40.06 | 40.11 | V/V | schematic, DDA extracted |
 | error on a 100 kHz full-scale sine, of full scale | 1.344 | 1.344 | 1.344 | % | schematic, DDA extracted |
-| error on a full-scale plate step, of full scale | 0.1837 | 0.1837 | 0.9524 | % | schematic, DDA extracted |
-| settling error 200 ns after a phase edge (full-scale step) | 0.8954 |  | 0.9961 | mV | schematic, DDA extracted |
-| residual offset, input-referred, magnitude in each mismatch sample | 0.904 | 14.62 | 52.64 | uV | schematic, DDA extracted |
-| input-referred noise within 1 MHz (estimate from .noise) | 35.36 | 39.85 | 48.54 | uVrms | schematic, DDA extracted |
-| error under 50 mV, 32 MHz supply ripple at 0 ns, nominal | 5.93 | 5.93 | 10.29 | uV | schematic, DDA extracted |
-| error under ripple, delay swept over 31.25 ns | 17.08 | 36.69 | 61.13 | uV | schematic, DDA extracted |
-| error under ripple, mismatch run, delays d0 and d0 + h | 9.48 | 29.77 | 69.34 | uV | schematic, DDA extracted |
-| PSRR at 100 kHz, input-referred, mismatch run | 89.23 | 100.1 | 108.5 | dB | schematic, DDA extracted |
+| error on a full-scale plate step, of full scale | 0.1679 | 0.1679 | 0.3214 | % | schematic, DDA extracted |
+| settling error 200 ns after a phase edge (full-scale step) | 0.8899 |  | 0.9983 | mV | schematic, DDA extracted |
+| residual offset, input-referred, magnitude in each mismatch sample | 0.3756 | 10.61 | 41.05 | uV | schematic, DDA extracted |
+| input-referred noise within 1 MHz (estimate from .noise) | 36.4 | 41.53 | 50.81 | uVrms | schematic, DDA extracted |
+| error under 50 mV, 32 MHz supply ripple at 0 ns, nominal | 3.351 | 6.189 | 9.748 | uV | schematic, DDA extracted |
+| error under ripple, delay swept over 31.25 ns | 16.61 | 32.94 | 60.97 | uV | schematic, DDA extracted |
+| error under ripple, mismatch run, delays d0 and d0 + h | 9.871 | 27.17 | 58.68 | uV | schematic, DDA extracted |
+| PSRR at 100 kHz, input-referred, mismatch run | 89.31 | 100.3 | 108.1 | dB | schematic, DDA extracted |
 | supply current (plate bias excluded) | 1.339 | 1.339 | 1.339 | mA | schematic, DDA extracted |
 | DDA loop phase margin | 72.7 | 74.52 | 87.19 | deg | DDA extracted |
 | summer loop phase margin, transfer and storage | 69.57 | 90.48 | 103.2 | deg | schematic |
@@ -117,10 +125,12 @@ and the track timing are in the README.
 | summer common-mode loop phase margin | 60.33 | 71.6 | 84.19 | deg | schematic |
 | sense and auto-zero switch on-resistance at VDD/2 | 1.152 |  | 1.152 | kohm | schematic |
 | plate bias switch drop at 200 uA | 27.69 |  | 27.69 | mV | schematic |
-| VCM against VDD/2 | -1.058e-09 | -1.058e-09 | -3.194e-10 | mV | schematic |
-| model gain against the transistor chain | 0.1942 | 0.275 | 0.6301 | % | model and schematic, DDA extracted |
-| model gain, VOUT / VH | 39.86 | 39.95 | 40.02 | V/V | model |
-| SNDR, full-scale 100 kHz tone within 1 MHz | 51.57 | 53.41 | 55.09 | dB | model |
+| VCM against VDD/2 | -1.059e-09 | -1.059e-09 | -3.233e-10 | mV | schematic |
+| first flagged sample after a 20 us supply ramp, error against 40*VH | 0.06596 | 0.1613 | 0.229 | % | schematic, DDA extracted |
+| supply current after that start-up against a 0.5 us ramp | 0.0001294 | 0.0001294 | 0.0006267 | % | schematic, DDA extracted |
+| model gain against the transistor chain | 0.1904 | 0.2669 | 0.592 | % | model and schematic, DDA extracted |
+| model gain, VOUT / VH | 39.88 | 39.96 | 40.03 | V/V | model |
+| SNDR, full-scale 100 kHz tone within 1 MHz | 48.79 | 50.53 | 51.64 | dB | model |
 
 The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res
 and cap high, and for settling also at 125 C) and fast_hot (ff, 1.98 V, 125 C,
@@ -132,17 +142,18 @@ once at four crossings of the ranges outside CI (doc/crossings.md).
 |---|---|---|
 | sequencer bench failures (timing table, break-before-make, track, held output) | 0 | CI, sequencer |
 | outputs unknown after reset | 0 | CI, sequencer |
+| outputs away from their reset levels while rst_n is low, from time zero | 0 | CI, sequencer |
 | sequencer routing and DRC violations | 0 | CI, flow |
-| sequencer worst slack, slow corner (ss, 100 C, 1.60 V, 5 % derate) | 0.815 ns (hold; setup 2.674 ns) | CI, flow |
-| sequencer worst slack, fast corner (ff, -40 C, 1.95 V, 5 % derate) | 0.223 ns (hold; setup 4.439 ns) | CI, flow |
+| sequencer worst slack, slow corner (ss, 100 C, 1.60 V, 5 % derate) | 0.809 ns | CI, flow |
+| sequencer worst slack, fast corner (ff, -40 C, 1.95 V, 5 % derate) | 0.220 ns | CI, flow |
 
 ## Supply current
 
 | part | current at typical | source |
 |---|---|---|
 | front end, transistors (two DDAs, summer, bias, switches and drivers) | 1.339 mA | CI, step (schematics, DDA extracted) |
-| sequencer at 32 MHz | 90.6 uW, 0.050 mA at 1.8 V | CI, flow: OpenSTA power of the routed netlist, activity from its own gate-level run |
-| total | 1.389 mA (limit 1.4) | sum of the two lines |
+| sequencer at 32 MHz | 87.4 uW, 0.049 mA at 1.8 V | CI, flow: OpenSTA power of the routed netlist, activity from its own gate-level run |
+| total | 1.388 mA (limit 1.4) | sum of the two lines |
 
 The sequencer runs inside d_cosim in every chain bench, so its current is not
 in the transistor figure and is added here from the flow's power report. The
@@ -201,28 +212,40 @@ the specification sets at 100 kHz.
 
 The real-number SystemVerilog model (model/frontend_model.sv) describes the
 bench plate, both channels and the summer with the ADC's hold capacitor. Each
-block settles exponentially between the sequencer's edges, and its noise comes
-from a seeded generator written in the model, so one seed gives one record.
-The model bench (corspin/model.py) fits it at each corner from short block
-runs of the same netlists (the DDA's extraction and the schematics): the DDA's
-closed-loop gain and time constant, its input offset, noise density and supply
-coupling, the capacitors, and the summer's gain and time constant. It then
-compares the model's gain with a short transistor chain run and records a
-full-scale 100 kHz tone for SNDR within 1 MHz, from the model alone.
+block settles exponentially between the sequencer's edges. The model bench
+(corspin/model.py) fits it at each corner from short block runs of the same
+netlists (the DDA's extraction and the schematics): the DDA's closed-loop gain
+and time constant, its input offset and supply coupling with the split between
+its low and high frequency parts (an AC sweep from 100 kHz to 32 MHz), the
+sampler's auto-zero path resistance from a step, the capacitors, and the
+summer's gain and time constant. Its noise is one input-referred figure a held
+sample, the noise bench's estimate over every block, which the model bench
+runs at its corner, drawn from a seeded generator so one seed gives one
+record. It then compares the model's gain with a short transistor chain run,
+records a full-scale 100 kHz tone for SNDR within 1 MHz, and prints the
+model's PSRR at 100 kHz. The testbench steps the supply eight times a half
+period, off the half-period grid, so a 32 MHz ripple can reach a held sample.
 
-| corner | model gain | chain gain | difference | SNDR | DDA gain | DDA time constant | DDA noise | summer gain |
-|---|---|---|---|---|---|---|---|---|
-| typical | 39.95 | 40.06 | 0.28 % | 53.4 dB | 9.999 | 15.1 ns | 10.1 nV/rtHz | 1.998 |
-| slow_cold | 39.86 | 40.11 | 0.63 % | 55.1 dB | 9.974 | 14.9 ns | 8.5 nV/rtHz | 1.998 |
-| fast_hot | 40.02 | 40.10 | 0.19 % | 51.6 dB | 10.025 | 17.2 ns | 12.7 nV/rtHz | 1.996 |
+| corner | model gain | chain gain | difference | SNDR | PSRR | DDA gain | DDA time constant | noise a held sample | azb path | supply split | summer gain |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 39.96 | 40.06 | 0.27 % | 50.5 dB | 122.8 dB | 9.999 | 15.1 ns | 41.5 uVrms | 23.5 kohm | 8.3 MHz | 1.998 |
+| slow_cold | 39.88 | 40.11 | 0.59 % | 51.6 dB | 124.3 dB | 9.974 | 14.9 ns | 36.4 uVrms | 26.2 kohm | 6.7 MHz | 1.998 |
+| fast_hot | 40.03 | 40.10 | 0.19 % | 48.8 dB | 120.3 dB | 10.025 | 17.2 ns | 50.8 uVrms | 22.0 kohm | 7.5 MHz | 1.996 |
 
-The rows model_gain (difference at most 2 %) and model_own_gain (38.8 to
-41.2) hold at every corner, and SNDR, a stretch row, is above 50 dB. The SNDR
-record holds 4,000 held samples at 2 MS/s (2 ms, exactly 200 periods of the
-tone), with a Blackman-Harris window. The planted R1 short in the DDA moves
-the model's own gain to 35.87 to 36.02 over the three corners, outside its
-row, because the model is fitted from the faulty DDA (CI, fault
-dda_r1_short_model). The model leaves out the summer OTA's own noise
-(only kT/Caz is in), the plate and sense switch noise, and supply ripple
-through switch charge injection. Its fitted DDA offset is nominal (no
-mismatch), so the model does not predict the residual offset.
+These come from the model bench in the CI run of 36927f0. The rows
+model_gain (difference at most 2 %) and model_own_gain (38.8 to 41.2) hold
+at every corner. SNDR, a stretch row, misses its 50 dB at fast_hot, where the
+transistors' noise of 50.8 uVrms a sample against a full-scale tone of
+14.1 mVrms leaves 48.8 dB. The SNDR record holds 4,000 held samples at
+2 MS/s (2 ms, exactly 200 periods of the tone), with a Blackman-Harris
+window. The planted R1 short in the DDA moves the model's own gain to 35.89
+to 36.02 over the three corners, outside its row, because the model is
+fitted from the faulty DDA (CI, fault dda_r1_short_model).
+
+The model's PSRR reads 122.8 dB at typical, where the psrr bench at typical
+gives 104.0 dB without mismatch (signoff sim, outside CI) and 89.3 dB as the
+worst of 20 mismatch samples (CI). The model couples the supply through the
+DDA alone, not through the switch drivers, the plate's bias or mismatch, and
+its one-pole blend misses the DDA's coupling, which peaks near 16 MHz, by up
+to 7.5 dB (slow_cold). Its fitted DDA offset is nominal (no mismatch), so the
+model does not predict the residual offset or the PSRR of a mismatch sample.
