@@ -16,7 +16,7 @@ TRACES = ["v(clk)", "v(rst_n)", "v(vh)", "v(outp)", "v(outn)", "v(track)", "i(vm
 # The first flagged sample has a known answer only if 40*VH is well away from zero.
 MIN_TARGET = 0.1
 
-# the supply current is compared over spinning cycles 1 and 2, as in the step bench
+# the supply current is compared over spinning cycles 1 and 2 of each start-up
 CURRENT_CYCLES = (1, 3)
 
 
