@@ -121,7 +121,7 @@ before, was still in power-up: in an 8.6 us offset run at slow_cold it is
 higher than before (48.5 uVrms), because the summer's storage error is now
 counted as the held output sees it. The SNDR row is printed from a model
 whose noise is the noise bench's total, and it misses its 50 dB at fast_hot;
-it is a stretch row and gates nothing.
+it is a stretch row, gates nothing, and stands in signoff/pending with its figure.
 
 All five planted faults were caught in that run. One R1 unit shorted on each
 side of the DDA, in schematic and layout alike, takes the gain to 36.05 to
