@@ -471,3 +471,109 @@ keeps the default time-step tolerance and simulates one whole period of its
 100 kHz tone. The other benches came in under their shares, and the clean-clone
 CI run of 36927f0 summed 5,896 s of simulation CPU in all (README, run
 table), inside the 6,000 s.
+
+## Switch widths and the auto-zero band limit
+
+Three levers outside the DDA were tried on the noise row: wider sense and
+auto-zero switches, a larger series poly in the azb path, and that larger
+poly bypassed by a switch for the first part of auto-zero. Every figure below
+comes from `signoff sim` on 751360a with the variant named in its row: the
+noise bench at fast_hot, the step bench at slow_cold at 125 C and -40 C and at
+typical, the offset bench at typical and slow_cold (samples 1 and 2, and 20
+samples where said), tgate_ron at slow_cold, and tests/benches/injection.sp
+at typical and slow_cold. Noise is in uV^2 at the input. The bench's own
+split by instance (the sense pairs xsp and xsn, the auto-zero pairs xaz and
+xazn) was read from its raw files.
+
+**Wider tgate, kept.** The tgate serves as sense switch and as auto-zero
+switch, so both widen together. Doubling every device of the cell (NMOS
+halves 12/0.5 each, PMOS 8.4/0.35, the complement's inverter twice as
+strong) takes the switches from 183 to 92 uV^2: the sense pairs from 110 to
+55 and the auto-zero pairs from 73 to 37. The on-resistance at slow_cold
+falls from 1.15 to 0.57 kohm. The charge each switch leaves on the plate as
+it opens doubles, from 11.8 to 23.6 fC at typical (9.5 to 18.9 fC at
+slow_cold), but the plate's 2 kohm arms carry it off long before the next
+sample, and no offset sample of 20 at typical moves by more than 0.75 uV
+(34.7 uV at worst in both). The gate load on each driver doubles to 90 fF,
+which costs 0.8 uA of supply current, and lets a little more of the supply
+ripple through: ripple_pair at slow_cold reads 64.1 and 19.7 uV for samples
+1 and 2, against 58.7 and 12.9, and the ripple bench at fast_hot 9.72
+against 9.75 uV.
+
+**Three times the tgate, not kept.** NMOS halves of 18/0.5, PMOS 12.6/0.35
+and the inverter three times as strong take the switches to 62 uV^2, 29
+below the doubled cell (49.61 uVrms in all), with 0.38 kohm at slow_cold.
+They cost another 1.0 uA (1.3413 mA at typical), 35.4 fC on the plate and
+135 fF on each driver, and ripple_pair at slow_cold reads 65.9 and 21.5 uV.
+The supply current has about 11 uA left below 1.4 mA with the sequencer's
+share, and the other noise levers need it more than 29 uV^2 does.
+
+**Larger poly alone, not kept.** 1.5 times the poly (about 31 kohm) lowers
+the auto-zero sample's noise bandwidth from 7.8 to 6.1 MHz and takes
+156 uV^2 off, but the auto-zero sample settles less far, and at slow_cold,
+125 C the chain's error grows from 0.35 to 1.75 % and its gain from 40.13 to
+40.69, half of the margin to 41.2. At twice the poly the gain reaches 41.80
+and the error 4.5 %, past both rows. What is left of the previous phase had
+been estimated at about 0.2 % for 1.5 times the poly; the step bench shows
+some 1.4 %.
+
+**Poly bypass, a prototype.** A small switch across each poly (lvt 2/0.5
+with a PMOS half, as in the azb switch) is closed with azb and opened at
+K h, so the DDA's large step settles through the azb switch alone and the
+poly sees only what is left. The sequencer has no output for it, so the
+prototype drives it from azb ANDed with itself delayed by K - 1 h in XSPICE,
+through a buf_2 on VDD like the other drivers
+(tests/prototypes/azb_bypass.patch, which also gives the sampler its
+bypass port). Opening the bypass leaves a common-mode step on Cs that the
+poly then settles: 0.27 mV is left 8 h later at typical with three times
+the poly (tests/prototypes/injection_bypass.sp). The .noise run sees only
+the slow state. With three times the poly and K = 6, the fast state's
+noise is weighted by about exp(-2*125/67) = 2.4 % at the freezing instant,
+roughly 10 to 15 uV^2 (an estimate) that the figures below leave out.
+
+| variant | noise total | autozero part | gain, error_pct, settle_mv at slow_cold, 125 C | the same at -40 C |
+|---|---|---|---|---|
+| 751360a | 2,582 (50.81 uVrms) | 787 | 40.125, 0.347, 0.998 | 40.115, 0.321, 0.890 |
+| tgate doubled | 2,491 (49.91) | 750 | 40.121, 0.335, 1.006 | 40.111, 0.313, 0.894 |
+| tgate tripled | 2,462 (49.61) | 737 | 40.118, 0.326, 1.001 | 40.111, 0.309, 0.892 |
+| poly 1.5x | 2,426 (49.25) | 631 | 40.691, 1.747, 1.013 | 40.468, 1.203, 0.902 |
+| poly 2x, bypass held open | not run | | 41.804, 4.513, 1.042 | 41.285, 3.251, 0.929 |
+| poly 2x, bypass 3.75/0.5 to 7 h | 2,325 (48.22) | 531 | 40.033, 0.123, 0.989 | 40.073, 0.218, 0.885 |
+| poly 2x, bypass 2/0.5 to 5 h | 2,325 (48.22) | 531 | 40.104, 0.282, 0.997 | 40.079, 0.237, 0.883 |
+| poly 3x, bypass to 5 h | 2,206 (46.96) | 411 | 40.200, 0.501, 1.001 | 40.097, 0.280, 0.882 |
+| tgate doubled, poly 3x, bypass to 5 h | 2,135 (46.21) | 393 | 40.166, 0.431, 1.007 | 40.090, 0.257, 0.885 |
+| the same, bypass to 4 h | 2,135 | 393 | 40.516, 1.362, 1.026 | not run |
+| the same, bypass to 6 h | 2,135 | 393 | 40.044, 0.128, 0.999 | 40.067, 0.209, 0.882 |
+| the same, bypass to 7 h | 2,135 | 393 | 40.016, 0.074, 0.996 | not run |
+| tgate doubled, poly 4x, bypass to 6 h | not run | | 40.055, 0.147, 0.999 | not run |
+
+The auto-zero sample's noise bandwidth at fast_hot is 7.8 MHz today, 5.0 MHz
+at twice and 3.7 MHz at three times the poly. Supply current at typical
+reads 1.3395 mA today, 1.3403 with the wider tgate and 1.3397 with the
+bypass and its two drivers (1.3405 both). At typical the gain reads 40.04 to
+40.05 with the bypass, against 40.06 today.
+
+**Added devices redraw the mismatch.** The kit's mismatch is drawn from one
+seeded sequence, device after device in netlist order, so the six bypass
+devices give every later device another draw, and the offset samples of the
+prototype are not those of today's netlist. Over 20 samples at typical,
+today's netlist with the wider tgate reads 34.7 uV at worst (rms 16.7),
+while the same netlist with the bypass devices drawn and held open, poly as
+today, reads 55.4 uV (rms 27.0, three samples over the 50 uV stretch bound).
+The prototype with the wider tgate, three times the poly and the bypass to
+6 h reads 55.2 uV (rms 26.8, three over), so neither the bypass nor the larger
+poly costs offset, and the stretch bound's margin depends on the draw. With
+three times the poly and the bypass held open, the slow auto-zero moves
+single samples by up to 10 uV (60.1 uV at worst). The wider tgate alone
+reads 41.1 uV at worst over 20 samples at slow_cold (rms 19.4), against 41.0
+in the CI run of 36927f0.
+
+**What the bypass needs.** The sequencer needs one more output for each
+channel, closed with azb at 1 h of the channel's auto-zero phase and opened
+at 6 h (bypass_a = odd && k >= 1 && k < 6, bypass_b the same with !odd),
+with azb's level during reset and a buf_2 on VDD. The sampler gets a bypass
+port, and the channel, the front end, the noise bench (bypass open in the
+auto-zero configuration), cm_loop, sc_transfer, summer_loop and the model's
+block runs pass it on. The model's auto-zero lag, fitted today from one step
+with azb closed, would then need the bypass's two stages. Until then the
+poly stays at 21 kohm.
