@@ -499,9 +499,10 @@ which costs 0.8 uA of supply current, and lets a little more of the supply
 ripple through: ripple_pair at slow_cold reads 64.1 and 19.7 uV for samples
 1 and 2, against 58.7 and 12.9, and the ripple bench at fast_hot 9.72
 against 9.75 uV. With it the noise bench reads 49.91 uVrms at fast_hot,
-40.50 at typical and 34.46 at slow_cold (50.81, 41.53 and 36.40 before), the
-model's SNDR at fast_hot 48.95 dB (48.79 before), and the start-up bench's
-first flagged sample at fast_hot is off by 0.23 %, as before.
+40.50 at typical and 34.46 at slow_cold (50.81, 41.53 and 36.40 at d73d843),
+the model's SNDR at fast_hot 48.95 dB (48.79 in the CI run of 36927f0), and
+the start-up bench's first flagged sample at fast_hot is off by 0.23 %, as
+before.
 
 **Three times the tgate, not kept.** NMOS halves of 18/0.5, PMOS 12.6/0.35
 and the inverter three times as strong take the switches to 62 uV^2, 29
