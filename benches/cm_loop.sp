@@ -58,8 +58,9 @@ rap ap vcm 200
 ran an vcm 200
 rbp bp vcm 200
 rbn bn vcm 200
-xsa ap an sp sn vcm vss vdd vdd vss sampler
-xsb bp bn sp sn vcm vdd vss vdd vss sampler
+* channel B's bypass is open, as when its auto-zero sample freezes
+xsa ap an sp sn vcm vss vdd vdd vss vss sampler
+xsb bp bn sp sn vcm vdd vss vdd vss vss sampler
 xnet sp sn np nn outp outn vcm vss vss vdd vss summer_net
 xota np nn outp outn cm cmfb vcm ib vdd vss summer_ota
 

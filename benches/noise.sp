@@ -21,7 +21,7 @@ xbout c4 bias_out vdd vdd 0 tgate_bias
 xsp c3 b_pin vdd vdd 0 tgate
 xsn c1 b_n vdd vdd 0 tgate
 vin b_pin b_p dc 0 ac 1
-xchb b_p b_n sp sn vcm ib_b 0 0 vdd vdd 0 channel
+xchb b_p b_n sp sn vcm ib_b 0 0 vdd 0 vdd 0 channel
 xnet sp sn np nn outp outn vcm 0 0 vdd 0 summer_net
 xota np nn outp outn cm cm vcm ib_s vdd 0 summer_ota
 xadc outp outn adcp adcn vdd vdd 0 adc_load
@@ -31,12 +31,12 @@ lholdn outp nn 1e12
 rdsp sp vcm 1e12 noisy=0
 rdsn sn vcm 1e12 noisy=0
 
-* Auto-zero: channel A's inputs on VCM, azb_a closed, xfer_a open
+* Auto-zero: channel A's inputs on VCM, azb_a closed, bypass and xfer_a open
 xaz a_p vcm_in vdd vdd 0 tgate
 xazn a_n vcm vdd vdd 0 tgate
 vinaz vcm_in vcm dc 0 ac 1
 xdda a_p a_n tapp tapn tapp tapn cma cma dap dan vcm ib_a vdd 0 dda
-xsampler dap dan sap san vcm vdd 0 vdd 0 sampler
+xsampler dap dan sap san vcm vdd 0 vdd 0 0 sampler
 rdap sap vcm 1e12 noisy=0
 rdan san vcm 1e12 noisy=0
 ecsp csp 0 dap xsampler.bp 1
@@ -63,7 +63,7 @@ vinr spr_probe 0 dc 0 ac 1
 xunit unit 0 0 sky130_fd_pr__res_high_po_5p73 l=16
 vunit unit_src 0 dc 0 ac 1
 runit unit_src unit 1e12 noisy=0
-xazbunit azbunit 0 0 sky130_fd_pr__res_high_po_0p69 l=44
+xazbunit azbunit 0 0 sky130_fd_pr__res_high_po_0p69 l=132
 runit2 unit_src azbunit 1e12 noisy=0
 
 * Cap corner: a 1 pF-sized MIM, driven at 1 MHz

@@ -41,20 +41,24 @@ vxfera xfera_in 0 pulse(0 {vdd} {t0+5*h} 0.5n 0.5n {10*h-0.5n} 500n)
 vazba azba_in 0 pulse(0 {vdd} {t0+17*h} 0.5n 0.5n {13*h-0.5n} 500n)
 vxferb xferb_in 0 pulse(0 {vdd} {t0+17*h} 0.5n 0.5n {14*h-0.5n} 500n)
 vazbb azbb_in 0 pulse(0 {vdd} {t0+h} 0.5n 0.5n {13*h-0.5n} 500n)
+vbypassa bypassa_in 0 pulse(0 {vdd} {t0+17*h} 0.5n 0.5n {5*h-0.5n} 500n)
+vbypassb bypassb_in 0 pulse(0 {vdd} {t0+h} 0.5n 0.5n {5*h-0.5n} 500n)
 xbclr clr_in 0 0 vbench vbench clr sky130_fd_sc_hd__buf_2
 xbstore store_in 0 0 vbench vbench store sky130_fd_sc_hd__buf_2
 xbxfera xfera_in 0 0 vbench vbench xfera sky130_fd_sc_hd__buf_2
 xbazba azba_in 0 0 vbench vbench azba sky130_fd_sc_hd__buf_2
 xbxferb xferb_in 0 0 vbench vbench xferb sky130_fd_sc_hd__buf_2
 xbazbb azbb_in 0 0 vbench vbench azbb sky130_fd_sc_hd__buf_2
+xbbypassa bypassa_in 0 0 vbench vbench bypassa sky130_fd_sc_hd__buf_2
+xbbypassb bypassb_in 0 0 vbench vbench bypassb sky130_fd_sc_hd__buf_2
 
 * the ADC tracks with azb_a, 1 h to 14 h of phi2 and phi4
 xbtrack azba_in 0 0 vbench vbench track sky130_fd_sc_hd__buf_2
 xbtrackb track 0 0 vbench vbench trackb sky130_fd_sc_hd__inv_2
 
 * sampler and summer, with 5 mV of offset in front of the OTA
-xsa ap an sp sn vcm azba xfera vdd 0 sampler
-xsb bp bn sp sn vcm azbb xferb vdd 0 sampler
+xsa ap an sp sn vcm azba xfera vdd 0 bypassa sampler
+xsb bp bn sp sn vcm azbb xferb vdd 0 bypassb sampler
 xnet sp sn np nn outp outn vcm clr store vdd 0 summer_net
 vos otap np 5m
 xota otap nn outp outn cm cm vcm ib vdd 0 summer_ota

@@ -15,13 +15,14 @@ vxfera xfera 0 {vdd}
 vazba azba 0 0
 vxferb xferb 0 0
 vazbb azbb 0 {vdd}
+vbypass bypass 0 0
 vclr clr 0 0
 vstore store 0 0
 vtrack track 0 {vdd}
 vtrackb trackb 0 0
 
-xsa ap an sp sn vcm azba xfera vdd 0 sampler
-xsb bp bn sp sn vcm azbb xferb vdd 0 sampler
+xsa ap an sp sn vcm azba xfera vdd 0 bypass sampler
+xsb bp bn sp sn vcm azbb xferb vdd 0 bypass sampler
 xnet sp sn np nn outp outn vcm clr store vdd 0 summer_net
 xota otap otan outp outn cm cm vcm ib vdd 0 summer_ota
 

@@ -266,7 +266,7 @@ rplaten platen senn 2k
 xsensep senp inp vdd vdd 0 tgate
 xsensen senn inn vdd vdd 0 tgate
 xdda inp inn tapp tapn tapp tapn cm cm outp outn vcm ib_a vdd 0 dda
-xcs outp outn sp sn vcm 0 vdd vdd 0 sampler
+xcs outp outn sp sn vcm 0 vdd vdd 0 0 sampler
 vsp sp vcm 0
 vsn sn vcm 0
 
@@ -322,8 +322,8 @@ vclr clr 0 pwl(0 0 0.5n 0 1n {{vdd}} 31.25n {{vdd}} 31.75n 0)
 vstore store 0 pwl(0 {{vdd}} 62.5n {{vdd}} 63n 0)
 vazba azba 0 pwl(0 {{vdd}} 93.75n {{vdd}} 94.25n 0)
 vxfera xfera 0 pwl(0 0 109.375n 0 109.875n {{vdd}})
-xsa ap an sp sn vcm azba xfera vdd 0 sampler
-xsb bp bn sp sn vcm vdd 0 vdd 0 sampler
+xsa ap an sp sn vcm azba xfera vdd 0 0 sampler
+xsb bp bn sp sn vcm vdd 0 vdd 0 0 sampler
 xnet sp sn np nn outp outn vcm clr store vdd 0 summer_net
 xota np nn outp outn cm cm vcm ib_s vdd 0 summer_ota
 xadc outp outn adcp adcn vdd vdd 0 adc_load
@@ -334,7 +334,7 @@ bvcmc vcmc 0 v = v(vcm)
 vazb azbstep 0 pwl(0 0 {AZB_STEP_AT} 0 {AZB_STEP_AT + 0.1e-9} {AZB_STEP})
 bcp cp 0 v = v(vcmc) + v(azbstep)/2
 bcn cn 0 v = v(vcmc) - v(azbstep)/2
-xsc cp cn csp csn vcmc vdd 0 vdd 0 sampler
+xsc cp cn csp csn vcmc vdd 0 vdd 0 0 sampler
 vcsp csp vcmc 0
 vcsn csn vcmc 0
 

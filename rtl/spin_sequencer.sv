@@ -21,10 +21,12 @@ module spin_sequencer (
     output logic       xfer_b,
     output logic       clr,
     output logic       store,
-    output logic       track
+    output logic       track,
+    output logic       bypass_a,
+    output logic       bypass_b
 );
 
-  localparam int Outputs = 17;
+  localparam int Outputs = 19;
 
   // Levels in half period h (0 to 63) of the cycle
   function automatic logic [Outputs-1:0] level(input logic [5:0] h);
@@ -47,6 +49,10 @@ module spin_sequencer (
     v[14] = !odd && (k < 2);                           // clr
     v[15] = !odd && (k < 4);                           // store
     v[16] = odd && (k >= 1) && (k < 14);               // track
+    // The sampler's auto-zero poly is bypassed while the DDA settles from the last phase,
+    // so the poly band-limits only what is left when the bypass opens at 6 h.
+    v[17] = odd && (k >= 1) && (k < 6);                // bypass_a
+    v[18] = !odd && (k >= 1) && (k < 6);               // bypass_b
     return v;
   endfunction
 
@@ -56,9 +62,10 @@ module spin_sequencer (
 
   // Reset levels: b1 and s1 on, so channel A senses the biased plate as in half period 1
   // of phi1, channel B in auto-zero on VCM, and store on with clr open, which keeps the
-  // summer's outputs off VCM. Channel A stays out of auto-zero because s1 must conduct
-  // from the first falling edge after release, which may come just after the release.
-  localparam logic [Outputs-1:0] ResetLevels = 17'b0_1000_1010_0001_0001;
+  // summer's outputs off VCM, with each bypass at its azb's level. Channel A stays out of
+  // auto-zero because s1 must conduct from the first falling edge after release, which may
+  // come just after the release.
+  localparam logic [Outputs-1:0] ResetLevels = 19'b10_0_1000_1010_0001_0001;
 
   logic [4:0] count;
   logic [Outputs-1:0] rise_hold;
@@ -118,5 +125,7 @@ module spin_sequencer (
   assign clr    = out[14];
   assign store  = out[15];
   assign track  = out[16] & armed;
+  assign bypass_a = out[17];
+  assign bypass_b = out[18];
 
 endmodule

@@ -19,9 +19,12 @@ xrstbuf rst_n vss vss vdd vdd rst_buf sky130_fd_sc_hd__buf_2
 * the sequencer twice per edge.
 aclkin [clk_buf rst_buf] [dclk drst] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-aseq [dclk drst] [db4 db3 db2 db1 ds4 ds3 ds2 ds1 daz_a daz_b dazb_a dazb_b dxfer_a dxfer_b dclr dstore dtrack] spin_sequencer
-aout [db4 db3 db2 db1 ds4 ds3 ds2 ds1 daz_a daz_b dazb_a dazb_b dxfer_a dxfer_b dclr dstore dtrack]
-+ [rb4 rb3 rb2 rb1 rs4 rs3 rs2 rs1 raz_a raz_b razb_a razb_b rxfer_a rxfer_b rclr rstore rtrack] seq_out
+aseq [dclk drst] [db4 db3 db2 db1 ds4 ds3 ds2 ds1 daz_a daz_b dazb_a dazb_b dxfer_a dxfer_b dclr dstore dtrack
++ dbypass_a dbypass_b] spin_sequencer
+aout [db4 db3 db2 db1 ds4 ds3 ds2 ds1 daz_a daz_b dazb_a dazb_b dxfer_a dxfer_b dclr dstore dtrack
++ dbypass_a dbypass_b]
++ [rb4 rb3 rb2 rb1 rs4 rs3 rs2 rs1 raz_a raz_b razb_a razb_b rxfer_a rxfer_b rclr rstore rtrack
++ rbypass_a rbypass_b] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * switch drivers on the analog supply
@@ -42,6 +45,8 @@ xbufxb rxfer_b vss vss vdd vdd xfer_b sky130_fd_sc_hd__buf_2
 xbufclr rclr vss vss vdd vdd clr sky130_fd_sc_hd__buf_2
 xbufst rstore vss vss vdd vdd store sky130_fd_sc_hd__buf_2
 xbuftr rtrack vss vss vdd vdd track sky130_fd_sc_hd__buf_2
+xbufbya rbypass_a vss vss vdd vdd bypass_a sky130_fd_sc_hd__buf_2
+xbufbyb rbypass_b vss vss vdd vdd bypass_b sky130_fd_sc_hd__buf_2
 
 * plate bias: current in at Ck, out at the opposite contact
 xbin1 bias_in c1 b1 vdd vss tgate_bias
@@ -63,8 +68,8 @@ xs2n c1 b_n s2 vdd vss tgate
 xs4p c1 b_p s4 vdd vss tgate
 xs4n c3 b_n s4 vdd vss tgate
 
-xcha a_p a_n sp sn vcm ib_a az_a azb_a xfer_a vdd vss channel dda_factor={dda_factor} sampler_factor={sampler_factor}
-xchb b_p b_n sp sn vcm ib_b az_b azb_b xfer_b vdd vss channel dda_factor={dda_factor} sampler_factor={sampler_factor}
+xcha a_p a_n sp sn vcm ib_a az_a azb_a xfer_a bypass_a vdd vss channel dda_factor={dda_factor} sampler_factor={sampler_factor}
+xchb b_p b_n sp sn vcm ib_b az_b azb_b xfer_b bypass_b vdd vss channel dda_factor={dda_factor} sampler_factor={sampler_factor}
 xsum sp sn outp outn vcm clr store ib_s vdd vss summer mismatch_factor={summer_factor}
 xbias ibench ib_a ib_b ib_s vcm vdd vss bias
 .ends frontend

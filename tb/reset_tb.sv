@@ -5,7 +5,7 @@
 module reset_tb;
 
   localparam real Half = 15.625;
-  localparam int Outputs = 17;
+  localparam int Outputs = 19;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -13,17 +13,19 @@ module reset_tb;
 
   logic [3:0] b, s;
   logic az_a, az_b, azb_a, azb_b, xfer_a, xfer_b, clr, store, track;
+  logic bypass_a, bypass_b;
 
   spin_sequencer dut (
-      .clk, .rst_n, .b, .s, .az_a, .az_b, .azb_a, .azb_b, .xfer_a, .xfer_b, .clr, .store, .track
+      .clk, .rst_n, .b, .s, .az_a, .az_b, .azb_a, .azb_b, .xfer_a, .xfer_b, .clr, .store, .track,
+      .bypass_a, .bypass_b
   );
 
   always #(Half) if (clock_on) clk = ~clk;
 
-  wire [Outputs-1:0] level = {track, store, clr, xfer_b, xfer_a, azb_b, azb_a, az_b, az_a, s, b};
+  wire [Outputs-1:0] level = {bypass_b, bypass_a, track, store, clr, xfer_b, xfer_a, azb_b, azb_a, az_b, az_a, s, b};
 
-  // b1, s1, az_b, azb_b and store, in the order of level
-  localparam logic [Outputs-1:0] ResetLevels = {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0,
+  // b1, s1, az_b, azb_b, store and bypass_b, in the order of level
+  localparam logic [Outputs-1:0] ResetLevels = {2'b10, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0,
                                                 1'b1, 1'b0, 4'b0001, 4'b0001};
 
   int unknown = 0;

@@ -4,7 +4,7 @@
 module sequencer_tb;
 
   localparam real Half = 15.625;
-  localparam int Outputs = 17;
+  localparam int Outputs = 19;
   localparam int Pairs = 27;
   localparam int Shown = 12;
 
@@ -21,13 +21,15 @@ module sequencer_tb;
 
   logic [3:0] b, s;
   logic az_a, az_b, azb_a, azb_b, xfer_a, xfer_b, clr, store, track;
+  logic bypass_a, bypass_b;
 
   real vh = 10e-3;
   real vdd = 1.8;
   real vout, vadc;
 
   spin_sequencer dut (
-      .clk, .rst_n, .b, .s, .az_a, .az_b, .azb_a, .azb_b, .xfer_a, .xfer_b, .clr, .store, .track
+      .clk, .rst_n, .b, .s, .az_a, .az_b, .azb_a, .azb_b, .xfer_a, .xfer_b, .clr, .store, .track,
+      .bypass_a, .bypass_b
   );
 
   frontend_model model (
@@ -37,7 +39,7 @@ module sequencer_tb;
 
   always #(Half) if (clock_on) clk = ~clk;
 
-  wire [Outputs-1:0] level = {track, store, clr, xfer_b, xfer_a, azb_b, azb_a, az_b, az_a, s, b};
+  wire [Outputs-1:0] level = {bypass_b, bypass_a, track, store, clr, xfer_b, xfer_a, azb_b, azb_a, az_b, az_a, s, b};
 
   // Timing table
   string name[Outputs];
@@ -67,10 +69,13 @@ module sequencer_tb;
     window(14, "clr", 0, 2, 4'b0101);
     window(15, "store", 0, 4, 4'b0101);
     window(16, "track", 1, 14, 4'b1010);
+    window(17, "bypass_a", 1, 6, 4'b1010);
+    window(18, "bypass_b", 1, 6, 4'b0101);
   end
 
   // Reset levels: b1 and s1 on, channel B in auto-zero with its bottom plates on VCM,
-  // and store on with clr open, held until half period 1 starts
+  // the bypass of B's poly closed with azb_b, and store on with clr open, held until
+  // half period 1 starts
   bit reset_level[Outputs];
 
   initial begin
@@ -80,6 +85,7 @@ module sequencer_tb;
     reset_level[9] = 1'b1;   // az_b
     reset_level[11] = 1'b1;  // azb_b
     reset_level[15] = 1'b1;  // store
+    reset_level[18] = 1'b1;  // bypass_b
   end
 
   // h counts half periods from the release of reset; track waits for the first phi4
@@ -254,6 +260,13 @@ module sequencer_tb;
       report(order_failures, $sformatf("%s at %t: %s", rule, at, name[first]));
   endtask
 
+  task automatic check_within(input int inner, input int outer, input realtime at);
+    order_checks++;
+    if (level[inner] === 1'b1 && level[outer] !== 1'b1)
+      report(order_failures, $sformatf("%s closed at %t while %s is open", name[inner], at,
+                                       name[outer]));
+  endtask
+
   realtime moved_at;
   logic [Outputs-1:0] rose, fell;
 
@@ -302,6 +315,11 @@ module sequencer_tb;
       check_order(12, moved_at, Half, "xfer_a not open 1 h before channel A's inputs move");
     if (fell[5] || fell[7] || rose[9])
       check_order(13, moved_at, Half, "xfer_b not open 1 h before channel B's inputs move");
+
+    // A poly bypass conducts only while its azb path is closed
+    if (rose[17] || fell[10]) check_within(17, 10, moved_at);
+    if (rose[18] || fell[11]) check_within(18, 11, moved_at);
+
   end
 
   // Held output: the ADC holds when track falls at 14 h of phi2 and phi4

@@ -144,16 +144,18 @@ def test_reset_bench_counts_a_reset_unseen_at_time_zero(tmp_path):
     # a continuous assignment gives no edge at time zero, so the registers stay X
     rtl = edited_rtl(tmp_path, "always_comb reset = !rst_n;", "assign reset = !rst_n;")
     text, unknown, level_errors = reset_log(tmp_path, rtl)
-    assert "FAIL outputs xxxxxxxxxxxxxxxxx before any clock edge" in text
+    assert "FAIL outputs xxxxxxxxxxxxxxxxxxx before any clock edge" in text
     assert unknown > 0
     assert level_errors >= 3
 
 
 @pytest.mark.parametrize("old, new", [
     # clr closed in reset ties the summer outputs to VCM
-    ("17'b0_1000_1010_0001_0001", "17'b0_1100_1010_0001_0001"),
+    ("19'b10_0_1000_1010_0001_0001", "19'b10_0_1100_1010_0001_0001"),
     # s1 open in reset leaves channel A's inputs floating
-    ("17'b0_1000_1010_0001_0001", "17'b0_1000_1010_0000_0001"),
+    ("19'b10_0_1000_1010_0001_0001", "19'b10_0_1000_1010_0000_0001"),
+    # B's poly left in circuit in reset, unlike its azb
+    ("19'b10_0_1000_1010_0001_0001", "19'b00_0_1000_1010_0001_0001"),
 ])
 def test_reset_levels_are_checked_in_both_benches(tmp_path, old, new):
     rtl = edited_rtl(tmp_path, old, new)
@@ -161,6 +163,20 @@ def test_reset_levels_are_checked_in_both_benches(tmp_path, old, new):
     assert level_errors > 0
     text, failures = sequencer_log(tmp_path, rtl)
     assert "in reset before the first clock edge" in text
+    assert failures > 0
+
+
+@pytest.mark.parametrize("old, new, text", [
+    # the bypass of A's poly opens at 7 h, 1 h late
+    ("v[17] = odd && (k >= 1) && (k < 6);", "v[17] = odd && (k >= 1) && (k < 7);",
+     "FAIL bypass_a is 1 at release 1, cycle 0, phi2, 6 h, table says 0"),
+    # B's bypass closed through the whole phase, past azb_b opening at 14 h
+    ("v[18] = !odd && (k >= 1) && (k < 6);", "v[18] = !odd;", "bypass_b closed at"),
+])
+def test_bench_counts_a_moved_edge(tmp_path, old, new, text):
+    rtl = edited_rtl(tmp_path, old, new)
+    log, failures = sequencer_log(tmp_path, rtl)
+    assert text in log
     assert failures > 0
 
 

@@ -14,6 +14,7 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=azb}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=xfer}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=bypass}
 T {switch drivers} 0 20 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MPIA
 L=0.15
@@ -177,16 +178,16 @@ C {lab_pin.sym} 1040 930 0 0 {name=l38 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1000 900 0 0 {name=l39 sig_type=std_logic lab=azb_b}
 C {lab_pin.sym} 1040 900 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1360 900 0 0 {name=RAP
-L=44
+L=132
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1360 870 0 0 {name=l41 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1360 930 0 0 {name=l42 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1340 900 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {21 kohm, 7 MHz with Cs and the switch} 1390 850 0 0 0 0.16 0.16 {}
+T {63 kohm, a 3.7 MHz noise bandwidth on the auto-zero sample at fast_hot, bypassed while the DDA settles from the last phase} 1390 850 0 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1700 900 0 0 {name=RAN
-L=44
+L=132
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -267,3 +268,114 @@ C {lab_pin.sym} 1040 1250 0 0 {name=l59 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1040 1310 0 0 {name=l60 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1000 1280 0 0 {name=l61 sig_type=std_logic lab=xfer_b}
 C {lab_pin.sym} 1040 1280 0 0 {name=l62 sig_type=std_logic lab=vdd}
+T {poly bypass} 0 1560 0 0 0 0.3 0.3 {}
+T {lvt W/L 4, some 11 kohm at slow_cold, small so that it leaves little charge as it opens} 700 1630 0 0 0 0.16 0.16 {}
+T {complement, as for azb} 40 1630 0 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MPIB
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1650 0 0 {name=lMPIBd sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 20 1710 0 0 {name=lMPIBs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1680 0 0 {name=lMPIBg sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 20 1680 0 0 {name=lMPIBb sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1680 0 0 {name=MNIB
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 1650 0 0 {name=lMNIBd sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 360 1710 0 0 {name=lMNIBs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1680 0 0 {name=lMNIBg sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 360 1680 0 0 {name=lMNIBb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1680 0 0 {name=MNBP
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 700 1650 0 0 {name=lMNBPd sig_type=std_logic lab=ap}
+C {lab_pin.sym} 700 1710 0 0 {name=lMNBPs sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 660 1680 0 0 {name=lMNBPg sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 700 1680 0 0 {name=lMNBPb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1680 0 0 {name=MPBP
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1650 0 0 {name=lMPBPd sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1040 1710 0 0 {name=lMPBPs sig_type=std_logic lab=ap}
+C {lab_pin.sym} 1000 1680 0 0 {name=lMPBPg sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 1040 1680 0 0 {name=lMPBPb sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1680 0 0 {name=MNBN
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1650 0 0 {name=lMNBNd sig_type=std_logic lab=an}
+C {lab_pin.sym} 1380 1710 0 0 {name=lMNBNs sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1340 1680 0 0 {name=lMNBNg sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 1380 1680 0 0 {name=lMNBNb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1680 0 0 {name=MPBN
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 1650 0 0 {name=lMPBNd sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1720 1710 0 0 {name=lMPBNs sig_type=std_logic lab=an}
+C {lab_pin.sym} 1680 1680 0 0 {name=lMPBNg sig_type=std_logic lab=bypass_b}
+C {lab_pin.sym} 1720 1680 0 0 {name=lMPBNb sig_type=std_logic lab=vdd}
