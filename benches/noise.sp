@@ -42,6 +42,18 @@ rdan san vcm 1e12 noisy=0
 ecsp csp 0 dap xsampler.bp 1
 ecs cs csp xsampler.bn dan 1
 
+* Auto-zero with the bypass closed, as from 1 h to 6 h. What this fast state
+* freezes beyond the slow state's noise decays until azb opens at 14 h.
+xazf af_p vcmf_in vdd vdd 0 tgate
+xaznf af_n vcm vdd vdd 0 tgate
+vinazf vcmf_in vcm dc 0 ac 1
+xddaf af_p af_n tappf tapnf tappf tapnf cmaf cmaf dafp dafn vcm ib_a2 vdd 0 dda
+xsamplerf dafp dafn safp safn vcm vdd 0 vdd 0 vdd sampler
+rdafp safp vcm 1e12 noisy=0
+rdafn safn vcm 1e12 noisy=0
+ecsfp csfp 0 dafp xsamplerf.bp 1
+ecsf csf csfp xsamplerf.bn dafn 1
+
 * Storage: summer in unity gain into Caz, summing nodes at VCM. As store opens,
 * the error frozen on Caz moves the summing node under both channels' transfers,
 * so it reaches the held output 1 + 2*Cs/Cf times, while the charge frozen on Cf
@@ -91,17 +103,22 @@ setplot noise3
 write noise_az.raw
 wrdata noise_az.txt onoise_spectrum inoise_spectrum
 
-noise v(stored) vinr dec 20 10k 1g 1
+noise v(csf) vinazf dec 20 10k 1g 1
 setplot noise5
+write noise_az_fast.raw
+wrdata noise_az_fast.txt onoise_spectrum inoise_spectrum
+
+noise v(stored) vinr dec 20 10k 1g 1
+setplot noise7
 write noise_store.raw
 wrdata noise_store.txt onoise_spectrum onoise_spectrum
 
 noise v(unit) vunit dec 1 100k 1meg
-setplot noise7
+setplot noise9
 wrdata noise_unit.txt onoise_spectrum onoise_spectrum
 
 noise v(azbunit) vunit dec 1 100k 1meg
-setplot noise9
+setplot noise11
 wrdata noise_azbunit.txt onoise_spectrum onoise_spectrum
 shell sh $ROOT/benches/cpu.sh
 .endc

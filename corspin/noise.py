@@ -30,6 +30,9 @@ AUTOZERO_TO_SENSE = {"a": 17 * timing.HALF, "b": 16 * timing.HALF}
 SENSE_DDA = ("xchb", "xamp", "xdda")
 AUTOZERO_DDA = ("xdda",)
 
+# The auto-zero sample's poly bypass opens at 6 h and azb at 14 h.
+BYPASS_TO_FREEZE = 8 * timing.HALF
+
 # A unit whose .noise is under this share of its thermal noise counts as silent.
 SILENT_SHARE = 0.1
 
@@ -65,6 +68,25 @@ def bandwidth_power(frequency, output, reference):
     return integrate(frequency, np.asarray(output) / np.asarray(reference))
 
 
+def noise_time_constant(frequency, output, reference):
+    """Time constant of the one-pole response whose noise bandwidth is that of output/reference."""
+    gain = (np.asarray(output) / np.asarray(reference))[0] ** 2
+    width = bandwidth_power(frequency, output, reference) / gain
+    if not np.isfinite(width) or width <= 0:
+        raise MeasureError("the transfer of a held configuration has no noise bandwidth")
+    return 1 / (4 * width)
+
+
+def fast_share(time_constant, delay):
+    """Share of the fast state's excess variance left when a sample freezes delay after the switch.
+
+    The variance relaxes from the fast state's towards the slow state's as exp(-2*t/tau).
+    """
+    if time_constant <= 0 or delay < 0:
+        raise MeasureError("a slow time constant or a switch delay is not positive")
+    return float(np.exp(-2 * delay / time_constant))
+
+
 # res_high_po_5p73, 16 um long: about 56.5 ohm per um plus 68 ohm per end
 DIVIDER_UNIT = 56.5 * 16 + 2 * 68
 
@@ -74,8 +96,9 @@ GROUPS = {
     "xplate": "plate", "xplatebias": "plate",
     "xbin": "switches", "xbout": "switches", "xsp": "switches", "xsn": "switches",
     "xaz": "switches", "xazn": "switches", "xazp": "switches",
-    "xdda": "dda",
-    "xsampler": "sampler",
+    "xazf": "switches", "xaznf": "switches",
+    "xdda": "dda", "xddaf": "dda",
+    "xsampler": "sampler", "xsamplerf": "sampler",
     "xnet": "summer", "xota": "summer", "xnetr": "summer", "xotar": "summer",
     "xbias": "bias", "xbias2": "bias",
     "xadc": "adc_load",
@@ -195,6 +218,7 @@ def estimate(folder, temperature, cap_factor):
 
     f, sense_out, sense_in = read_spectrum(folder / "noise_sense.txt")
     f_az, az_out, az_in = read_spectrum(folder / "noise_az.txt")
+    f_fast, fast_out, fast_in = read_spectrum(folder / "noise_az_fast.txt")
     f_st, store_out, _ = read_spectrum(folder / "noise_store.txt")
     gain_on_caz = check_storage_gain(folder / "storage_gain.txt", cs, cf)
     _, unit_out, _ = read_spectrum(folder / "noise_unit.txt")
@@ -211,9 +235,17 @@ def estimate(folder, temperature, cap_factor):
     # two sensing events per sample (A at xfer_a opening, B at the hold)
     parts["sense"] = 2 * integrate(f, sense_out)
     parts["divider_sense"] = 2 * divider_density * bandwidth_power(f, sense_out, sense_in)
-    # two auto-zero samples on Cs, each returned through Cs/Cf
-    parts["autozero"] = 2 * transfer ** 2 * integrate(f_az, az_out)
-    parts["divider_autozero"] = 2 * transfer ** 2 * divider_density * bandwidth_power(f_az, az_out, az_in)
+    # Two auto-zero samples on Cs, each returned through Cs/Cf. The bypass opens 8 h
+    # before azb, and what the fast state froze beyond the slow state's noise decays
+    # with the slow state's own time constant until then.
+    slow = {"autozero": 2 * transfer ** 2 * integrate(f_az, az_out),
+            "divider_autozero": 2 * transfer ** 2 * divider_density * bandwidth_power(f_az, az_out, az_in)}
+    fast = {"autozero": 2 * transfer ** 2 * integrate(f_fast, fast_out),
+            "divider_autozero": 2 * transfer ** 2 * divider_density * bandwidth_power(f_fast, fast_out, fast_in)}
+    tau_slow = noise_time_constant(f_az, az_out, az_in)
+    share = fast_share(tau_slow, BYPASS_TO_FREEZE)
+    for name in slow:
+        parts[name] = slow[name] + share * (fast[name] - slow[name])
     # the azb event's series poly is silent too, so its kT/C goes in whole
     parts["sampler_ktc"] = 2 * transfer ** 2 * (2 * kt / cs if azb_silent else 0.0)
     # the bench reads storage as the held output sees it: Caz times the storage gain, less Cf
@@ -237,11 +269,14 @@ def estimate(folder, temperature, cap_factor):
 
     # each part's own noise split by the block that makes it
     budget = {}
-    for part, raw_name in (("sense", "noise_sense.raw"), ("autozero", "noise_az.raw"),
-                           ("summer_reset", "noise_store.raw")):
+    weights = {"noise_sense.raw": parts["sense"],
+               "noise_az.raw": (1 - share) * slow["autozero"],
+               "noise_az_fast.raw": share * fast["autozero"],
+               "noise_store.raw": parts["summer_reset"]}
+    for raw_name, weight in weights.items():
         shares, whole = contributions(folder / raw_name)
         for group, value in shares.items():
-            budget[group] = budget.get(group, 0.0) + parts[part] * value / whole
+            budget[group] = budget.get(group, 0.0) + weight * value / whole
     budget["dda"] = (budget.get("dda", 0.0) + parts["divider_sense"] + parts["divider_autozero"]
                      + parts["dda_flicker_correlation"])
     budget["sampler"] = budget.get("sampler", 0.0) + parts["sampler_ktc"]
@@ -255,6 +290,10 @@ def estimate(folder, temperature, cap_factor):
     figures["dda_flicker_independent_uv2"] = flicker_independent * uv2
     figures["dda_flicker_weighted_uv2"] = flicker_weighted * uv2
     figures["storage_gain"] = gain_on_caz
+    figures["autozero_fast_uvrms"] = np.sqrt(fast["autozero"]) / GAIN * 1e6
+    figures["autozero_slow_uvrms"] = np.sqrt(slow["autozero"]) / GAIN * 1e6
+    figures["autozero_tau_ns"] = tau_slow * 1e9
+    figures["autozero_fast_share"] = share
     if budget.pop("probe", 0.0) > CONTRIBUTION_TOLERANCE * total:
         raise MeasureError("the lone poly units reach the outputs of the held configurations")
     for group, value in sorted(budget.items()):

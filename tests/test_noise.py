@@ -178,3 +178,22 @@ def test_flicker_spectra_keep_one_dda():
         ("onoise", "m", "x0", "msky130_fd_pr__pfet_01v8", "1overf"), ("onoise_r", "x80", "x0", "rbody_1overf")}
     assert set(noise.flicker_spectra(vectors, noise.AUTOZERO_DDA)) == {
         ("onoise", "m", "x0", "msky130_fd_pr__pfet_01v8", "1overf")}
+
+
+def test_one_pole_time_constant_is_read_back():
+    frequency = np.geomspace(1e3, 1e11, 4000)
+    tau = 20e-9
+    response = 1 / np.sqrt(1 + (2 * np.pi * frequency * tau) ** 2)
+    assert noise.noise_time_constant(frequency, 3 * response, np.full_like(frequency, 1.0)) == \
+        pytest.approx(tau, rel=0.01)
+
+
+def test_fast_share_decays_with_twice_the_delay():
+    assert noise.fast_share(50e-9, 0.0) == pytest.approx(1.0)
+    assert noise.fast_share(50e-9, 25e-9) == pytest.approx(np.exp(-1.0))
+    assert noise.fast_share(50e-9, 125e-9) == pytest.approx(np.exp(-5.0))
+
+
+def test_fast_share_refuses_a_negative_delay():
+    with pytest.raises(noise.MeasureError):
+        noise.fast_share(50e-9, -1e-9)
