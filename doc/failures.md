@@ -480,7 +480,8 @@ poly bypassed by a switch for the first part of auto-zero. Every figure below
 comes from `signoff sim` on 751360a with the variant named in its row: the
 noise bench at fast_hot, the step bench at slow_cold at 125 C and -40 C and at
 typical, the offset bench at typical and slow_cold (samples 1 and 2, and 20
-samples where said), tgate_ron at slow_cold, and tests/benches/injection.sp
+samples where said), tgate_ron at slow_cold, and the injection deck (now
+benches/injection.sp, run through benches/design.toml)
 at typical and slow_cold. Noise is in uV^2 at the input. The bench's own
 split by instance (the sense pairs xsp and xsn, the auto-zero pairs xaz and
 xazn) was read from its raw files.
