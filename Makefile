@@ -76,10 +76,14 @@ build/crossings/%.log:
 	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 	  --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
 
-# Error budget, outside CI: the zero-field bench at typical on five mismatch
-# samples, with one group of blocks matched at a time, with and without the
-# ripple, and the noise bench's split by block at each corner
+# Error budget, outside CI: the zero-field bench on five mismatch samples,
+# with one group of blocks matched at a time, with and without the ripple,
+# at typical and at slow_cold, where the offset and ripple mismatch rows
+# had their worst case in the CI run of 36927f0, and the noise bench's split
+# by block at each corner. The tree must be clean, since the report is
+# stamped with its commit.
 BUDGET_SAMPLES := 5
+BUDGET_CORNERS := typical slow_cold
 BUDGET_AT_design :=
 BUDGET_AT_plate := --at plate_excess=0
 BUDGET_AT_switches := --at switch_scale=0
@@ -88,8 +92,8 @@ BUDGET_AT_sampler := --at sampler_scale=0
 BUDGET_AT_summer := --at summer_scale=0
 BUDGET_AT_matched := --at switch_scale=0 --at dda_scale=0 --at sampler_scale=0 --at summer_scale=0
 BUDGET_GROUPS := design plate switches dda sampler summer matched
-BUDGET_RUNS := $(BUDGET_GROUPS:%=build/budget/%.log) \
-  $(filter-out build/budget/ripple_plate.log,$(BUDGET_GROUPS:%=build/budget/ripple_%.log)) \
+BUDGET_VARIANTS := $(BUDGET_GROUPS) $(filter-out ripple_plate,$(BUDGET_GROUPS:%=ripple_%))
+BUDGET_RUNS := $(foreach corner,$(BUDGET_CORNERS),$(BUDGET_VARIANTS:%=build/budget/$(corner)/%.log)) \
   build/budget/noise.log
 
 budget: all
@@ -99,16 +103,19 @@ budget: all
 	$(MAKE) -j$(shell nproc) $(BUDGET_RUNS)
 	python3 -m corspin.budget build/budget > doc/budget.md
 
-build/budget/ripple_%.log:
-	-signoff sim benches/budget.toml budget --corner typical --samples $(BUDGET_SAMPLES) -j 1 \
-	  --at ripple=0.05 $(BUDGET_AT_$*) --out build/budget/ripple_$* > $@ 2>&1; echo "exit $$?" >> $@
-
 build/budget/noise.log:
 	-signoff sim signoff/corspin.toml noise -j 1 --out build/budget/noise > $@ 2>&1; echo "exit $$?" >> $@
 
+# a variant's name is its group, with ripple_ in front for the rippled run
+budget_corner = $(word 3,$(subst /, ,$1))
+budget_variant = $(basename $(word 4,$(subst /, ,$1)))
+budget_group = $(patsubst ripple_%,%,$(call budget_variant,$1))
+budget_ripple = $(if $(filter ripple_%,$(call budget_variant,$1)),--at ripple=0.05)
+
 build/budget/%.log:
-	-signoff sim benches/budget.toml budget --corner typical --samples $(BUDGET_SAMPLES) -j 1 \
-	  $(BUDGET_AT_$*) --out build/budget/$* > $@ 2>&1; echo "exit $$?" >> $@
+	@mkdir -p $(dir $@)
+	-signoff sim benches/budget.toml budget --corner $(call budget_corner,$@) --samples $(BUDGET_SAMPLES) -j 1 \
+	  $(call budget_ripple,$@) $(BUDGET_AT_$(call budget_group,$@)) --out $(basename $@) > $@ 2>&1; echo "exit $$?" >> $@
 
 # The sequencer through the stock OpenROAD flow by hand, with the figures of the flow
 # bench and a picture of the routed layout

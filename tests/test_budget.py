@@ -59,3 +59,22 @@ def test_sum_row_adds_each_sample_before_taking_the_worst():
     lines = budget.share_lines({1: 1.0, 2: 1.0}, rows, "total", {1: 16.0, 2: -9.0})
     assert "| sum of the rows above, sample by sample | 16.0 |" in lines[-2]
     assert lines[-1].startswith("| total | 16.0 |")
+
+
+def test_dirty_stamp_fails(tmp_path):
+    (tmp_path / "commit").write_text("abc1234-dirty\n")
+    with pytest.raises(budget.BudgetError, match="uncommitted"):
+        budget.commit_stamp(tmp_path)
+
+
+def test_clean_stamp_is_read(tmp_path):
+    (tmp_path / "commit").write_text("abc1234\n")
+    assert budget.commit_stamp(tmp_path) == "abc1234"
+
+
+def test_missing_corner_fails(tmp_path):
+    (tmp_path / "commit").write_text("abc1234\n")
+    for group in GROUPS + [f"ripple_{g}" for g in GROUPS if g != "plate"]:
+        write_variant(tmp_path / "typical", group, {1: 10.0})
+    with pytest.raises(budget.BudgetError, match="slow_cold/design holds no sample"):
+        budget.report(tmp_path)
