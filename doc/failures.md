@@ -582,3 +582,120 @@ auto-zero configuration), cm_loop, sc_transfer, summer_loop and the model's
 block runs pass it on. The model's auto-zero lag, fitted today from one step
 with azb closed, would then need the bypass's two stages. Until then the
 poly stays at 21 kohm.
+
+## Held transfer
+
+This way was built in full on a branch of its own (held, at e67b537, from
+751360a) and measured there, and it was not merged: it misses the noise row
+by more than the live transfer does. The section below is that branch's
+record.
+
+The held transfer freezes each channel's charge at the end of its own phase
+and moves it into the summer in the phase after, so the summing stage no
+longer follows a live DDA. Each channel's sampler has two sets of Cs per
+side (two cap_mim_m3_1 units each, G2 = Cs/Cf = 2 as before). The sense set
+samples the DDA while the channel senses and the auto-zero set while it
+auto-zeroes, each with its top plate on the DDA output and its bottom plate
+on VCM through a series res_high_po_0p69 band limit. In the phase after,
+the set dumps with its top plates on VCM and its bottom plates on the
+summing nodes, the sense set crossed so that the two sets subtract. Sets a
+(A's sense set, B's auto-zero set) sample in phi1 and phi3 and dump in phi2
+and phi4, and sets b the other way round. Every figure below is from
+`signoff sim`, schematic cells with the extracted DDA.
+
+**Band limit.** The set's RC must follow the DDA to about 0.3 % within its
+phase at ss, 1.62 V, 125 C. Behind an ideal 8.1 MHz one-pole source, the
+44 um poly of the old azb path left 1.0 % 12.9 h after the step, because the
+top-plate switch now adds its resistance, and 30 um (about 14 kohm) leaves
+0.25 % (a sampler deck with the kit's ss and res-high corner, outside
+signoff). Since the sets now freeze at 13 h, 12 h after the step, the same
+deck leaves 0.41 % there, which the gain budget takes.
+
+**Summer settling after store.** Two sets of 1 pF sit on each summing node
+during a dump, where one DDA-driven Cs did before, so the summer's
+closed-loop time constant grows to about 22 ns at typical, 125 C and
+27.5 ns at slow_cold, 125 C. The attempts, each with step at slow_cold:
+
+| reset and sets | settle_mv at -40 C and 125 C | gain at -40 C and 125 C |
+|---|---|---|
+| clr 0 to 2 h, store 0 to 4 h of phi1 and phi3, sets b dump from 5 h, hold at 14 h | 1.84 and **5.90** | 39.839 and 39.842 |
+| clr and store from 14 h of phi2 and phi4 (store into 2 h of the next phase), dump from 3 h, hold at 13 h | 0.43 and **1.84** | 39.839 and 39.848 |
+| as above with a 1 h clr and a 3 h store, dump from 2 h | 0.19 and 0.94 | **37.80 and 36.47** |
+| clr and store from 13 h, dump from 2 h, hold at 12 h, sets freeze at 14 h | 0.34 and 1.01 | 39.680 and 39.872; 40.125 at fast_hot |
+| as above, sets freeze at 13 h (the design) | 0.32 and 1.01 | 39.776 and 39.817; 40.010 at fast_hot |
+
+The 3 h store leaves a part of the previous output on Caz, which the
+storage gain below multiplies. With the summer's reset at 13 h and the sets
+still sampling until 14 h, the output's swing to VCM kicked the sets of that
+phase and moved the gain by -0.8 % at slow_cold, -40 C and +0.3 % at
+fast_hot, so the sets now freeze at 13 h, together with the reset. The step
+bench's clock now rests from 11 h to 12 h of each paused phase, before the
+hold and the reset, so that its reference is still the phase's own settled
+output.
+
+**Storage gain.** Every set that a held sample dumps sits on the summing
+node while the error frozen on Caz holds it off VCM, so each one absorbs
+Cs times that error. Four sets do so now, where two Cs did, so the error
+reaches the held output 1 + 4*Cs/Cf = 9 times instead of 5 (ideal deck,
+tests/cases/storage_gain.sp). Holding the auto-zero and sense charges on
+separate capacitors brings this with it.
+
+**Noise.** The sense sets, the auto-zero sets, the dump (summer in
+transfer with two sets, counted at the phi1 sets' opening and at the hold)
+and the storage are each run with .noise. The configurations do not depend
+on the edges above, so these runs hold for the design:
+
+| part, uV^2 | fast_hot | slow_cold, 125 C | typical |
+|---|---|---|---|
+| sense sets | 1147 | 892 | 733 |
+| auto-zero sets | 923 | 732 | 574 |
+| dump | 148 | 146 | 104 |
+| summer storage (gain 9) | 1189 | 798 | 719 |
+| DDA flicker correlation | -21 | -23 | -15 |
+| total, uVrms | **58.2** | 50.4 | 46.0 |
+
+The live transfer read 50.8 uVrms at fast_hot (sense 1439, auto-zero 787,
+storage 376). The sense term drops by only a fifth, because at fast_hot
+the poly is low and the switches are strong, so the band limit sized at ss,
+125 C is wide there: the set's time constant is 28.0 ns at ss, 125 C and
+14.4 ns at ff, 1.98 V, 125 C (sampler deck with ideal sources, outside
+signoff). A top-plate switch three times wider, with the poly lengthened to
+keep 28 ns at ss, would give about 15 ns at fast_hot, too little to matter.
+The storage term alone grows by about 810 uV^2.
+The held transfer as built misses the noise row by more than the live
+transfer does. A larger Miller capacitor in the DDA (a layout change, not
+made) would narrow the DDA's share of the sense and auto-zero terms only,
+since the band limit already uses the phase at ss, 125 C, and would leave
+the storage term, about three quarters of the 1,600 uV^2 that the row
+allows.
+
+**Other rows on the design.**
+
+| bench | corner | figure | CPU (s) |
+|---|---|---|---|
+| step | typical | gain 39.99, error_pct 0.038, settle_mv 0.076, idd_ma 1.342 | 34 |
+| step | fast_hot, 125 C and -40 C | gain 40.01 and 39.95, settle_mv 0.047 and 0.002 | 36, 37 |
+| step | slow_cold, -40 C and 125 C | gain 39.78 and 39.82, error_pct 0.72 and 0.48, settle_mv 0.32 and 1.01 | 38, 34 |
+| offset, samples 1 and 2 | fast_hot | 4.92 and 4.56 uV | 23, 23 |
+| offset, samples 1 and 2 | slow_cold, 125 C | 28.3 and 11.1 uV | 21, 21 |
+| ripple_pair, samples 1 and 2 | fast_hot | 6.93 and 9.26 uV | 54, 54 |
+| ripple_pair, samples 1 and 2 | slow_cold, 125 C | 27.9 and 20.1 uV | 47, 47 |
+| sine | typical | error_pct 1.78 | 80 |
+| startup | typical | first error 0.22 %, current 0.0005 % | 71 |
+| model | typical | model_gain 0.51 %, sndr 49.6 dB, model's own gain 39.78 | 58 |
+| offset, ripple_pair, ripple_sweep, ripple | typical, no mismatch | 1.21, 5.75, 5.77 (worst at 19.5 ns) and 0.45 uV | 20, 50, 177, 27 |
+| noise | typical | 46.0 uVrms | 14 |
+| dda_loop, summer_loop, cm_loop | typical | 78.6, 83.5, 81.0 and 71.3 deg | about 5 each |
+| sequencer, flow | | 0 failures; 0 violations, slack 0.841 and 0.231 ns | |
+
+Run on the design's earlier edges (reset from 14 h, hold at 13 h), and not
+repeated: psrr 86.3 dB worst of 20 samples at typical (2,765 s in all), and
+the loops at fast_hot, whose configurations the edges do not move (dda_pm
+75.0, summer_pm 69.6, dda_cm_pm 70.3, summer_cm_pm 60.0 deg).
+
+The model's PSRR reads 214 dB, because channel A's sense set and B's
+auto-zero set freeze at the same instant, as do A's auto-zero set and B's
+sense set, so equal supply couplings of the two DDAs cancel in a held
+sample; only their mismatch remains, which the model leaves out. A 32 MHz
+ripple likewise stands at the same point of its period in every set, 16 h
+apart.
