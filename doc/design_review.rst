@@ -222,6 +222,35 @@ ran start-up cases of its own. Its findings and the runs that now cover them:
      - Each device's flicker is weighted for the two samples 16 h and 17 h
        apart; the bench prints that it does.
      - ``noise`` (its note line); ``tests/test_noise.py``
+   * - N2
+     - The summer follows the sensing DDA in real time (xfer_b closed from
+       1 h to 15 h, xfer_a from 5 h to 15 h), so the settling row needs the
+       DDA at 7.6 MHz or more after channel A's kick at 5 h, and every
+       sampled source sees an 11.5 MHz noise bandwidth at fast_hot. The
+       noise row read 50.8 uVrms there.
+     - serious
+     - Both ways of freezing the DDA's noise at a lower bandwidth were
+       built and measured at fast_hot and at ss, 1.62 V, 125 C (held
+       transfer, and a compensation capacitor switched into the DDA before
+       each freeze). Neither met the row, and each cost a row that the
+       design meets today, so neither was kept. The design keeps the live
+       transfer and lowers the bandwidth where no settling row binds it:
+       the auto-zero sample's poly is three times longer and bypassed from
+       1 h to 6 h, and the sense and auto-zero switches are twice as wide.
+       The noise row stays open with its analysis by source.
+     - ``noise`` at every corner (fast state weighted by its share left at
+       the freeze); ``make noise-check`` (seeded transient check of that
+       weighting); the comparison of both ways in doc/failures.md;
+       signoff/pending
+   * - B1
+     - doc/budget.md was stamped 492be85 but two of its rows needed a run
+       added at a later commit, and offset and ripple were split at typical
+       only, where the signed-off worst cases are at slow_cold.
+     - minor
+     - One ``make budget`` at one commit writes the whole record, splits
+       offset and ripple at typical and at slow_cold, and refuses a tree
+       with uncommitted changes.
+     - doc/budget.md (its stamp); ``tests/test_budget.py``
    * - M4
      - The model's noise came from a DDA fed from ideal sources, kT/C on Cs
        and reset noise on Caz, and left out the plate, switches and
@@ -296,3 +325,57 @@ ran start-up cases of its own. Its findings and the runs that now cover them:
        under theirs. The simulations of the clean-clone CI run of 36927f0
        add up to 5,896 s of CPU.
      - the README's run table
+
+Reading of the revision
+-----------------------
+
+The revised plan was read again against these findings before the noise
+work. Its findings and the runs that now cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Held transfer needs a second capacitor set, one more kT/C event and
+       a band limit that settles at ss, 1.62 V, 125 C.
+     - serious
+     - Built and measured, not kept. With two sets a channel, four sets sit
+       on the summing node when a held sample is dumped, so the summer's
+       storage error reaches the output 9 times instead of 5 and the
+       storage term grew from 376 to 1,189 uV^2. The noise read 58.2 uVrms
+       at fast_hot, and settling needed the ADC's hold moved to 12 h.
+     - doc/failures.md, "Held transfer" (branch held at e67b537)
+   * - H2
+     - A bandwidth switched inside the phase leaves its own transient and a
+       share of the fast state's noise in the sample.
+     - serious
+     - The compensation capacitor switched into the DDA was built on the
+       extracted layout and measured, not kept: 46.3 uVrms at fast_hot,
+       but its kick left a systematic offset and each chain run took about
+       a quarter more CPU. The bypass of the auto-zero poly is the switched
+       bandwidth that was kept. It opens 8 h before azb, so about 2 % of the
+       fast state's excess is left at the freeze, and the estimate counts
+       it with the weight exp(-2*dt/tau_slow).
+     - ``noise`` (autozero_fast_share line); ``make noise-check``;
+       doc/failures.md, "Switched compensation in the DDA"
+   * - H3
+     - Band-limiting the summer's storage breaks its settling within the
+       4 h store window.
+     - serious
+     - Not done. The store window and the storage loop are unchanged, and
+       storage is 376 uV^2 of the noise at fast_hot.
+     - ``noise`` (summer_reset line); ``step`` settling rows
+   * - H4
+     - The VCM divider's current cannot be halved without losing its
+       recovery within a phase.
+     - serious
+     - The divider keeps its current. The design change adds no bias
+       current, so the supply current stays as it was.
+     - ``step`` supply_current row; ``bias`` vcm_accuracy; ``startup``
+

@@ -6,7 +6,7 @@ module activity_tb;
   reg rst_n = 1'b0;
   wire [3:0] b;
   wire [3:0] s;
-  wire az_a, az_b, azb_a, azb_b, xfer_a, xfer_b, clr, store, track;
+  wire az_a, az_b, azb_a, azb_b, xfer_a, xfer_b, clr, store, track, bypass_a, bypass_b;
   integer cycles = 8;
   integer b_rises = 0;
   reg [3:0] b_last = 4'b0;
@@ -14,7 +14,7 @@ module activity_tb;
   spin_sequencer dut (
       .clk(clk), .rst_n(rst_n), .b(b), .s(s), .az_a(az_a), .az_b(az_b),
       .azb_a(azb_a), .azb_b(azb_b), .xfer_a(xfer_a), .xfer_b(xfer_b),
-      .clr(clr), .store(store), .track(track));
+      .clr(clr), .store(store), .track(track), .bypass_a(bypass_a), .bypass_b(bypass_b));
 
   // 32 MHz
   always #15.625 clk = ~clk;
