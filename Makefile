@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/spin_sequencer.vvp
 
-.PHONY: all netlist sequencer layout extracted chain crossings budget test pytest signoff
+.PHONY: all netlist sequencer layout extracted chain crossings budget test pytest signoff noise-check
 all: netlist sequencer layout extracted
 
 netlist: $(NETLISTS)
@@ -134,3 +134,26 @@ startup: all
 build/startup/%.log:
 	-signoff sim benches/startup.toml startup_clocked --corner $* -j 1 --at ramp=100u --at lead=3200 \
 	  --out build/startup/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# Seeded transient noise of one channel's auto-zero sample against the noise
+# bench's weighting of the poly bypass, at fast_hot in the auto-zero schedule
+# and with the bypass held open and held closed, outside CI (about 180 s of
+# CPU a run, two at a time; its result is in doc/failures.md)
+NOISE_CHECK_CYCLES := 500
+NOISE_CHECK_AT_schedule :=
+NOISE_CHECK_AT_open := --at bypass_high=0
+NOISE_CHECK_AT_closed := --at bypass_low=1
+NOISE_CHECK_MODES := schedule open closed
+
+noise-check: all
+	rm -rf build/noise_check
+	@mkdir -p build/noise_check
+	git describe --always --dirty > build/noise_check/commit
+	$(MAKE) -j2 $(NOISE_CHECK_MODES:%=build/noise_check/%.log)
+	@for mode in $(NOISE_CHECK_MODES); do grep "^noise_check" build/noise_check/$$mode.log; \
+	  tail -1 build/noise_check/$$mode.log | grep -qx "exit 0" || { echo "noise-check: the $$mode run failed"; exit 1; }; \
+	done
+
+build/noise_check/%.log:
+	-signoff sim benches/noise_check.toml noise_check --corner fast_hot -j 1 --at cycles=$(NOISE_CHECK_CYCLES) \
+	  $(NOISE_CHECK_AT_$*) --out build/noise_check/$* > $@ 2>&1; echo "exit $$?" >> $@
