@@ -122,6 +122,20 @@ def held_spread(t, values, instants):
     return float(np.var(np.interp(instants, t, values), ddof=1))
 
 
+def paired_ratio(first, second):
+    """Variance of first over that of second, read in the same cycles, with its standard error.
+
+    The two spreads share their draws, so the error of their ratio shrinks with the
+    correlation rho to sqrt(4*(1 - rho^2)/(n - 1)) of it.
+    """
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if len(first) != len(second) or len(first) < 3:
+        raise MeasureError("a paired spread needs two readings in each of three or more cycles")
+    ratio = float(np.var(first, ddof=1) / np.var(second, ddof=1))
+    rho = float(np.corrcoef(first, second)[0, 1])
+    return ratio, ratio * float(np.sqrt(4 * (1 - rho ** 2) / (len(first) - 1)))
+
+
 def check(folder):
     folder = Path(folder)
     source = read_source(folder / "noise_check_source.txt")
@@ -159,6 +173,10 @@ def check(folder):
                "ratio": measured / expected,
                # the variance of a variance over n normal samples is 2/(n-1) of its square
                "ratio_sigma": measured / expected * np.sqrt(2 / (count - 1))}
+    # The frozen spread against Cs 1 h before the freeze isolates the freeze itself from the draw.
+    before = np.interp(freezes - FROZEN_READ, t, traces["v(cs)"])
+    frozen = np.interp(freezes + FROZEN_READ, t, traces["v(cs)"])
+    figures["freeze_ratio"], figures["freeze_ratio_sigma"] = paired_ratio(frozen, before)
     if switches is not None:
         for name, delay in DELAYS.items():
             unfrozen = held_spread(t, traces["v(cs)"], switches + delay)
@@ -175,7 +193,8 @@ def main():
         return 1
     print(f"note: bypass {mode}; ratio is the frozen Cs variance of the transient over the noise "
           "bench's weighting of the same deck's transfers for the injected noise, and ratio_Nh "
-          "the same for Cs N h after the bypass opens")
+          "the same for Cs N h after the bypass opens; freeze_ratio is the frozen spread over the spread "
+          "1 h before the freeze in the same cycles")
     print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     return 0
 

@@ -143,6 +143,8 @@ def test_ratio_of_a_run_with_known_spread(tmp_path, monkeypatch, levels, mode, e
     assert figures["ratio"] == pytest.approx(1.0, rel=1e-6)
     assert figures["ratio_sigma"] == pytest.approx(math.sqrt(2 / (used - 1)), rel=1e-6)
     assert ("ratio_7h" in figures) == (mode == "schedule")
+    assert figures["freeze_ratio"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["freeze_ratio_sigma"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_run_whose_bypass_disagrees_with_its_levels_fails(tmp_path, monkeypatch):
@@ -151,6 +153,19 @@ def test_run_whose_bypass_disagrees_with_its_levels_fails(tmp_path, monkeypatch)
     monkeypatch.setattr(noise_check.raw, "read", lambda path, names: traces)
     with pytest.raises(MeasureError, match="open schedule"):
         noise_check.check(tmp_path)
+
+
+def test_paired_ratio_of_known_spreads():
+    rng = np.random.default_rng(5)
+    first = rng.normal(0.0, 1.0, 2000)
+    ratio, sigma = noise_check.paired_ratio(0.9 * first, first)
+    assert ratio == pytest.approx(0.81, rel=1e-9)
+    assert sigma == pytest.approx(0.0, abs=1e-6)
+    ratio, sigma = noise_check.paired_ratio(first, 2 * rng.normal(0.0, 1.0, 2000))
+    assert ratio == pytest.approx(0.25, rel=0.1)
+    assert sigma == pytest.approx(ratio * math.sqrt(4 / 1999), rel=0.01)
+    with pytest.raises(MeasureError, match="paired"):
+        noise_check.paired_ratio(first, first[:-1])
 
 
 def test_garbled_transfer_fails(tmp_path):
