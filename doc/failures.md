@@ -581,3 +581,71 @@ auto-zero configuration), cm_loop, sc_transfer, summer_loop and the model's
 block runs pass it on. The model's auto-zero lag, fitted today from one step
 with azb closed, would then need the bypass's two stages. Until then the
 poly stays at 21 kohm.
+
+## Seeded transient check of the bypass weighting
+
+The noise bench counts the auto-zero sample as the slow state's variance
+plus the share exp(-2*8h/tau_slow) of the fast state's excess, which .noise
+alone cannot confirm. `make noise-check` (benches/noise_check.sp,
+corspin/noise_check.py) checks that weighting once in a transient. It runs
+the extracted DDA with one sampler in the auto-zero configuration, azb closed
+from 1 h to 14 h of each 16 h cycle and the bypass closed from 1 h to 6 h, and
+drives the DDA's inputs with two seeded trrandom sources whose difference
+carries 14 nV/rtHz. That is the input-referred density of the noise bench's
+auto-zero run at fast_hot between 1 and 10 MHz (622d5d6). Each draw is held
+for 1.7 ns, which does not divide the 250 ns cycle, so the readings fall at
+every phase of the held source, and the prediction shapes the density by the
+hold's sinc^2. The same deck's AC transfers from the injected difference to
+the Cs voltage, bypass closed and open, give the estimate with the noise
+bench's functions, and the spread of the Cs voltage 1 h after azb opens is
+compared with it. The deck runs three times, with the bypass scheduled, held
+open and held closed.
+
+The runs were made at f8838aa, at fast_hot, 500 cycles a run with the first
+four left out (496 frozen samples), on one seed shared by the three runs.
+They took 173.9, 173.0 and 177.5 s of CPU, 524 s in all. The slow state's
+noise time constant is 67.1 ns (the noise bench reads 67.2 ns at fast_hot
+at 622d5d6), which leaves a fast share of 0.0242 at the freeze. The ratio is
+the measured variance over the estimate, and its error is that of a variance
+over 496 normal samples. The freeze ratio compares the frozen spread with
+the spread of Cs 1 h before the freeze in the same cycles.
+
+| bypass | estimate at Cs | frozen spread | ratio | freeze ratio |
+|---|---|---|---|---|
+| scheduled, 1 h to 6 h | 280.0 uVrms | 271.8 uVrms | 0.942 ± 0.060 | 0.903 ± 0.031 |
+| held open | 270.7 uVrms | 262.8 uVrms | 0.942 ± 0.060 | 0.931 ± 0.033 |
+| held closed | 533.8 uVrms | 519.8 uVrms | 0.948 ± 0.060 | 1.040 ± 0.083 |
+
+All three ratios lie within one standard error of 1, so the weighting holds
+at both ends and in the schedule. Because the share at the freeze is small,
+the scheduled estimate is only 7 % above the slow state's in variance, about
+what the statistics resolve, so the frozen ratio alone does not separate the
+share from zero. The scheduled run therefore also reads the Cs voltage while
+azb is still closed, at fixed delays after the bypass opens, where the share
+is large. The estimate follows the decay there within two standard errors.
+
+| delay after the bypass opens | 1 ns before | 1 h | 2 h | 4 h | 7 h |
+|---|---|---|---|---|---|
+| fast share | 1 | 0.628 | 0.394 | 0.155 | 0.038 |
+| ratio (each to about 6 %) | 1.002 | 1.116 | 1.050 | 1.007 | 1.004 |
+
+The three frozen ratios sit close together because the runs share their
+draws. The freeze ratio shows that part of their common 6 % shortfall is the
+freeze itself. With the slow state, the frozen spread is 7 to 10 % below the
+spread of Cs just before it, at two to three standard errors. A capacitance
+on the bottom plate keeps a share of the charge that follows the DDA's
+output, and that share is what the transient removes from the frozen value.
+An AC current into the bottom plate with azb open (a scratch deck on the
+check's netlist at fast_hot, not kept) saw 905 fF, against 884 fF for Cs
+alone, so about 21 fF. With that capacitance the same AC transfers
+predict a freeze ratio of about 0.95. That is within 1.5 standard errors of
+both slow-state runs, so it can account for the effect, although these
+statistics cannot rule out a further cause. The noise
+bench counts the Cs voltage as it stands before the freeze, so its auto-zero
+term errs high, by about 5 % of its variance at fast_hot. This check does
+not follow what the bottom plate's own charge then gives the summer.
+
+The check injects the DDA's input noise only. The poly, switch and bias
+noise that .noise finds in the sampler go through other transfers and are
+not checked here. It ran at one corner and on one seed, and for channel A's
+schedule alone.
