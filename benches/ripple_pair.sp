@@ -12,10 +12,10 @@ corspin chain: zero field under 32 MHz supply ripple at delays d0 and d0 + h
 .param stop={t0+256*h}
 .csparam stop={stop}
 
-vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
-vfirst first 0 pulse(-25m 25m {t0-2*h+delay} 1n 1n {h-1n} {2*h})
-vsecond second 0 pulse(-25m 25m {t0-h+delay} 1n 1n {h-1n} {2*h})
-bripple vbench vsup_dc v = time < {tswap} ? v(first) : v(second)
+.func square(t, start, amplitude) {t < start ? -amplitude/2 :
++ amplitude/2*max(-1, min(1, 10*sin(pi*(t-start-0.5n)/15.625n)))}
+bsup vbench 0 v = {vdd}*min(time/0.5u, 1)
++ + (time < {tswap} ? 1 : -1)*square(time, {t0-2*h+delay}, 50m)
 vmeas vbench vdd_pkg 0
 rpkg vdd_pkg vdd 0.2
 xclock clk rst_n bench_clock t0={t0}
@@ -23,14 +23,15 @@ vvh vh 0 0
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
-* No KLU here: with a source in series with the supply ramp KLU takes about
-* 40 Newton iterations a time point. The ripple bench at slow_cold spent 157 s
-* of CPU on its first 0.5 us with KLU, and 9 s on its first 1 us without.
+* One source of time carries the ramp and the ripple, since KLU took about 40
+* Newton iterations a time point with a pulse source in series with the ramp.
+* Each edge is a sine clipped at ten times the amplitude, 1 ns from -25 to
+* +25 mV.
 
 * ngspice lowers trtol to 1 for the sequencer's XSPICE devices, and xtrtol=7
 * puts it back to 7. At slow_cold, sample 1, that moved the worse error by
 * 0.24 uV against a reltol=1e-4 run.
-.option xtrtol=7
+.option klu xtrtol=7
 
 .control
 set num_threads=1

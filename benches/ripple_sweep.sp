@@ -14,24 +14,17 @@ corspin chain: zero field under 32 MHz supply ripple, delay stepped by h/4 every
 .param stop={t0+16*52*h}
 .csparam stop={stop}
 
-vsup vsup_dc 0 pwl(0 0 0.5u {vdd})
-vdelay0 delay0 0 pulse(-25m 25m {t0-2*h+0*h/4} 1n 1n {h-1n} {2*h})
-vdelay1 delay1 0 pulse(-25m 25m {t0-2*h+1*h/4} 1n 1n {h-1n} {2*h})
-vdelay2 delay2 0 pulse(-25m 25m {t0-2*h+2*h/4} 1n 1n {h-1n} {2*h})
-vdelay3 delay3 0 pulse(-25m 25m {t0-2*h+3*h/4} 1n 1n {h-1n} {2*h})
-vdelay4 delay4 0 pulse(-25m 25m {t0-2*h+4*h/4} 1n 1n {h-1n} {2*h})
-vdelay5 delay5 0 pulse(-25m 25m {t0-2*h+5*h/4} 1n 1n {h-1n} {2*h})
-vdelay6 delay6 0 pulse(-25m 25m {t0-2*h+6*h/4} 1n 1n {h-1n} {2*h})
-vdelay7 delay7 0 pulse(-25m 25m {t0-2*h+7*h/4} 1n 1n {h-1n} {2*h})
-bripple vbench vsup_dc v =
-+ time < {swap1} ? v(delay0) :
-+ time < {swap2} ? v(delay1) :
-+ time < {swap3} ? v(delay2) :
-+ time < {swap4} ? v(delay3) :
-+ time < {swap5} ? v(delay4) :
-+ time < {swap6} ? v(delay5) :
-+ time < {swap7} ? v(delay6) :
-+ v(delay7)
+.func square(t, start, amplitude) {t < start ? -amplitude/2 :
++ amplitude/2*max(-1, min(1, 10*sin(pi*(t-start-0.5n)/15.625n)))}
+bsup vbench 0 v = {vdd}*min(time/0.5u, 1) +
++ (time < {swap1} ? square(time, {t0-2*h+0*h/4}, 50m) :
++ time < {swap2} ? square(time, {t0-2*h+1*h/4}, 50m) :
++ time < {swap3} ? square(time, {t0-2*h+2*h/4}, 50m) :
++ time < {swap4} ? square(time, {t0-2*h+3*h/4}, 50m) :
++ time < {swap5} ? square(time, {t0-2*h+4*h/4}, 50m) :
++ time < {swap6} ? square(time, {t0-2*h+5*h/4}, 50m) :
++ time < {swap7} ? square(time, {t0-2*h+6*h/4}, 50m) :
++ square(time, {t0-2*h+7*h/4}, 50m))
 vmeas vbench vdd_pkg 0
 rpkg vdd_pkg vdd 0.2
 xclock clk rst_n bench_clock t0={t0}
@@ -39,14 +32,15 @@ vvh vh 0 0
 
 xchain vbench vdd vh clk rst_n outp outn adcp adcn track chain_bench
 
-* No KLU here: with a source in series with the supply ramp KLU takes about
-* 40 Newton iterations a time point. The ripple bench at slow_cold spent 157 s
-* of CPU on its first 0.5 us with KLU, and 9 s on its first 1 us without.
+* One source of time carries the ramp and the ripple, since KLU took about 40
+* Newton iterations a time point with a pulse source in series with the ramp.
+* Each edge is a sine clipped at ten times the amplitude, 1 ns from -25 to
+* +25 mV.
 
 * ngspice lowers trtol to 1 for the sequencer's XSPICE devices, and xtrtol=7
 * puts it back to 7. At slow_cold, sample 1, that moved the worst error by
 * 0.52 uV against a reltol=1e-4 run.
-.option xtrtol=7
+.option klu xtrtol=7
 
 .control
 set num_threads=1
