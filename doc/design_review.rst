@@ -356,9 +356,9 @@ work. Its findings and the runs that now cover them:
        share of the fast state's noise in the sample.
      - serious
      - The compensation capacitor switched into the DDA was built on the
-       extracted layout and measured, not kept: 46.3 uVrms at fast_hot,
+       extracted layout and measured, not kept: 46.75 uVrms at fast_hot,
        but its kick left a systematic offset and each chain run took about
-       a quarter more CPU. The bypass of the auto-zero poly is the switched
+       about 12 % more CPU. The bypass of the auto-zero poly is the switched
        bandwidth that was kept. It opens 8 h before azb, so about 2 % of the
        fast state's excess is left at the freeze, and the estimate counts
        it with the weight exp(-2*dt/tau_slow).

@@ -767,3 +767,207 @@ The check injects the DDA's input noise only. The poly, switch and bias
 noise that .noise finds in the sampler go through other transfers and are
 not checked here. It ran at one corner and on one seed, and for channel A's
 schedule alone.
+
+## Compensation switched inside the phase
+
+This way was built on a branch of its own (miller, at 7fa6763, from
+751360a), drawn and extracted there, and it was not merged: it took the
+noise at fast_hot only to 46.75 uVrms, added a systematic offset through
+its switch's kick, and made each chain run about a tenth slower, which CI's
+CPU budget cannot take. The section below is that branch's record.
+
+The DDA now carries a second compensation capacitor, switched in shortly
+before each of its samples freezes, so that the noise frozen in the sample
+sees a slower DDA than the one that settles the phase's step. Two 19.4 um
+MIM units a side (CSPA, CSPB and CSNA, CSNB, together as large as CCP) run
+from each output to its fold node through a PMOS switch, and a PMOS ties the
+two free plates together while the DDA is fast. The sequencer's new outputs
+slow_a and slow_b drive them: channel A goes slow at 12 h of its auto-zero
+phases and 13 h of its sense phases, 2 h before azb_a and xfer_a open, and
+channel B at 13 h of every phase, 1 h before azb_b opens and before the
+hold. The noise bench runs .noise with the capacitor in and out, and counts
+each sample as the slow state plus the fast state's excess times
+exp(-2*dt/tau_slow), with tau_slow from the slow state's own noise bandwidth
+in that configuration.
+
+**On the Miller node the switch-in kick followed the signal.** The first
+prototype switched the capacitor onto zp, with the free plates tied while
+fast. A tied plate comes back at the common level of zp and zn, so at the
+switch it is off by half of zp's differential swing, which the output stage
+makes large because the feedback divider loads it. A scratch deck of the DDA
+alone (ss, 1.62 V, 125 C, 20 mV in) lost 8.5 % of its 200 mV output 31 ns
+after the switch, and the step bench at fast_hot on the schematic read a
+gain of 36.74 and settle_mv of 25.8 mV. On the fold nodes, which carry
+almost no differential voltage, the same deck lost 0.01 %, and the gain came
+back to 40.04.
+
+**Channel B could not go slow 2 h before its freeze.** The settling row
+reads channel B's output at 12.8 h, and with slow_b at 12 h the step bench
+read 1.675 mV at slow_cold 125 C on the schematic, 0.4 mV of it from the
+capacitor slowing the last of the settling. slow_b now rises at 13 h, with 1
+h to each of B's freezing instants.
+
+**A larger capacitor rang the fast state through its load.** While fast, the
+tied plates load each output with the whole switched capacitor. On the
+schematic at fast_hot, 1.5, 2, 3 and 4.5 times CCP gave 47.0, 46.4, 45.6 and
+45.1 uVrms, with the fast state's phase margin falling from 64.0 to 61.3,
+57.6 and 54.5 degrees, and 2 times read 2.85 mV of settling at slow_cold 125
+C. At 1.5 times the extraction read 2.87 mV there (step), and zero resistors
+of 75 um instead of 52 um brought it to 1.21 mV, but the model bench then
+failed at fast_hot: the DDA's 200 mV step overshot by 29 mV and the model's
+400 mV step by 102 mV, where one exponential must fit within 5 %. A weak tie
+(a 4 or 8 um long PMOS) lightened the load but left the plates apart after
+each phase's step: settle_mv 3.4 mV and a gain of 38.8 at slow_cold 125 C.
+The capacitor was cut to 1 times CCP with a hard tie. With zero resistors of
+85 um the model's fit still failed at typical and slow_cold (the 400 mV step
+overshot by 81 mV), and 95 um (about 5.5 kohm) is the shortest that holds it
+at all three corners. Settling at slow_cold 125 C then reads 1.43 mV, 0.07
+mV inside the row, against 1.29 mV at 85 um. The noise estimate moved by 0.4
+uVrms from the 1.5 times design (46.32 to 46.75 at fast_hot), and the fast
+state's phase margin is 73.4 degrees at fast_hot (dda_loop, extraction).
+
+**The kit draws MIM capacitors up to 30 um a side.** A 33.7 um cell came out
+30 x 30 um and failed LVS, so each side has two units.
+
+**The switch's kick leaves a systematic offset on the extraction.** With no
+mismatch the offset bench at fast_hot reads 17.8 uV on the extraction at
+c2de2f6, against 1.3 uV before the change (751360a) and 2.5 uV with the
+capacitor drawn but never switched in (1.5 times CCP). The layout couples
+the edges of slow and fast unequally into msp and msn (4.1 against 1.2 fF
+from slow, 4.0 against 6.4 fF from fast, in the layout of 9d3689c), so the
+switch kicks the DDA's output differentially by about 2 mV, and the kick
+decays with different time constants in the auto-zero and sense
+configurations. Moving the inverter's NMOS away from MKNN took fast's
+coupling to o1n from 2.3 to 0.08 fF and the offset from 32.2 to 23.9 uV (1.5
+times). Two other placements of the switches made the kick larger (2.8 and
+4.6 mV), and they were not kept.
+
+**Settling at slow_cold -40 C is not measured.** The step bench's check that
+the output has stopped at the end of its pause fails, 0.107 mV over the last
+100 ns against 0.1 mV (c2de2f6). The tail, about 130 ns long, is the chain's
+own: the schematic with a 1 um capacitor moves 0.095 mV there. Read by hand,
+the error 200 ns after the phase edge is 0.98 mV.
+
+**The noise row stays unmet.** On the extraction at c2de2f6 the noise bench
+reads 46.75 uVrms at fast_hot (slow state alone 45.35, fast state alone
+50.32; tau_slow 30.3 ns in sense and 40.5 ns in auto-zero, which leave 24 %
+and 34 % of the fast state's excess) and 43.25 uVrms at slow_cold 125 C. The
+switch can go in only 1 or 2 h before a freeze, and a capacitor large enough
+to matter rings the fast state.
+
+**The seeded transient check agrees with the weighting at 2 h.** The deck
+benches/noise_check.sp runs the extracted DDA at fast_hot for 595 cycles of
+16 h, fast to 13 h and slow to the end, with two seeded trrandom sources of
+12.7 nV/rtHz together at its inputs (make noise-check, outside CI). The held
+spread over the estimate from the same deck's AC transfers, as the noise
+bench weights it, was 0.95 just before the switch, 1.10 at 1 h, 1.00 at 2 h
+and 1.03 at 3 h, each within 0.058 (one sigma of a variance over 595
+samples). The 1 h figure is 1.8 sigma high, so for channel B's samples,
+which freeze 1 h after the switch, the estimate may give about 9 % less
+variance than the transient. The run used the DDA of c2de2f6 and took 201 s
+of CPU.
+
+## Auto-zero bypass on top of the switched compensation
+
+This combination was built on a branch of its own (bypass, at ebd4934,
+from the miller branch's 8596c35 with the wider switches), and it was not
+merged. The product carries the bypass without the switched compensation
+(next section). The section below is that branch's record.
+
+The poly bypass of the sampler went from its prototype patch into the
+product. Each sampler has a bypass port, and the sequencer drives it through
+two new outputs, bypass_a and bypass_b, each through a buf_2 on VDD. They
+close with azb at 1 h of each channel's auto-zero phase, open at 6 h, and
+follow azb in reset. The auto-zero poly is three times the old one (about
+63 kohm; the model fits 67.8 kohm from its step at typical), and the sense
+and auto-zero switches stay at twice the old width. The noise bench holds
+the bypass open in its auto-zero configuration, and the injection deck now
+opens the bypass 8 h before azb, as at 6 h and 14 h. With the DDA's
+capacitor switched in at 12 h and 13 h as before, the noise bench reads
+43.00 uVrms at fast_hot (47.0 without the bypass), and the step bench at
+slow_cold, 125 C reads a gain of 39.963, an error of 0.467 % and 1.289 mV of
+settling (noise and step on 8fbb997, 13.6 and 33.3 CPU s).
+
+**The capacitor 4 h before every freeze, not kept.** Switching slow_a at
+10 h in A's auto-zero phases and at 11 h in its sense phases, slow_b at
+10 h in both, with xfer_a from 4 h and store to 3 h, fails the settling row
+at slow_cold, 125 C: 3.64 mV against 1.5 (gain 40.504, error 1.436 %,
+36.0 CPU s). The switch kicks each sensing DDA's output by 2 to 3.6 mV, and
+in the slow state this decays with roughly 85 ns, so it is still there at
+12.8 h, where the row reads the output. At -40 C the step bench refused its
+stillness check with the 400 ns pause (0.107 mV over the last 100 ns). The
+noise bench's estimate for this schedule, read from the fast_hot run below
+with all four delays at 4 h, is 41.99 uVrms.
+
+**Sense phases back at 13 h, xfer_a from 4 h, not kept.** With only the
+auto-zero phases switched at 10 h, the settling at slow_cold, 125 C comes
+back to 0.743 mV, but the earlier transfer and shorter storage raise the
+gain to 40.445 and the error to 1.364 % (35.4 CPU s). At -40 C, with a
+600 ns pause, the gain reads 40.344, the error 1.265 % and the settling
+0.909 mV. With xfer_a at 5 h and store to 4 h as before, the same slow
+schedule reads 39.964, 0.373 % and 1.352 mV at 125 C, so the transfer stays
+where it was. Moving it earlier only helped while channel A turned slow at
+11 h in its sense phases.
+
+**Kept: the capacitor 4 h before each auto-zero sample.** Both DDAs turn
+slow at 10 h of their auto-zero phases, 4 h before azb opens, and at 13 h of
+their sense phases as before (2 h before xfer_a opens, 1 h before the hold).
+The fast state's share in the auto-zero sample falls from 0.55 to 0.19 at
+fast_hot, which is worth only 0.15 uVrms (43.00 to 42.85), since the sense
+share of 0.23 carries most of the excess. The step bench's pause is 600 ns
+now, because at slow_cold, -40 C the output still moved 0.105 mV over the
+last 100 ns of a 400 ns pause.
+
+**Two benches that the DDA's slow port had broken.** cm_loop instantiated
+the DDA without its slow port, and ngspice stopped with "Too few parameters
+for subcircuit type dda". Its DDA loops now run in the fast and in the slow
+state, and the worst of the four margins is read. The model's DDA block run
+stepped the DDA from +20 to -20 mV, a 0.4 V output step that slews in the
+fast state, so the fit refused it as no exponential, on 789fd1c as well.
+The step now returns to VCM, as from sense to auto-zero, and the model's
+gain comes out within 0.07 to 0.50 % of the chain's. The model's single
+auto-zero lag, fitted with the bypass open, needed no second stage.
+
+**The bypass costs offset, not yet fixed.** Over 20 samples at typical the
+offset bench reads a mean of 80.8 uV and 118.8 uV at worst as kept, with 19
+samples over the 50 uV stretch bound, against a mean of 33.7 uV, 76.8 uV at
+worst and 4 over on 789fd1c. The spread is the same (21.3 and 21.3 uV), so
+the shift is systematic. The bypass devices and the two drivers redraw the
+mismatch, so the variants below keep those devices and change one thing at
+a time. Held open with the poly as before, they read a mean of 32.0 uV
+(4 over) with the capacitor switched at 12 h and 13 h, and 70.3 uV (19 over)
+with it at 10 h in auto-zero. Samples 1 and 2 of the same draw read 53.8 and
+20.6 uV held open with the old schedule, 114.8 and 71.3 uV with the bypass
+working, the poly at three times and the old schedule, 108.6 and 66.0 uV as
+kept, and 136.1 and 75.7 uV with the capacitor switched at 4 h of auto-zero,
+while the bypass is still closed. So the working bypass with its larger poly
+costs some 50 uV at typical. The switch at 10 h costs some 38 uV with the
+bypass held open, but with the bypass working it takes 6 uV off samples 1
+and 2, and earlier still it adds 10 to 20 uV. The mechanism was not found
+here. The prototype on 751360a, before the DDA's second capacitor, showed no
+such cost over 20 samples, so the two probably interact in the auto-zero
+sample.
+
+| bench | corner | figures (6477764; cm_loop and model 45146cb) | CPU s |
+|---|---|---|---|
+| noise | typical | 34.66 uVrms: sense 27.81, auto-zero 14.60, summer storage 15.16; fast shares 0.23 and 0.24 | 14.9 |
+| noise | slow_cold | 29.52 uVrms: sense 24.79, auto-zero 11.83, summer storage 11.38; fast shares 0.24 and 0.30 | 37.5 |
+| noise | fast_hot | 42.85 uVrms: sense 33.43, auto-zero 19.06, summer storage 19.40; slow state alone 41.85 | 13.7 |
+| step | typical | gain 40.018, error 0.511 %, settling 0.411 mV, 1.3430 mA | 37.8 |
+| step | slow_cold, -40 C | gain 40.053, error 0.495 %, settling 0.979 mV | 35.5 |
+| step | slow_cold, 125 C | gain 39.964, error 0.373 %, settling 1.352 mV | 35.8 |
+| step | fast_hot | gain 40.013, error 0.561 %, settling 0.246 mV, 1.3928 mA | 38.5 |
+| offset | typical | samples 1 and 2: 108.6 and 66.0 uV | 20.4, 20.6 |
+| offset | typical, 20 samples | mean 80.8 uV, worst 118.8 uV, 19 over 50 uV | 20.6 to 25.9 each |
+| offset | slow_cold | samples 1 and 2: 92.2 and 27.8 uV | 20.5, 21.4 |
+| ripple_pair | slow_cold | samples 1 and 2: 115.0 and 31.8 uV | 51.2, 54.8 |
+| cm_loop | typical, slow_cold, fast_hot | DDA 87.1, 92.6 and 73.6 deg; summer 71.6, 84.0 and 60.3 deg | 5.4, 10.8, 5.5 |
+| summer_loop | typical, slow_cold, fast_hot | 83.6, 92.9 and 69.5 deg | 1.5, 1.7, 0.5 |
+| model | typical | gain error 0.29 %, SNDR 51.98 dB | 64.2 |
+| model | slow_cold, fast_hot | gain error 0.07 and 0.50 %, SNDR 53.31 and 50.17 dB | 86.3, 69.9 |
+| startup | typical | first sample off by 0.258 %, current 1.3431 mA | 85.1 |
+| sequencer | | 0 failures, 0 unknown outputs, 0 reset-level errors | |
+
+With the longer pause each step run costs about 36 to 46 CPU s. The phase
+swap fault, regenerated against this sequencer, makes the sequencer bench
+count 3,640 failures.
