@@ -358,12 +358,12 @@ work. Its findings and the runs that now cover them:
      - The compensation capacitor switched into the DDA was built on the
        extracted layout and measured, not kept: 46.75 uVrms at fast_hot,
        but its kick left a systematic offset and each chain run took about
-       about 12 % more CPU. The bypass of the auto-zero poly is the switched
+       12 % more CPU. The bypass of the auto-zero poly is the switched
        bandwidth that was kept. It opens 8 h before azb, so about 2 % of the
        fast state's excess is left at the freeze, and the estimate counts
        it with the weight exp(-2*dt/tau_slow).
      - ``noise`` (autozero_fast_share line); ``make noise-check``;
-       doc/failures.md, "Switched compensation in the DDA"
+       doc/failures.md, "Compensation switched inside the phase"
    * - H3
      - Band-limiting the summer's storage breaks its settling within the
        4 h store window.
