@@ -971,3 +971,86 @@ sample.
 With the longer pause each step run costs about 36 to 46 CPU s. The phase
 swap fault, regenerated against this sequencer, makes the sequencer bench
 count 3,640 failures.
+
+## The auto-zero bypass in the product
+
+Neither way of freezing the sensing DDA's noise at a lower bandwidth was
+kept, for the reasons in the three sections above. The product takes the
+two levers that bind no other row: the wider sense and auto-zero switches,
+and the auto-zero poly at three times (about 63 kohm) with its bypass,
+driven by two new sequencer outputs, bypass_a and bypass_b (1 h to 6 h of
+each channel's auto-zero phase, at azb's level in reset). The noise bench
+now also runs the auto-zero configuration with the bypass closed and counts
+the sample as slow + share * (fast - slow), with share = exp(-2*dt/tau_slow),
+dt = 8 h and tau_slow from the slow state's own transfer; the seeded
+transient check above agrees with it.
+
+Figures of the design (`signoff sim`, one bench at one corner, the circuits
+of 622d5d6, which 977b151 carries unchanged):
+
+| bench, corner | figure |
+|---|---|
+| noise, fast_hot | 46.46 uVrms (sense 1,386 uV^2, auto-zero 417, storage 376); share 0.024, tau_slow 67.2 ns |
+| step, slow_cold at 125 C and -40 C | settle_mv 0.999 and 0.890, gain 39.96 and 40.11 |
+| step, typical | gain 40.049, error 0.146 %, idd_ma 1.3405 |
+| step, typical, 20 mismatch samples (at 5553476) | idd_ma 1.285 to 1.370, gain 39.71 to 40.44 |
+| offset, typical, 20 samples | worst 55.2 uV (sample 13), 3 samples over the 50 uV stretch bound |
+| ripple_pair, slow_cold, samples 1 and 2 | 56.9 and 18.7 uV (before the ripple decks moved to KLU) |
+| model, typical | model_gain 0.23 %, sndr 51.3 dB, own gain 40.15 |
+| cm_loop and summer_loop, typical | dda_cm_pm 76.1, summer_cm_pm 71.6, summer_pm 83.6 deg |
+| startup, typical | first error 0.16 %, current 0.0001 % |
+| tgate_ron, slow_cold | 0.573 kohm, bias drop 27.7 mV |
+| flow | 0 violations, slack 0.815 and 0.223 ns, 103.7 uW (57.6 uA at 1.8 V) |
+
+The offset's worst sample at typical rose from 34.7 to 55.2 uV because the
+new devices move every later device's mismatch draw: with the bypass
+devices in place but held open and today's poly, the same 20 samples read
+55.4 uV at worst (section "Switch widths and the auto-zero band limit"),
+so the distribution is the same and the seeds fall differently. The
+sequencer's flow power grew from 87.4 to 103.7 uW with its two outputs, and
+with it the supply current at typical is 1.398 mA against 1.4, while the
+20 mismatch samples spread the transistors' share over 85 uA.
+
+**Noise by source.** Split by device at fast_hot from the same run, in
+uV^2 at the input: the DDAs' input pairs 645, the summer 458 (its storage
+376), the plate 258, the DDAs' dividers 250, fold sources 211 and sinks 150,
+the switches 74, the samplers 58, the rest 66, together 2,158 (46.5 uVrms)
+against the 1,600 that the row allows. The sense samples hold 1,386 of it,
+frozen at an 11.5 MHz noise bandwidth that the settling row sets while the
+summer follows the sensing DDA. Taking the missing 558 uV^2 from them needs
+that bandwidth near 7 MHz, which the settling row forbids in this timing,
+and the held transfer that frees it multiplies the storage term by 9/5.
+Taking it from the DDAs' pairs, fold sources and sinks (1,006 uV^2, near
+their weak-inversion limit) needs about 2.2 times their current, some
+0.8 mA for the two DDAs, where 2 uA is left under the 1.4 mA limit.
+
+**psrr keeps the default time-step tolerance.** With the tone doubled to
+100 mV, so that the held tone stands further above the simulator's own
+error, xtrtol=7 read 96.76, 87.41 and 78.52 dB on samples 1 to 3 at typical
+against 98.16, 97.30 and 96.48 dB at reltol = 1e-4 (about 70 s against
+240 s a run). The worst of 20 samples at xtrtol=7 was 78.25 dB, an error of
+the tolerance, not of the circuit, so the deck is unchanged.
+
+**A later reset release saves no CPU.** Releasing reset 1 us later let
+pair 2 settle at slow_cold (46.08 and 0.49 uV on samples 1 and 2, against
+46.05 and 0.46 at pair 4), but the run with the clock at rest cost about as
+much CPU a microsecond as with it running (24.5 s for a 4.08 us run). A
+0.1 us supply ramp with phi1 at 0.18 us was tried as well; pair 2 was still
+47 uV off at slow_cold, and the CPU did not fall, because the first 0.5 us
+had cost little. Neither was kept.
+
+**The ripple decks run on KLU.** The supply with its ripple is now one
+behavioural source of time, as in the psrr deck, each edge a sine clipped
+at ten times the amplitude so that it crosses in 1 ns. KLU then runs
+without the Newton iterations that a pulse source in series with the ramp
+cost it. A tenth of the ripple rows' margin is 14 uV or more.
+
+| bench, corner | pulse sources, default solver | one source, KLU | CPU s |
+|---|---|---|---|
+| ripple, slow_cold | 3.62 uV | 3.73 uV | 23.7 to 17.4 |
+| ripple_pair, slow_cold, samples 1 and 2 | 56.89 and 18.71 uV | 55.91 and 22.05 uV | 45.9 to 29.3 |
+| ripple_sweep, slow_cold, samples 1 and 2 | 60.97 uV on sample 1 (CI of 36927f0) | 55.76 and 29.64 uV | 141.6 to 85.4 |
+
+**CPU of the design.** Against 751360a the offset run at typical takes
+4,839 time points instead of 4,780, and a ripple_pair run at typical took
+46.0 against 44.8 s of CPU with both run side by side.
