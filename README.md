@@ -10,7 +10,10 @@ Two channels take turns on the plate. While channel A amplifies a phase,
 channel B auto-zeroes, and the other way round. Each channel is a differential
 difference amplifier (DDA) with a gain of 10, followed by a switched-capacitor
 sampler that stores the DDA's offset during auto-zero (bottom-plate sampling
-on 1 pF MIM capacitors). A summing stage adds the charge of both channels with
+on 1 pF MIM capacitors). The auto-zero sample reaches VCM through a 63 kohm
+poly that a small switch bypasses for the first 5 h of the phase, so the DDA
+settles from the last phase quickly and the frozen sample still sees a
+narrow noise bandwidth. A summing stage adds the charge of both channels with
 a gain of 2 each, which cancels the plate offset, because the offset changes
 sign from one phase to the next while the Hall voltage does not. The summer's
 own offset is stored on Caz at the start of phi1 and phi3. The sequencer that
@@ -22,7 +25,7 @@ the analog supply, so the drivers feel the supply ripple.
  bench plate         spin switches        channel A: dda -> sampler --+
  C1..C4  <====>  bias and sense TGs  ==>                              +==> summer ==> VOUT (2 pF ADC model)
  (2 kOhm arms)                        ==>  channel B: dda -> sampler --+
-                       ^ b1..b4 s1..s4      ^ az_x azb_x xfer_x             ^ clr store        track -> ADC
+                       ^ b1..b4 s1..s4      ^ az_x azb_x xfer_x bypass_x    ^ clr store        track -> ADC
  bench clock 32 MHz -> spin_sequencer (SystemVerilog, d_cosim) -> sky130_fd_sc_hd buffers on VDD
  bench 10 uA -> bias (cascode mirrors, VCM = VDD/2)  -> every block
 ```
@@ -179,6 +182,7 @@ make flow       # the sequencer through OpenROAD into build/flow, with its figur
 make crossings  # block benches at the crossings of the ranges, writes doc/crossings.md (outside CI)
 make budget     # error budget runs, writes doc/budget.md (outside CI)
 make startup    # start-up with a 100 us supply ramp and the clock running, writes doc/startup.md (outside CI)
+make noise-check  # seeded transient check of the noise estimate's auto-zero weighting at fast_hot (outside CI)
 make test       # pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -205,6 +209,8 @@ what it needs. The project needs these tools:
 | DDA extraction | `make extracted`: signoff extracts the GDS, and corspin/merge_fingers.py joins its parallel fingers into build/extracted/dda_merged.spice, which both channels simulate |
 | sign-off configurations | signoff/corspin.toml (the front end, kind models, with the locked limits), signoff/dda.toml (the drawn DDA, kind analog) |
 | crossings | benches/crossings.toml and `make crossings`, outside CI; record in doc/crossings.md |
+| noise check | benches/noise_check.sp, benches/noise_check.toml and `make noise-check` at fast_hot, outside CI; record in doc/failures.md (corspin/noise_check.py) |
+| design benches | benches/design.toml, run by hand: the injection deck (benches/injection.sp), charge left by the sense, bypass and azb switches |
 | levels above them (SPICE, instances only) | spice/channel.spice, spice/summer.spice, spice/frontend.spice |
 | sequencer (SystemVerilog) | rtl/spin_sequencer.sv; its self-checking bench and reset test in tb/, run by corspin/sequencer.py |
 | sequencer layout | flow/ (ORFS configuration, SDC, run script, notes in flow/README.md), run by corspin/flow.py; picture doc/sequencer_layout.png |
@@ -247,7 +253,12 @@ summer's storage error is read as the held output sees it, five times the
 error on Caz less the charge frozen on Cf, because an error on Caz shifts the
 summing node under both channels' transfers. The DDA's flicker noise is
 weighted for its auto-zero and sense samples, 16 h and 17 h apart, which
-share it.
+share it. The auto-zero configuration runs twice, with the poly bypass open
+and closed, and the sample counts the open state plus the closed state's
+excess times exp(-2*dt/tau), where dt is the 8 h from the bypass opening to
+azb opening and tau the open state's own time constant (about 2 % is left
+at fast_hot). `make noise-check` compares that weighting with a seeded
+transient run.
 
 The ripple rows sweep the delay between the clock and the encoder's ripple.
 A square wave delayed by half a clock period is its own negative, so the
@@ -268,10 +279,12 @@ paid once.
 
 The simulations of one CI run must add up to at most 6,000 s of CPU, so that
 CI also finishes on a machine with two cores. The transient decks use KLU
-where it leaves the figures as they were (step, sine, offset, psrr, start-up,
-tgate_ron, bias and the model's decks); in the ripple decks, whose ripple
-source sits in series with the supply ramp, KLU takes about 40 Newton
-iterations a time point, so they keep the default solver. ngspice lowers the
+where it leaves the figures as they were. In the ripple decks a pulse source
+in series with the supply ramp cost KLU about 40 Newton iterations a time
+point, so their supply is one behavioural source of time, ramp and ripple
+together, each ripple edge a sine clipped to cross in 1 ns; that runs a third
+faster than the default solver did and moved their figures by less than a
+tenth of the rows' margins. ngspice lowers the
 time-step tolerance trtol to 1 for the sequencer's XSPICE devices, and
 `.option xtrtol=7` sets it back wherever a reltol = 1e-4 run showed the
 figure within a tenth of its row's margin; psrr keeps the default, because
