@@ -3,7 +3,7 @@
 Each block's shortest bench, run once at the crossings of the specification's
 ranges, outside CI. The figures and verdicts are what `signoff sim` printed, on
 the schematics with the DDA's extraction in both channels. This file is written
-by `make crossings` (corspin/crossings.py); its runs were made at fb8a598
+by `make crossings` (corspin/crossings.py); its runs were made at 977b151
 (git describe, -dirty meaning uncommitted changes).
 
 | crossing | corner |
@@ -15,18 +15,18 @@ by `make crossings` (corspin/crossings.py); its runs were made at fb8a598
 
 | block | bench | crossing | row | figure | verdict |
 |---|---|---|---|---|---|
-| tgate, tgate_bias | tgate_ron | ss_cold | sense_switch_ron | 1.152 kohm | met |
+| tgate, tgate_bias | tgate_ron | ss_cold | sense_switch_ron | 0.5729 kohm | met |
 | tgate, tgate_bias | tgate_ron | ss_cold | bias_switch_drop | 27.69 mV | met |
-| tgate, tgate_bias | tgate_ron | ff_hot_low_vdd | sense_switch_ron | 0.7566 kohm | met |
+| tgate, tgate_bias | tgate_ron | ff_hot_low_vdd | sense_switch_ron | 0.379 kohm | met |
 | tgate, tgate_bias | tgate_ron | ff_hot_low_vdd | bias_switch_drop | 19.34 mV | met |
-| tgate, tgate_bias | tgate_ron | ss_passives_low | sense_switch_ron | 1.152 kohm | met |
+| tgate, tgate_bias | tgate_ron | ss_passives_low | sense_switch_ron | 0.5729 kohm | met |
 | tgate, tgate_bias | tgate_ron | ss_passives_low | bias_switch_drop | 27.69 mV | met |
-| tgate, tgate_bias | tgate_ron | ff_passives_high | sense_switch_ron | 0.484 kohm | met |
+| tgate, tgate_bias | tgate_ron | ff_passives_high | sense_switch_ron | 0.2423 kohm | met |
 | tgate, tgate_bias | tgate_ron | ff_passives_high | bias_switch_drop | 14.15 mV | met |
-| bias | bias | ss_cold | vcm_accuracy | -1.01e-09 mV | met |
-| bias | bias | ff_hot_low_vdd | vcm_accuracy | -2.957e-10 mV | met |
-| bias | bias | ss_passives_low | vcm_accuracy | -1.886e-10 mV | met |
-| bias | bias | ff_passives_high | vcm_accuracy | -7.42e-10 mV | met |
+| bias | bias | ss_cold | vcm_accuracy | -1.024e-09 mV | met |
+| bias | bias | ff_hot_low_vdd | vcm_accuracy | -2.232e-10 mV | met |
+| bias | bias | ss_passives_low | vcm_accuracy | -1.61e-10 mV | met |
+| bias | bias | ff_passives_high | vcm_accuracy | -9.552e-10 mV | met |
 | dda | dda_loop | ss_cold | dda_pm | 76.1 deg | met |
 | dda | dda_loop | ff_hot_low_vdd | dda_pm | 73.27 deg | met |
 | dda | dda_loop | ss_passives_low | dda_pm | 73.69 deg | met |
@@ -35,31 +35,31 @@ by `make crossings` (corspin/crossings.py); its runs were made at fb8a598
 | dda, summer_ota | cm_loop | ss_cold | summer_cm_pm | 76.48 deg | met |
 | dda, summer_ota | cm_loop | ff_hot_low_vdd | dda_cm_pm | 61.23 deg | met |
 | dda, summer_ota | cm_loop | ff_hot_low_vdd | summer_cm_pm | 61.65 deg | met |
-| dda, summer_ota | cm_loop | ss_passives_low | dda_cm_pm | 57.5 deg | met |
-| dda, summer_ota | cm_loop | ss_passives_low | summer_cm_pm | 67.56 deg | met |
+| dda, summer_ota | cm_loop | ss_passives_low | dda_cm_pm | 57.53 deg | met |
+| dda, summer_ota | cm_loop | ss_passives_low | summer_cm_pm | 67.86 deg | met |
 | dda, summer_ota | cm_loop | ff_passives_high | dda_cm_pm | 82.9 deg | met |
 | dda, summer_ota | cm_loop | ff_passives_high | summer_cm_pm | 75.14 deg | met |
 | summer_ota, summer_net | summer_loop | ss_cold | summer_pm | 85.04 deg | met |
-| summer_ota, summer_net | summer_loop | ff_hot_low_vdd | summer_pm | 68.02 deg | met |
-| summer_ota, summer_net | summer_loop | ss_passives_low | summer_pm | 75.2 deg | met |
-| summer_ota, summer_net | summer_loop | ff_passives_high | summer_pm | 86.53 deg | met |
-| sampler, summer_net | noise | ss_cold | noise | 37.23 uVrms | met |
-| sampler, summer_net | noise | ff_hot_low_vdd | noise | 49.37 uVrms | missed |
-| sampler, summer_net | noise | ss_passives_low | noise | 39.22 uVrms | met |
-| sampler, summer_net | noise | ff_passives_high | noise | 43.34 uVrms | missed |
-| front end | step | ss_cold | gain | 40.11 V/V | met |
-| front end | step | ss_cold | settling | 0.7836 mV | met |
-| front end | step | ss_cold | function_corners | 0.3083 % | met |
+| summer_ota, summer_net | summer_loop | ff_hot_low_vdd | summer_pm | 68.08 deg | met |
+| summer_ota, summer_net | summer_loop | ss_passives_low | summer_pm | 75.14 deg | met |
+| summer_ota, summer_net | summer_loop | ff_passives_high | summer_pm | 86.59 deg | met |
+| sampler, summer_net | noise | ss_cold | noise | 34.03 uVrms | met |
+| sampler, summer_net | noise | ff_hot_low_vdd | noise | 46.61 uVrms | missed |
+| sampler, summer_net | noise | ss_passives_low | noise | 35.64 uVrms | met |
+| sampler, summer_net | noise | ff_passives_high | noise | 42.45 uVrms | missed |
+| front end | step | ss_cold | gain | 40.1 V/V | met |
+| front end | step | ss_cold | settling | 0.8032 mV | met |
+| front end | step | ss_cold | function_corners | 0.2838 % | met |
 | front end | step | ss_cold | supply_current | 1.297 mA | met |
-| front end | step | ff_hot_low_vdd | gain | 40.18 V/V | met |
-| front end | step | ff_hot_low_vdd | settling | 0.4856 mV | met |
-| front end | step | ff_hot_low_vdd | function_corners | 0.4646 % | met |
-| front end | step | ff_hot_low_vdd | supply_current | 1.343 mA | met |
+| front end | step | ff_hot_low_vdd | gain | 40.17 V/V | met |
+| front end | step | ff_hot_low_vdd | settling | 0.4837 mV | met |
+| front end | step | ff_hot_low_vdd | function_corners | 0.4566 % | met |
+| front end | step | ff_hot_low_vdd | supply_current | 1.344 mA | met |
 | front end | step | ss_passives_low | gain | 40.17 V/V | met |
-| front end | step | ss_passives_low | settling | 0.6118 mV | met |
-| front end | step | ss_passives_low | function_corners | 0.4644 % | met |
-| front end | step | ss_passives_low | supply_current | 1.305 mA | met |
-| front end | step | ff_passives_high | gain | 40.13 V/V | met |
-| front end | step | ff_passives_high | settling | 0.7177 mV | met |
-| front end | step | ff_passives_high | function_corners | 0.3499 % | met |
-| front end | step | ff_passives_high | supply_current | 1.367 mA | met |
+| front end | step | ss_passives_low | settling | 0.6367 mV | met |
+| front end | step | ss_passives_low | function_corners | 0.4626 % | met |
+| front end | step | ss_passives_low | supply_current | 1.306 mA | met |
+| front end | step | ff_passives_high | gain | 40.04 V/V | met |
+| front end | step | ff_passives_high | settling | 0.7196 mV | met |
+| front end | step | ff_passives_high | function_corners | 0.116 % | met |
+| front end | step | ff_passives_high | supply_current | 1.369 mA | met |
