@@ -1,9 +1,10 @@
 corspin chain: 100 kHz supply sine at zero field
 .include $ROOT/benches/models/chain.spice
-* Phi1 starts at t0, and one period of the 100 kHz tone is read from phase
-* pairs 2 to 21, one held sample every 0.5 us; the run stops after pair 21.
+* Phi1 starts at t0, and 0.4 of a period of the 100 kHz tone is read from
+* phase pairs 2 to 10, one held sample every 0.5 us; the run stops after
+* pair 10.
 .param t0=0.58125u h=15.625n ftone=100k
-.param stop={t0+704*h}
+.param stop={t0+352*h}
 .csparam stop={stop}
 
 * One source of time carries the ramp and the tone. KLU took about 40 Newton

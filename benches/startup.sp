@@ -1,6 +1,8 @@
 corspin start-up: slow supply ramp with reset held and the clock stopped, then the step bench's ramp
 .include $ROOT/benches/models/chain.spice
-.option klu
+* xtrtol=7 as in the chain benches: ngspice lowers trtol to 1 for the
+* sequencer's XSPICE devices, and the start-up rows' margins are wide.
+.option klu xtrtol=7
 
 * Two start-ups of one chain. The first ramps VDD from zero over ramp with
 * the clock at rest, and reset is released just after it on the step bench's

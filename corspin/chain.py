@@ -29,6 +29,11 @@ FIRST_PAIR = 3
 # from phase 10, settle_mv read 0.05 mV higher at slow_cold, 125 C.
 PAUSED_PHASE = 12
 
+# Held samples of the psrr bench. It runs at typical only, where pair 2 is
+# within 3.2 uV of the settled pairs, and the tone fit takes out the mean.
+PSRR_FIRST_PAIR = 2
+PSRR_PAIRS = 9
+
 # delays of the ripple sweep, in steps of h/4
 SWEEP_STEPS = 8
 
@@ -246,14 +251,22 @@ def ripple_sweep_errors(t, traces, vdd, grid, vout):
 
 
 def psrr(path, frequency):
+    """Supply tone against the input-referred tone of nine held samples from pair 2.
+
+    Nine samples span 0.4 of a 100 kHz period. With the mean and the tone
+    fitted and no drift, the 20 mismatch runs of the CI run of 042260a gave a
+    worst of 85.4 dB, where twenty samples with a drift term gave 85.1 dB;
+    single samples above 95 dB, near the simulator's own floor, moved by up
+    to 11 dB.
+    """
     t, traces, vdd, grid, vout, vadc = load(path, ["v(vdd)"])
-    samples = grid.samples(first_pair=2)
+    samples = measured_pairs(grid, PSRR_FIRST_PAIR, PSRR_PAIRS)
     check_track(t, traces["v(track)"], grid, samples, vdd)
     instants = [s.hold for s in samples]
     held = [measure.held(t, vout, s) / measure.GAIN for s in samples]
     supply_wave = [measure.value_at(t, traces["v(vdd)"], x) for x in instants]
-    input_amplitude = measure.tone_amplitude(instants, held, frequency)
-    supply_amplitude = measure.tone_amplitude(instants, supply_wave, frequency)
+    input_amplitude = measure.tone_amplitude(instants, held, frequency, drift=False, periods=0.4)
+    supply_amplitude = measure.tone_amplitude(instants, supply_wave, frequency, drift=False, periods=0.4)
     if supply_amplitude <= 0:
         raise MeasureError("no supply tone in the run")
     return {"psrr_db": 20 * np.log10(supply_amplitude / max(input_amplitude, 1e-12))}

@@ -96,17 +96,22 @@ def residual_uv(t, vout, samples, gain=GAIN):
     return float(np.mean([held(t, vout, s) for s in samples])) / gain * 1e6
 
 
-def tone_amplitude(instants, values, frequency):
-    """Amplitude of one tone in samples at arbitrary instants, with the mean and a drift fitted out."""
+def tone_amplitude(instants, values, frequency, drift=True, periods=0.9):
+    """Amplitude of one tone in samples at arbitrary instants, with the mean (and a drift) fitted out.
+
+    The samples must span at least periods of the tone.
+    """
     instants = np.asarray(instants, dtype=float)
     values = np.asarray(values, dtype=float)
     if len(instants) < 5:
         raise MeasureError("a tone needs five samples or more")
     span = instants[-1] - instants[0]
-    if span * frequency < 0.9:
-        raise MeasureError("the samples cover less than one period of the tone")
+    if span * frequency < periods - 1e-9:
+        raise MeasureError(f"the samples cover less than {periods:g} of a period of the tone")
     w = 2 * np.pi * frequency
-    basis = np.column_stack([np.ones_like(instants), instants - instants.mean(),
-                             np.sin(w * instants), np.cos(w * instants)])
-    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return float(np.hypot(coefficients[2], coefficients[3]))
+    columns = [np.ones_like(instants)]
+    if drift:
+        columns.append(instants - instants.mean())
+    columns += [np.sin(w * instants), np.cos(w * instants)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return float(np.hypot(coefficients[-2], coefficients[-1]))

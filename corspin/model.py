@@ -383,7 +383,9 @@ def chain_deck(header, netlist):
         points.append(f"{edge:.6g} {-level:g} {edge + 1e-9:.6g} {level:g}")
     return deck_head("plate step through the transistor chain, the reference gain", header, netlist) + f"""
 .include model_chain_bench.spice
-.option klu
+
+* xtrtol=7 as in the step bench, whose gain it moved by 0.003 V/V
+.option klu xtrtol=7
 
 * supply ramped from zero, clock from t0 - 2 h, reset released at t0 + h
 vsup vbench 0 pwl(0 0 0.5u {{vdd}})
