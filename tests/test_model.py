@@ -384,4 +384,5 @@ def test_noise_block_run_is_the_noise_bench():
 def test_transient_decks_use_klu():
     caps = {"cs": ["c w=1 l=1"], "cf": ["c w=1 l=1"], "caz": ["c w=1 l=1"]}
     for deck in (model.dda_deck("h", "n"), model.summer_deck("h", "n", caps), model.chain_deck("h", "n")):
-        assert ".option klu" in deck.splitlines()
+        assert any(line.split()[:2] == [".option", "klu"] for line in deck.splitlines())
+    assert ".option klu xtrtol=7" in model.chain_deck("h", "n").splitlines()
