@@ -1054,3 +1054,32 @@ cost it. A tenth of the ripple rows' margin is 14 uV or more.
 **CPU of the design.** Against 751360a the offset run at typical takes
 4,839 time points instead of 4,780, and a ripple_pair run at typical took
 46.0 against 44.8 s of CPU with both run side by side.
+
+**CI's CPU after the bypass.** The clean-clone CI run of 042260a passed
+(SIGNOFF OPEN, noise on the pending list) but its simulations added up to
+7,196 s of CPU, over the 6,000 s that one run may take: psrr 2,606,
+offset 1,204, ripple_pair 1,184, ripple_sweep 744, startup 292, model 239
+and its fault 265, step 198 and its fault 120. The design adds about 3 %
+(side by side above), and the rest is this machine: an offset run at
+typical took 20 s alone here, where the same run took 15.7 s in the CI run
+of 36927f0. Three changes followed.
+
+- psrr reads nine held samples from pair 2 to pair 10, 0.4 of the tone's
+  period, and fits the mean and the tone without a drift term, so its run
+  stops at 6.08 us instead of 11.58 us. Refitted this way, the 20 runs of
+  that CI run give a worst of 85.4 dB against 85.1 dB from twenty samples
+  with a drift term; single samples above 95 dB, where the simulator's own
+  error sets the figure, moved by up to 11 dB. A psrr run at typical then
+  took 84 to 91 s against 125 to 138 s.
+- The start-up deck runs at xtrtol=7: 49.5 s against 61.9 s at typical,
+  with the first sample's error 0.224 % against 0.161 % (limit 3 %) and the
+  current 0.001 % against 0.0001 % (limit 5 %).
+- The model's transistor chain runs at xtrtol=7, as the step bench does:
+  27.7 s against 38.4 s at typical, with its gain 40.049 against 40.056 V/V
+  and the model's gain error 0.24 % against 0.23 % (limit 2 %).
+
+Tried and not kept: psrr at xtrtol=2 or 3 with a 100 mV tone (125 to
+167 s a run, no faster), at reltol = 1e-4 with xtrtol=7 (about 160 s),
+the offset deck at xtrtol=15 and 30 (more CPU, and the residual moved by
+up to 15 uV), and the offset deck with a 5 ns time step (more CPU, and the
+residual moved from 54.7 to 37.3 uV).
