@@ -34,6 +34,10 @@ PAUSED_PHASE = 12
 PSRR_FIRST_PAIR = 2
 PSRR_PAIRS = 9
 
+# Nine samples span 0.4 of the period on the bench clock's grid, a little
+# less on the measured edges; eight span 0.35, and the fit refuses them.
+PSRR_PERIODS = 0.375
+
 # delays of the ripple sweep, in steps of h/4
 SWEEP_STEPS = 8
 
@@ -265,8 +269,8 @@ def psrr(path, frequency):
     instants = [s.hold for s in samples]
     held = [measure.held(t, vout, s) / measure.GAIN for s in samples]
     supply_wave = [measure.value_at(t, traces["v(vdd)"], x) for x in instants]
-    input_amplitude = measure.tone_amplitude(instants, held, frequency, drift=False, periods=0.4)
-    supply_amplitude = measure.tone_amplitude(instants, supply_wave, frequency, drift=False, periods=0.4)
+    input_amplitude = measure.tone_amplitude(instants, held, frequency, drift=False, periods=PSRR_PERIODS)
+    supply_amplitude = measure.tone_amplitude(instants, supply_wave, frequency, drift=False, periods=PSRR_PERIODS)
     if supply_amplitude <= 0:
         raise MeasureError("no supply tone in the run")
     return {"psrr_db": 20 * np.log10(supply_amplitude / max(input_amplitude, 1e-12))}
