@@ -316,14 +316,13 @@ ran start-up cases of its own. Its findings and the runs that now cover them:
        100 us start-up ramp with the clock running costs about 1,000 s a
        corner.
      - serious
-     - The start-up bench ramps over 20 us with the clock stopped (about
-       70 s a corner); the 100 us ramp with the clock running is
-       ``make startup``, outside CI. KLU stalls in the ripple decks, whose
-       ripple source sits in series with the supply ramp, so they keep the
-       default solver, and psrr keeps the default tolerance, which its
-       figure needs; psrr runs over its own share, and the other benches
-       under theirs. The simulations of the clean-clone CI run of 36927f0
-       add up to 5,896 s of CPU.
+     - The start-up bench ramps over 20 us with the clock stopped; the
+       100 us ramp with the clock running is ``make startup``, outside CI.
+       The ripple decks draw ramp and ripple in one source of time, so KLU
+       runs them. psrr keeps the default tolerance, which its figure needs,
+       and reads nine held samples over 0.4 of the tone's period. The
+       simulations of the clean-clone CI run of 2e067ce add up to the sum
+       in the README's run table.
      - the README's run table
 
 Reading of the revision

@@ -68,90 +68,83 @@ transistors.
 ## Results
 
 Every figure below comes from `signoff run signoff/corspin.toml` in the CI
-run (`.ci/run`, empty HOME, CI=true) of a clean clone of commit 36927f0,
+run (`.ci/run`, empty HOME, CI=true) of a clean clone of commit 2e067ce,
 whose verdict was SIGNOFF OPEN: every failed item is on the pending list.
-The commits after it change documents, the list of rows in the datasheet's
-electrical table (corspin/electrical.py) and the CPU report's reading of
-command benches (corspin/runtime.py); no circuit, bench or row. The DDA is
-drawn, and every bench that holds one (the chain benches, start-up, noise,
-dda_loop, cm_loop and the model's block and chain runs) simulates its
-extraction in both channels. The other cells are schematics with estimated
-wire loads, which is why signoff prints "on the schematic" for most rows.
-Limits are the specification's, and the rows marked "project" are the
-project's own. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives
+The DDA is drawn, and every bench that holds one (the chain benches,
+start-up, noise, dda_loop, cm_loop and the model's block and chain runs)
+simulates its extraction in both channels. The other cells are schematics
+with estimated wire loads, which is why signoff prints "on the schematic" for
+most rows. Limits are the specification's, and the rows marked "project" are
+the project's own. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives
 the error budget, the minimum, typical and maximum of every row, the area
 and the supply current with the sequencer's share.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| gain | 38.8 to 41.2 V/V | 40.06 to 40.11 | step, every corner |
-| function_typical (100 kHz sine) | 4 % | 1.34 % | sine, typical |
-| function_corners (plate step) | 4 % | 0.32 % | step, slow_cold |
-| settling | 1.5 mV | 1.00 mV | step, slow_cold at 125 C; 0.89 mV at -40 C |
-| offset | 200 uV | 41.0 uV | offset, slow_cold, sample 1 of 20 |
-| offset_stretch | 50 uV | 41.0 uV (stretch, met) | offset, slow_cold, sample 1 |
-| noise | 40 uVrms | **50.8 uVrms** (unmet) | noise, fast_hot; 41.5 at typical, 36.4 at slow_cold |
-| ripple | 200 uV | 9.7 uV | ripple, fast_hot, no mismatch, 0 ns delay |
-| psrr | 50 dB | 89.3 dB | psrr, typical, sample 3, worst of 20 |
-| supply_current | 1.4 mA | 1.339 mA | step, typical; 1.388 mA with the sequencer's 49 uA from the flow |
+| gain | 38.8 to 41.2 V/V | 40.05 to 40.10 | step, every corner |
+| function_typical (100 kHz sine) | 4 % | 1.35 % | sine, typical |
+| function_corners (plate step) | 4 % | 0.28 % | step, fast_hot |
+| settling | 1.5 mV | 1.00 mV | step, slow_cold at 125 C; 0.88 mV at -40 C |
+| offset | 200 uV | 79.3 uV | offset, slow_cold, sample 7 of 20 |
+| offset_stretch | 50 uV | **79.3 uV** (stretch, missed) | offset, slow_cold, sample 7 |
+| noise | 40 uVrms | **46.5 uVrms** (unmet) | noise, fast_hot; 38.0 at typical, 32.7 at slow_cold |
+| ripple | 200 uV | 8.1 uV | ripple, fast_hot, no mismatch, 0 ns delay |
+| psrr | 50 dB | 85.4 dB | psrr, typical, sample 19, worst of 20 |
+| supply_current | 1.4 mA | 1.340 mA | step, typical; 1.398 mA with the sequencer's 58 uA from the flow, and 1.285 to 1.370 mA over 20 mismatch samples (signoff sim at 5553476) |
 | dda_pm | 55 deg | 72.7 deg | dda_loop, fast_hot |
-| summer_pm | 55 deg | 69.6 deg | summer_loop (transfer), fast_hot |
+| summer_pm | 55 deg | 69.5 deg | summer_loop (transfer), fast_hot |
 | dda_cm_pm | 55 deg | 64.6 deg | cm_loop, fast_hot |
 | summer_cm_pm | 55 deg | 60.3 deg | cm_loop, fast_hot |
-| model_gain | 2 % | 0.59 % | model, slow_cold |
-| sndr (stretch) | 50 dB | **48.8 dB** (stretch, missed) | model, fast_hot; 50.5 at typical, 51.6 at slow_cold |
+| model_gain | 2 % | 0.26 % | model, fast_hot |
+| sndr (stretch) | 50 dB | **49.5 dB** (stretch, missed) | model, fast_hot; 51.3 at typical, 52.4 at slow_cold |
 | sequencer_bench | 0 | 0 | sequencer (Icarus) |
 | sequencer_reset | 0 | 0 | sequencer (Icarus) |
 | flow_violations | 0 | 0 | flow |
-| flow_slow_slack | 0 ns | 0.809 ns | flow, ss 100 C 1.60 V, 5 % derate |
-| flow_fast_slack | 0 ns | 0.220 ns | flow, ff -40 C 1.95 V, 5 % derate |
-| model_own_gain (project) | 38.8 to 41.2 V/V | 39.88 to 40.03 | model, slow_cold and fast_hot |
-| ripple_phase (project) | 200 uV | 61.0 uV | ripple_sweep, slow_cold, sample 1 |
-| ripple_mismatch (project) | 200 uV | 58.7 uV | ripple_pair, slow_cold, sample 1, at d0 = 19.5 ns or d0 + h |
-| startup_first_error (project) | 3 % | 0.23 % | startup, fast_hot; 0.16 at typical, 0.07 at slow_cold |
-| startup_current (project) | 5 % | 0.0006 % | startup, slow_cold |
+| flow_slow_slack | 0 ns | 0.815 ns | flow, ss 100 C 1.60 V, 5 % derate |
+| flow_fast_slack | 0 ns | 0.223 ns | flow, ff -40 C 1.95 V, 5 % derate |
+| model_own_gain (project) | 38.8 to 41.2 V/V | 40.10 to 40.21 | model, slow_cold and fast_hot |
+| ripple_phase (project) | 200 uV | 68.2 uV | ripple_sweep, fast_hot, sample 1 |
+| ripple_mismatch (project) | 200 uV | 118.4 uV | ripple_pair, slow_cold, sample 7, at d0 = 19.5 ns or d0 + h |
+| startup_first_error (project) | 3 % | 0.22 % | startup, typical |
+| startup_current (project) | 5 % | 0.003 % | startup, slow_cold |
 | sequencer_reset_levels (project) | 0 | 0 | sequencer (Icarus), reset test |
-| sense_switch_ron (project) | 1.5 kohm | 1.15 kohm | tgate_ron, slow_cold |
+| sense_switch_ron (project) | 1.5 kohm | 0.57 kohm | tgate_ron, slow_cold |
 | bias_switch_drop (project) | 50 mV | 27.7 mV | tgate_ron, slow_cold |
 | vcm_accuracy (project) | -5 to 5 mV | 0.0 mV | bias, every corner; VCM comes from a divider of equal poly units, so at DC it holds VDD/2 by construction, and the row guards that ratio |
 
-The chain figures read lower than in the CI run of 880c250 (offset 52.6,
-ripple_mismatch 69.3 uV, function_corners 0.95 %) because the benches now
-read their held samples from phase pair 3 on. Pair 2, which they read from
-before, was still in power-up: in an 8.6 us offset run at slow_cold it is
-40 uV high, while pair 3 is within 0.24 uV of the settled value
-(doc/failures.md, simulation time of the chain benches). The noise row reads
-higher than before (48.5 uVrms), because the summer's storage error is now
-counted as the held output sees it. The SNDR row is printed from a model
-whose noise is the noise bench's total, and it misses its 50 dB at fast_hot;
-it is a stretch row, gates nothing, and stands in signoff/pending with its figure.
+The noise row moved from 50.8 to 46.5 uVrms at fast_hot. The sense and
+auto-zero switches are twice as wide, and the auto-zero sample reaches VCM
+through a poly three times longer, bypassed from 1 h to 6 h so that the DDA
+settles quickly and the frozen sample sees a narrow bandwidth. Two larger
+changes were built and measured and not kept: a held transfer, which put four
+capacitor sets on the summing node and raised the noise to 58.2 uVrms, and a
+compensation capacitor switched into each DDA before each freeze, which gave
+46.75 uVrms but added a systematic offset and CPU (doc/failures.md). The row
+stands in [signoff/pending](signoff/pending) with its analysis by source: the
+sense samples' 11.5 MHz noise bandwidth, which the settling row sets while
+the summer follows the sensing DDA, and the DDAs' input pairs at their
+current are what hold it. The offset and ripple_mismatch figures rose, because
+the new sampler devices moved every later device's mismatch draw (the worst
+sample at typical read the same with the bypass devices held open); the
+offset stretch row misses and is listed with the SNDR stretch row, which
+follows the noise.
 
 All five planted faults were caught in that run. One R1 unit shorted on each
-side of the DDA, in schematic and layout alike, takes the gain to 36.05 to
-36.09, and in its second entry the model's own gain to 35.89 to 36.02,
-because the model is fitted from the faulty DDA. The summer OTA without its
-Miller capacitors keeps 14.0 degrees at slow_cold, and phi2 and phi3 swapped
-in the sequencer's phase decode give 3,310 failures in its bench. The fifth,
-an input-pair finger cut in the DDA layout, belongs to signoff/dda.toml. The
-noise row is listed with its best figure in [signoff/pending](signoff/pending).
-Its bandwidth floor comes from the transfer timing, because the summer follows
-the sensing DDA in real time; a held transfer or a Miller capacitor switched
-inside the phase changes that, and is the next design change.
-
-The model prints its PSRR at 100 kHz: 122.8 dB at typical, against the psrr
-bench's 104.0 dB without mismatch (signoff sim, typical, outside CI) and
-89.3 dB as the worst of 20 mismatch samples in CI. The model couples the
-supply through the DDA alone, not through the switch drivers or the plate's
-bias, so it reads high, and its supply coupling is not used for any row.
+side of the DDA, in schematic and layout alike, takes the gain below its
+row, and in its second entry the model's own gain, because the model is
+fitted from the faulty DDA. The summer OTA without its Miller capacitors
+fails summer_pm, and phi2 and phi3 swapped in the sequencer's phase decode
+fail its bench. The fifth, an input-pair finger cut in the DDA layout,
+belongs to signoff/dda.toml.
 
 The same CI run passed `signoff run signoff/dda.toml` (SIGNOFF PASS): the
 drawn DDA is clean in DRC (KLayout and Magic) and LVS, its loop holds
 72.7 degrees of phase margin at fast_hot on its extraction, and its planted
-fault (one input-pair finger cut from its net) fails LVS as intended. The
-block benches were run once at four crossings of the ranges at fb8a598,
-outside CI ([doc/crossings.md](doc/crossings.md)), before the noise estimate
-counted the storage term as the output sees it; they have not been rerun
-since.
+fault fails LVS as intended. The block benches were run once at four
+crossings of the ranges at 977b151, which has the circuits of 2e067ce,
+outside CI ([doc/crossings.md](doc/crossings.md)); noise misses at the two
+fast crossings (46.6 and 42.5 uVrms) as it does at fast_hot, and every other
+row is met there.
 
 ## The DDA layout
 
@@ -288,7 +281,11 @@ tenth of the rows' margins. ngspice lowers the
 time-step tolerance trtol to 1 for the sequencer's XSPICE devices, and
 `.option xtrtol=7` sets it back wherever a reltol = 1e-4 run showed the
 figure within a tenth of its row's margin; psrr keeps the default, because
-its figure moved by 5 to 6 dB. Each chain run stops after its last measured
+its figure moved by 5 to 18 dB. psrr reads nine held samples, pairs 2 to 10,
+and fits the mean and the 100 kHz tone over those 0.4 of a period; refitted
+this way, the 20 runs of a CI run gave a worst of 85.4 dB against 85.1 dB
+from twenty samples with a drift term. The start-up deck and the model's
+chain run use xtrtol=7 as the step bench does. Each chain run stops after its last measured
 phase pair, and each deck says why its length is what it is. The comparison
 and the lengths are in doc/failures.md (simulation time of the chain
 benches).

@@ -23,62 +23,82 @@ chain benches simulate.
 
 The budget splits the three errors that spinning and auto-zero do not remove
 among the blocks, against the specification's limits. Offset and ripple come
-from the budget runs: the zero-field chain bench at typical on five fixed-seed
-mismatch samples, once as designed and once with one group of blocks matched at
-a time (its devices' mismatch set to zero through the SPICE levels' mismatch
-scopes), or with the plate offset removed. A group's share is what the designed
-run loses when that group is matched. Noise comes from the noise bench, whose
-.noise runs give every device's contribution, summed by block.
+from one `make budget` at commit 977b151 (doc/budget.md): the zero-field chain
+bench on five fixed-seed mismatch samples at typical and at slow_cold, where
+the offset and ripple mismatch rows have their worst case, once as designed
+and once with one group of blocks matched at a time (its devices' mismatch set
+to zero through the SPICE levels' mismatch scopes), or with the plate offset
+removed. A group's share is what the designed run loses when that group is
+matched. Noise comes from the noise bench, whose .noise runs give every
+device's contribution, summed by block.
 
 ### Residual offset (limit 200 uV, stretch 50 uV)
 
-| source | worst share of 5 samples, uV | planned, uV | run |
+| source | typical, worst of 5 samples, uV | slow_cold, worst of 5 samples, uV | run |
 |---|---|---|---|
-| plate offset (5 mV) through the channels' gain mismatch | 26.1 | 22 | budget, plate offset removed |
-| spin switches, their drivers and the bias | 32.2 | (in the plate line) | budget, switch_scale = 0 |
-| DDAs with their auto-zero switches | 23.5 | 3 | budget, dda_scale = 0 |
-| samplers | 17.2 | 10 | budget, sampler_scale = 0 |
-| summer | 11.1 | 5 | budget, summer_scale = 0 |
-| systematic (every group matched) | 1.7 | | budget, all scales 0 |
-| designed run, worst of 5 samples at typical | 33.9 | 40 | budget |
-| worst of the offset row, 20 samples at 3 corners | 52.6 (slow_cold, sample 1) | 200 | CI, offset |
+| plate offset (5 mV) through the channels' gain mismatch | 32.0 | 36.7 | budget, plate offset removed |
+| spin switches, their drivers and the bias | 52.7 | 44.3 | budget, switch_scale = 0 |
+| DDAs with their auto-zero switches | 30.9 | 36.9 | budget, dda_scale = 0 |
+| samplers | 11.2 | 7.6 | budget, sampler_scale = 0 |
+| summer | 28.5 | 5.0 | budget, summer_scale = 0 |
+| systematic (every group matched) | 2.0 | 2.0 | budget, all scales 0 |
+| designed run, worst of 5 samples | 54.7 | 46.3 | budget |
+| worst of the offset row, 20 samples at 3 corners | | 79.3 (sample 7) | CI of 2e067ce, offset |
 
 The shares do not add up to the total, because one group's mismatch acts on
 another's error. The plate's 5 mV, for one, reaches the output only through
 the channels' gain mismatch, which the other groups set. Added sample by
-sample, the lines reach 92 uV where the designed run reads 34 uV, so they
-partly cancel. The largest line is the group of spin switches, switch drivers
-and bias, which the budget runs do not split further. Per-sample figures are in
+sample, the lines reach 140 uV at typical where the designed run reads
+55 uV, so they partly cancel. The largest line is the group of spin switches,
+switch drivers and bias, which the budget runs do not split further.
+
+The budget's total is the worst of its five samples at one corner, while the
+signed-off figure is the worst of 20 samples at each of three corners, so
+the two differ by the samples that the budget leaves out. Sample 1 is the
+worst of the five at both corners, and the worst of the row's 20 is
+sample 7 at slow_cold, 79.3 uV. The samples' draws are fixed by seed and by the order of the
+devices in the netlist, so adding the bypass devices to the sampler moved
+every later draw: the worst sample at typical read 34.7 uV before and
+55.2 uV after, while a run with the bypass devices present but held open
+read the same 55.4 uV (doc/failures.md). Per-sample figures are in
 doc/budget.md.
 
 ### Noise (limit 40 uVrms within 1 MHz)
 
-| source | typical, uVrms | fast_hot, uVrms | planned at fast_hot, uVrms |
+| source | typical, uVrms | slow_cold, uVrms | fast_hot, uVrms |
 |---|---|---|---|
-| bench plate (2 kohm arms) | 14.3 | 16.0 | 15 (with the switches) |
-| spin and auto-zero switches | 12.9 | 13.5 | |
-| DDA, with its divider, in the sense and auto-zero samples | 31.9 | 40.2 | 26 |
-| sampler (azb path and switches) | 6.4 | 7.5 | 11 |
-| summer (OTA, Caz, Cf and switches, storage as the output sees it) | 17.0 | 21.5 | 16 |
-| bias and the ADC model | 2.1 | 2.5 | |
-| total | 41.5 | 50.8 | 36 |
+| bench plate (2 kohm arms) | 14.3 | 12.5 | 16.1 |
+| spin and auto-zero switches | 8.3 | 10.8 | 8.6 |
+| DDA, with its divider, in the sense and auto-zero samples | 29.0 | 24.0 | 36.1 |
+| sampler (auto-zero poly, its bypass and the switches) | 6.5 | 5.2 | 7.6 |
+| summer (OTA, Caz, Cf and switches, storage as the output sees it) | 16.8 | 13.6 | 21.4 |
+| bias and the ADC model | 1.9 | 1.8 | 2.1 |
+| total | 38.0 | 32.7 | 46.5 |
 
-These come from the noise bench at each corner in the CI run of 36927f0
-(schematics with the DDA's extraction); slow_cold gives 36.4 uVrms, but its
-deck finds no true operating point there, so that figure is uncertain by about
-2 uVrms (doc/failures.md). The noise is an estimate: ngspice has no periodic
-noise analysis, so each held configuration is run in .noise and integrated as
-the sample freezes it, with kT/C and any silent poly unit added by hand (none
-was silent here). The summer's storage error is counted as the held output
-sees it, five times the error on Caz less the charge frozen on Cf, and the
-DDA's flicker is weighted for its correlated auto-zero and sense samples. The
-error budget's offset and ripple tables above are still those of 492be85.
-The DDA and the summer's storage take more than planned, and the row misses at
-fast_hot and typical. Every sampled source scales with the sensing noise
-bandwidth, which the transfer timing sets because the summer follows the
-sensing DDA in real time; the next design change holds each channel's charge
-or switches the DDA's bandwidth inside the phase. The row is on the pending
-list.
+These come from the noise bench at each corner (budget run at 977b151, the
+same deck and design as the CI run). The noise is an estimate: ngspice has no
+periodic noise analysis, so each held configuration is run in .noise and
+integrated as the sample freezes it, with kT/C and any silent poly unit added
+by hand (none was silent here). The summer's storage error is counted as the
+held output sees it, the DDA's flicker is weighted for its correlated
+auto-zero and sense samples, and the auto-zero sample counts what is left of
+its bypass's fast state when azb opens (2.4 % of the excess at fast_hot,
+checked by a seeded transient run, `make noise-check`).
+
+The row is met at typical and slow_cold and missed at fast_hot, where the
+front end is fastest. Split by device at fast_hot, in uV^2 at the input, the
+DDAs' input pairs take 645, the summer 458 (its storage 376), the plate 258,
+the DDAs' dividers 250, fold sources 211 and sinks 150, the switches 74 and
+the samplers 58, 2,158 in all against the 1,600 that 40 uVrms allows. The
+sense samples hold 1,386 of it at an 11.5 MHz noise bandwidth, which the
+settling row sets because the summer follows the sensing DDA in real time.
+Holding each channel's charge instead (held transfer) frees that bandwidth
+but puts four capacitor sets on the summing node, so the storage error
+reaches the output 9 times instead of 5; it read 58.2 uVrms. Switching a
+second compensation capacitor into each DDA before each freeze read
+46.75 uVrms and added a systematic offset through its kick. Both were built
+and measured and neither was kept (doc/failures.md). The row stands in
+signoff/pending with this analysis.
 
 ### Supply ripple (limit 200 uV)
 
@@ -87,17 +107,20 @@ The ripple is the ripple bench's 50 mV peak-to-peak, 32 MHz square wave with
 sweep finds at typical. A sample's ripple part is its error with the ripple
 less its error without it.
 
-| source | worst share of 5 samples, uV | planned, uV | run |
+| source | typical, worst of 5 samples, uV | slow_cold, worst of 5 samples, uV | run |
 |---|---|---|---|
-| spin switches, their drivers and the bias | 5.8 | 0 | budget, switch_scale = 0 |
-| DDAs with their auto-zero switches | 5.3 | 40 | budget, dda_scale = 0 |
-| samplers | 0.4 | 10 | budget, sampler_scale = 0 |
-| summer | 1.5 | 30 | budget, summer_scale = 0 |
-| systematic (every group matched) | 14.5 | | budget, all scales 0 |
-| ripple part, designed run | 16.3 | 80 | budget |
-| error under ripple with the offset, worst of the project rows | 69.3 (ripple_mismatch, slow_cold) | 200 | CI, ripple_phase and ripple_mismatch |
+| spin switches, their drivers and the bias | 9.1 | 21.7 | budget, switch_scale = 0 |
+| DDAs with their auto-zero switches | 2.7 | 25.7 | budget, dda_scale = 0 |
+| samplers | 1.2 | 2.5 | budget, sampler_scale = 0 |
+| summer | 7.1 | 4.9 | budget, summer_scale = 0 |
+| systematic (every group matched) | 13.5 | 15.0 | budget, all scales 0 |
+| ripple part, designed run | 19.7 | 36.5 | budget |
+| error under ripple with the offset, designed run | 59.2 | 55.9 | budget |
+| error under ripple with the offset, worst of the project rows | | 118.4 (ripple_mismatch, sample 7) | CI of 2e067ce, ripple_phase and ripple_mismatch |
 
-The bench plate is not on the IP's supply, so it has no ripple line.
+The bench plate is not on the IP's supply, so it has no ripple line. At
+slow_cold the DDAs' mismatch takes a larger part of the ripple than at
+typical, and the ripple part of the worst sample grows from 19.7 to 36.5 uV.
 
 ## Electrical characteristics
 
@@ -151,29 +174,34 @@ once at four crossings of the ranges outside CI (doc/crossings.md).
 
 | part | current at typical | source |
 |---|---|---|
-| front end, transistors (two DDAs, summer, bias, switches and drivers) | 1.339 mA | CI, step (schematics, DDA extracted) |
-| sequencer at 32 MHz | 87.4 uW, 0.049 mA at 1.8 V | CI, flow: OpenSTA power of the routed netlist, activity from its own gate-level run |
-| total | 1.388 mA (limit 1.4) | sum of the two lines |
+| front end, transistors (two DDAs, summer, bias, switches and drivers) | 1.340 mA | CI of 2e067ce, step (schematics, DDA extracted) |
+| sequencer at 32 MHz | 103.7 uW, 0.058 mA at 1.8 V | CI of 2e067ce, flow: OpenSTA power of the routed netlist, activity from its own gate-level run |
+| total | 1.398 mA (limit 1.4) | sum of the two lines |
 
 The sequencer runs inside d_cosim in every chain bench, so its current is not
-in the transistor figure and is added here from the flow's power report. The
-plate's 200 uA bias comes from outside and is excluded.
+in the transistor figure and is added here from the flow's power report. Its
+two bypass outputs raised it from 87.4 uW. Over 20 mismatch samples at
+typical the transistors draw 1.285 to 1.370 mA (signoff sim of the step bench
+at 5553476, the circuits of 2e067ce), so with the sequencer's share the
+samples span 1.343 to 1.428 mA and the higher ones pass the 1.4 mA that the
+nominal row holds. The plate's 200 uA bias comes from outside and is
+excluded.
 
 ## Area
 
 | block | count | area each, um^2 | how |
 |---|---|---|---|
 | DDA with its feedback divider | 2 | 36,600 | drawn (signoff/dda.toml, dda.area_um2) |
-| sampler | 2 | 1,078 | sum of device areas |
-| auto-zero switch (tgate) | 4 | 8 | sum of device areas |
-| sense switch (tgate) | 8 | 8 | sum of device areas |
+| sampler (with its auto-zero poly and bypass) | 2 | 1,203 | sum of device areas |
+| auto-zero switch (tgate) | 4 | 15 | sum of device areas |
+| sense switch (tgate) | 8 | 15 | sum of device areas |
 | plate bias switch (tgate_bias) | 8 | 49 | sum of device areas |
 | summer OTA | 1 | 3,535 | sum of device areas |
 | summer network (Cf, Caz and switches) | 1 | 2,647 | sum of device areas |
 | bias and VCM (20 pF reservoir) | 1 | 11,659 | sum of device areas |
-| switch drivers (sky130_fd_sc_hd__buf_2) | 19 | 5 | cell outline |
-| sequencer | 1 | 3,883 | routed die from the flow (1,695 um^2 of its 190 cells) |
-| total | | 97,700 | 79 % of it drawn (the DDAs and the sequencer) |
+| switch drivers (sky130_fd_sc_hd__buf_2) | 21 | 5 | cell outline |
+| sequencer | 1 | 4,353 | routed die from the flow in the CI of 2e067ce (1,894 um^2 of its 205 cells) |
+| total | | 98,500 | 79 % of it drawn (the DDAs and the sequencer) |
 
 A sum of device areas (`python3 -m corspin.area`) leaves out wiring, spacing,
 wells and guard rings, so a drawn block comes out larger: the DDA's devices
