@@ -43,7 +43,7 @@ The plot shows the third spinning cycle of the step bench at typical: the
 plate toggles between +20 mV and -20 mV every two phases, the summer output
 collects channel A's charge in phi1 and phi3 and channel B's in phi2 and phi4,
 and the ADC capacitors hold 40*VH. It comes from a step run at typical at
-commit 492be85, and `make chain` draws the same plot into build/
+commit 2e067ce in CI, and `make chain` draws the same plot into build/
 (corspin/plot.py).
 
 The sequencer has a self-checking bench of its own (tb/sequencer_tb.sv), which
@@ -96,7 +96,7 @@ and the supply current with the sequencer's share.
 | dda_cm_pm | 55 deg | 64.6 deg | cm_loop, fast_hot |
 | summer_cm_pm | 55 deg | 60.3 deg | cm_loop, fast_hot |
 | model_gain | 2 % | 0.26 % | model, fast_hot |
-| sndr (stretch) | 50 dB | **49.5 dB** (stretch, missed) | model, fast_hot; 51.3 at typical, 52.4 at slow_cold |
+| sndr (stretch) | 50 dB | **49.5 dB** (stretch, missed) | model, fast_hot; 51.2 at typical, 52.4 at slow_cold |
 | sequencer_bench | 0 | 0 | sequencer (Icarus) |
 | sequencer_reset | 0 | 0 | sequencer (Icarus) |
 | flow_violations | 0 | 0 | flow |
@@ -293,34 +293,35 @@ benches).
 Every transient and AC deck prints the CPU seconds of its ngspice process
 (benches/cpu.sh) and the model bench its own runs', and `.ci/run` sums them
 by bench after the sign-off (corspin/runtime.py). The table gives that sum
-for the CI run of 36927f0, read again from its run folders with the report of
-the current commit, which counts the model's command.log as well (the report
-printed in that run left the model out and read 5,600 s). signoff kept eight
-single-threaded runs going on eight cores.
+for the CI run of 2e067ce. signoff kept eight single-threaded runs going on
+eight cores.
 
 | bench | simulated time | runs in CI | CPU s in CI | plan |
 |---|---|---|---|---|
-| offset | 3.08 us | 60 (20 samples, 3 corners) | 967 | 1,100 |
-| ripple_pair | 4.58 us | 30 (10 samples, 3 corners) | 1,128 | 1,450 |
-| psrr | 11.58 us | 20 (samples at typical) | 2,037 | 1,450 |
-| ripple_sweep | 13.58 us | 6 (2 samples, 3 corners) | 828 | 1,000 |
-| startup | 20 us ramp with the clock stopped, then 3.1 us | 3 | 171 | 300 |
-| step | 6.18 us | 5 | 133 | |
-| sine | 11.58 us | 1 | 61 | |
-| ripple | 3.08 us | 3 | 63 | |
-| model | block runs, a 3.1 us chain run, the noise deck and two Icarus runs | 3 | 148 | |
-| noise | .noise, 3 configurations and two poly units | 3 | 40 | |
-| dda_loop, summer_loop, cm_loop | AC | 3 each | 3, 3 and 14 | |
-| tgate_ron, bias | short transients | 1 and 3 | 1 and 11 | |
-| fault dda_r1_short (step) | | 3 | 84 | |
-| fault dda_r1_short_model (model) | | 3 | 147 | |
-| fault summer_no_miller (summer_loop) | | 3 | 3 | |
-| signoff/dda.toml, dda_loop | AC | 3 | 54 | |
-| rest (all but the first five rows) | | | 765 | 700 |
-| sum | | | 5,896 | 6,000 |
+| offset | 3.08 us | 60 (20 samples, 3 corners) | 1,335 | 1,100 |
+| ripple_pair | 4.58 us | 30 (10 samples, 3 corners) | 988 | 1,450 |
+| psrr | 6.08 us | 20 (samples at typical) | 1,409 | 1,450 |
+| ripple_sweep | 13.58 us | 6 (2 samples, 3 corners) | 590 | 1,000 |
+| startup | 20 us ramp with the clock stopped, then 3.1 us | 3 | 129 | 300 |
+| step | 6.18 us | 5 | 162 | |
+| sine | 11.58 us | 1 | 70 | |
+| ripple | 3.08 us | 3 | 66 | |
+| model | block runs, a 3.1 us chain run, the noise deck and two Icarus runs | 3 | 199 | |
+| noise | .noise, 4 configurations and two poly units | 3 | 77 | |
+| dda_loop, summer_loop, cm_loop | AC | 3 each | 3, 4 and 16 | |
+| tgate_ron, bias | short transients | 1 and 3 | 1 and 12 | |
+| fault dda_r1_short (step) | | 3 | 109 | |
+| fault dda_r1_short_model (model) | | 3 | 195 | |
+| fault summer_no_miller (summer_loop) | | 3 | 12 | |
+| signoff/dda.toml, dda_loop | AC | 3 | 68 | |
+| rest (all but the first five rows) | | | 993 | 700 |
+| sum | | | 5,444 | 6,000 |
 
 The sequencer's two Icarus benches and the flow run no ngspice and print no
-CPU figure. The whole `.ci/run` took 14.5 minutes on this machine's 8 cores
-and 100.2 minutes of user plus 1.5 minutes of system time (bash's `times` at
+CPU figure. The whole `.ci/run` took 14.0 minutes on this machine's 8 cores
+and 93.1 minutes of user plus 1.8 minutes of system time (bash's `times` at
 its end), which includes the flow, the builds of the four faults, the DDA's
-DRC, LVS and extraction and pytest. On two cores that is about 51 minutes.
+DRC, LVS and extraction and pytest. On two cores that is about 48 minutes.
+An offset run at typical took 20 s alone on this machine on the day of that
+run, against 15.7 s in the CI run of 36927f0, so the sum moves with the
+machine.

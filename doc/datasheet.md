@@ -125,35 +125,35 @@ typical, and the ripple part of the worst sample grows from 19.7 to 36.5 uV.
 ## Electrical characteristics
 
 The table is written by `python3 -m corspin.electrical` from the values of
-the CI run of commit 36927f0 (build/signoff/corspin/spec/values.csv), over
+the CI run of commit 2e067ce (build/signoff/corspin/spec/values.csv), over
 every corner, temperature and mismatch sample that the rows run. The ports
 and the track timing are in the README.
 
 | parameter | min | typ | max | unit | simulated on |
 |---|---|---|---|---|---|
-| gain, VOUT / VH | 40.06 | 40.06 | 40.11 | V/V | schematic, DDA extracted |
-| error on a 100 kHz full-scale sine, of full scale | 1.344 | 1.344 | 1.344 | % | schematic, DDA extracted |
-| error on a full-scale plate step, of full scale | 0.1679 | 0.1679 | 0.3214 | % | schematic, DDA extracted |
-| settling error 200 ns after a phase edge (full-scale step) | 0.8899 |  | 0.9983 | mV | schematic, DDA extracted |
-| residual offset, input-referred, magnitude in each mismatch sample | 0.3756 | 10.61 | 41.05 | uV | schematic, DDA extracted |
-| input-referred noise within 1 MHz (estimate from .noise) | 36.4 | 41.53 | 50.81 | uVrms | schematic, DDA extracted |
-| error under 50 mV, 32 MHz supply ripple at 0 ns, nominal | 3.351 | 6.189 | 9.748 | uV | schematic, DDA extracted |
-| error under ripple, delay swept over 31.25 ns | 16.61 | 32.94 | 60.97 | uV | schematic, DDA extracted |
-| error under ripple, mismatch run, delays d0 and d0 + h | 9.871 | 27.17 | 58.68 | uV | schematic, DDA extracted |
-| PSRR at 100 kHz, input-referred, mismatch run | 89.31 | 100.3 | 108.1 | dB | schematic, DDA extracted |
-| supply current (plate bias excluded) | 1.339 | 1.339 | 1.339 | mA | schematic, DDA extracted |
+| gain, VOUT / VH | 40.05 | 40.05 | 40.1 | V/V | schematic, DDA extracted |
+| error on a 100 kHz full-scale sine, of full scale | 1.353 | 1.353 | 1.353 | % | schematic, DDA extracted |
+| error on a full-scale plate step, of full scale | 0.1462 | 0.1462 | 0.2786 | % | schematic, DDA extracted |
+| settling error 200 ns after a phase edge (full-scale step) | 0.8819 |  | 0.9988 | mV | schematic, DDA extracted |
+| residual offset, input-referred, magnitude in each mismatch sample | 0.6836 | 14.99 | 79.26 | uV | schematic, DDA extracted |
+| input-referred noise within 1 MHz (estimate from .noise) | 32.67 | 38 | 46.46 | uVrms | schematic, DDA extracted |
+| error under 50 mV, 32 MHz supply ripple at 0 ns, nominal | 3.73 | 5 | 8.121 | uV | schematic, DDA extracted |
+| error under ripple, delay swept over 31.25 ns | 16.95 | 38.07 | 68.17 | uV | schematic, DDA extracted |
+| error under ripple, mismatch run, delays d0 and d0 + h | 10.33 | 29.76 | 118.4 | uV | schematic, DDA extracted |
+| PSRR at 100 kHz, input-referred, mismatch run | 85.44 | 97.53 | 102 | dB | schematic, DDA extracted |
+| supply current (plate bias excluded) | 1.34 | 1.34 | 1.34 | mA | schematic, DDA extracted |
 | DDA loop phase margin | 72.7 | 74.52 | 87.19 | deg | DDA extracted |
-| summer loop phase margin, transfer and storage | 69.57 | 90.48 | 103.2 | deg | schematic |
+| summer loop phase margin, transfer and storage | 69.55 | 90.48 | 103.2 | deg | schematic |
 | DDA common-mode loop phase margin | 64.63 | 76.13 | 85.16 | deg | DDA extracted |
 | summer common-mode loop phase margin | 60.33 | 71.6 | 84.19 | deg | schematic |
-| sense and auto-zero switch on-resistance at VDD/2 | 1.152 |  | 1.152 | kohm | schematic |
+| sense and auto-zero switch on-resistance at VDD/2 | 0.5729 |  | 0.5729 | kohm | schematic |
 | plate bias switch drop at 200 uA | 27.69 |  | 27.69 | mV | schematic |
 | VCM against VDD/2 | -1.059e-09 | -1.059e-09 | -3.233e-10 | mV | schematic |
-| first flagged sample after a 20 us supply ramp, error against 40*VH | 0.06596 | 0.1613 | 0.229 | % | schematic, DDA extracted |
-| supply current after that start-up against a 0.5 us ramp | 0.0001294 | 0.0001294 | 0.0006267 | % | schematic, DDA extracted |
-| model gain against the transistor chain | 0.1904 | 0.2669 | 0.592 | % | model and schematic, DDA extracted |
-| model gain, VOUT / VH | 39.88 | 39.96 | 40.03 | V/V | model |
-| SNDR, full-scale 100 kHz tone within 1 MHz | 48.79 | 50.53 | 51.64 | dB | model |
+| first flagged sample after a 20 us supply ramp, error against 40*VH | 0.2195 | 0.2237 | 0.2237 | % | schematic, DDA extracted |
+| supply current after that start-up against a 0.5 us ramp | 9.736e-05 | 0.001068 | 0.002958 | % | schematic, DDA extracted |
+| model gain against the transistor chain | 0.08226 | 0.2428 | 0.2603 | % | model and schematic, DDA extracted |
+| model gain, VOUT / VH | 40.1 | 40.15 | 40.21 | V/V | model |
+| SNDR, full-scale 100 kHz tone within 1 MHz | 49.47 | 51.17 | 52.42 | dB | model |
 
 The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res
 and cap high, and for settling also at 125 C) and fast_hot (ff, 1.98 V, 125 C,
@@ -211,20 +211,20 @@ add up to 10,862 um^2 against its drawn 36,600 um^2.
 
 ![VOUT over one spinning cycle](vout_cycle.png)
 
-VOUT over the third spinning cycle of the step bench at typical (signoff sim
-at commit 492be85, schematics with the DDA's extraction). The plate toggles
+VOUT over the third spinning cycle of the step bench at typical (CI run of
+2e067ce, schematics with the DDA's extraction). The plate toggles
 between +20 mV and -20 mV every two phases, and the ADC capacitors hold 40*VH.
 
 ![Settling of a full-scale step](settling.png)
 
 Output error against its settled value after each phase edge of the step
-bench's paused cycle, at slow_cold and 125 C (signoff sim at commit 492be85).
+bench's paused cycle, at slow_cold and 125 C (CI run of 2e067ce).
 The dashed line is the 1.5 mV limit and the dotted line the 200 ns instant.
 
 ![Input-referred noise density](noise_density.png)
 
 Input-referred noise density of the sensing configuration at each corner, from
-.noise (budget run at commit 492be85). The vertical line marks the 1 MHz band
+.noise (CI run of 2e067ce). The vertical line marks the 1 MHz band
 edge. Above 30 MHz the input-referred density rises only because the loops'
 gain rolls off. The estimate integrates the output noise up to 1 GHz, since
 sampling folds all of it into the band.
@@ -233,7 +233,8 @@ sampling folds all of it into the band.
 
 Input-referred PSRR against the frequency of a 50 mV supply tone, on the three
 mismatch samples that CI's psrr row runs first at typical (signoff sim at
-commit 492be85, `--at ftone=...`). The dashed line is the 50 dB limit, which
+commit 492be85, `--at ftone=...`, with the earlier sampler and the earlier
+twenty-sample fit; not redrawn for this design). The dashed line is the 50 dB limit, which
 the specification sets at 100 kHz.
 
 ## Real-number model
@@ -256,24 +257,26 @@ period, off the half-period grid, so a 32 MHz ripple can reach a held sample.
 
 | corner | model gain | chain gain | difference | SNDR | PSRR | DDA gain | DDA time constant | noise a held sample | azb path | supply split | summer gain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 39.96 | 40.06 | 0.27 % | 50.5 dB | 122.8 dB | 9.999 | 15.1 ns | 41.5 uVrms | 23.5 kohm | 8.3 MHz | 1.998 |
-| slow_cold | 39.88 | 40.11 | 0.59 % | 51.6 dB | 124.3 dB | 9.974 | 14.9 ns | 36.4 uVrms | 26.2 kohm | 6.7 MHz | 1.998 |
-| fast_hot | 40.03 | 40.10 | 0.19 % | 48.8 dB | 120.3 dB | 10.025 | 17.2 ns | 50.8 uVrms | 22.0 kohm | 7.5 MHz | 1.996 |
+| typical | 40.15 | 40.05 | 0.24 % | 51.2 dB | 120.6 dB | 9.999 | 15.1 ns | 38.0 uVrms | 67.8 kohm | 8.1 MHz | 1.998 |
+| slow_cold | 40.10 | 40.07 | 0.08 % | 52.4 dB | 121.1 dB | 9.974 | 14.7 ns | 32.7 uVrms | 74.1 kohm | 6.9 MHz | 1.998 |
+| fast_hot | 40.21 | 40.10 | 0.26 % | 49.5 dB | 118.6 dB | 10.025 | 17.1 ns | 46.5 uVrms | 63.4 kohm | 7.3 MHz | 1.996 |
 
-These come from the model bench in the CI run of 36927f0. The rows
+These come from the model bench in the CI run of 2e067ce. The rows
 model_gain (difference at most 2 %) and model_own_gain (38.8 to 41.2) hold
 at every corner. SNDR, a stretch row, misses its 50 dB at fast_hot, where the
-transistors' noise of 50.8 uVrms a sample against a full-scale tone of
-14.1 mVrms leaves 48.8 dB. The SNDR record holds 4,000 held samples at
+transistors' noise of 46.5 uVrms a sample against a full-scale tone of
+14.1 mVrms leaves 49.5 dB. The SNDR record holds 4,000 held samples at
 2 MS/s (2 ms, exactly 200 periods of the tone), with a Blackman-Harris
-window. The planted R1 short in the DDA moves the model's own gain to 35.89
-to 36.02 over the three corners, outside its row, because the model is
-fitted from the faulty DDA (CI, fault dda_r1_short_model).
+window. The planted R1 short in the DDA moves the model's own gain outside
+its row at every corner, because the model is fitted from the faulty DDA
+(CI, fault dda_r1_short_model). The azb path is fitted from a step with the
+bypass open, so the model's auto-zero sample settles through the 63 kohm
+poly for the whole phase, where the transistors' bypass shortens its first
+5 h; the model's gain still agrees within 0.26 %.
 
-The model's PSRR reads 122.8 dB at typical, where the psrr bench at typical
-gives 104.0 dB without mismatch (signoff sim, outside CI) and 89.3 dB as the
-worst of 20 mismatch samples (CI). The model couples the supply through the
-DDA alone, not through the switch drivers, the plate's bias or mismatch, and
-its one-pole blend misses the DDA's coupling, which peaks near 16 MHz, by up
-to 7.5 dB (slow_cold). Its fitted DDA offset is nominal (no mismatch), so the
+The model's PSRR reads 120.6 dB at typical, where the psrr bench gives
+85.4 dB as the worst of 20 mismatch samples (CI). The model couples the
+supply through the DDA alone, not through the switch drivers, the plate's
+bias or mismatch, and its one-pole blend misses the DDA's coupling, which
+peaks near 16 MHz. Its fitted DDA offset is nominal (no mismatch), so the
 model does not predict the residual offset or the PSRR of a mismatch sample.
