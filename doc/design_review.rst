@@ -378,3 +378,22 @@ work. Its findings and the runs that now cover them:
        current, so the supply current stays as it was.
      - ``step`` supply_current row; ``bias`` vcm_accuracy; ``startup``
 
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow_cold the DDA's CMFB gate sat 0.12 V above its amplifier's
+       sources; with mismatch a channel latched at VDD.
+     - serious
+     - lvt CM diode and share, replica cascode, 34 kohm degeneration.
+     - ``cm_range`` rows

@@ -5,7 +5,7 @@ proc size {name model w l nf} { set ::size($name) [list $model $w $l $nf] }
 size input  nfet_01v8_lvt 240 0.5 48 ;# M1 to M4, lvt for headroom at 0.81 V, gm/Id near 22 for noise
 size tail   nfet_01v8     384 4   32 ;# MT1 MT2, 16 units at 160 uA
 size foldp  pfet_01v8     40.5 1  27 ;# MPFP MPFN, fixed share, about half the fold
-size cmshr  pfet_01v8     20.25 0.5 9 ;# MPCP MPCN, CM share, short for a fast mirror, narrow for a quiet one
+size cmshr  pfet_01v8_lvt 20.25 0.5 9 ;# MPCP MPCN, CM share, lvt so that vbcm keeps range at slow_cold
 size casp   pfet_01v8     96  1   12 ;# MKPP MKPN, long for output resistance
 size casn   nfet_01v8     12  0.5 2  ;# MKNP MKNN, NMOS cascode at 20 uA
 size sink   nfet_01v8     48  4   4  ;# MSP MSN, branch sink, 2 units at 20 uA
@@ -17,19 +17,19 @@ size pfold  pfet_01v8     4.5 1   3  ;# MPB2, fold reference diode at Vdsat near
 size pbias  pfet_01v8     36  1   9  ;# MPB1, three units into the NMOS diode
 size ndiode nfet_01v8     72  4   6  ;# MNB1, NMOS diode at 30 uA
 size nsink  nfet_01v8     24  4   2  ;# MNB2 MNB3, unit sinks
-size cmdio  pfet_01v8     4.5 0.5 2  ;# MPD1, CM diode at 20 uA, mirrored 4.5 times into the CM share
+size cmdio  pfet_01v8_lvt 4.5 0.5 2  ;# MPD1, lvt CM diode at 20 uA, mirrored 4.5 times into the CM share
 size cmload pfet_01v8     12  0.5 2  ;# MPD2, CM amplifier load
-size cmcas  pfet_01v8     27  1   4  ;# MPD1C, holds the diode at the fold node voltage
+size cmcas  pfet_01v8     96  1   12 ;# MPD1C, drawn as MKPP so the diode sits at the fold node voltage
 size cmin   nfet_01v8_lvt 16  1   2  ;# MC1 MC2, lvt for input range
 size cmtail nfet_01v8     48  4   4  ;# MCT1 MCT2, 2 units
 size rdiv   res_high_po_5p73 5.73 16   1 ;# R1 and R2 units, about 1.04 kohm
 size rzero  res_high_po_5p73 5.73 52   1 ;# RZP RZN, about 3 kohm
 size rbn    res_high_po_0p35 0.35 11.3 1 ;# RBN, NMOS cascode gate drop
-size rbp    res_high_po_0p35 0.35 32   1 ;# RBP, PMOS cascode gate drop of about 0.35 V
-size rdeg   res_high_po_0p35 0.35 45   1 ;# RDEG, about 50 kohm of degeneration
+size rbp    res_high_po_0p35 0.35 40   1 ;# RBP, PMOS cascode gate drop of about 0.39 V
+size rdeg   res_high_po_0p35 0.35 30   1 ;# RDEG, about 34 kohm of degeneration
 size cmill  cap_mim_m3_1 27.5 27.5 1 ;# CCP CCN, about 1.5 pF Miller
 size cbias  cap_mim_m3_1 22 22 1 ;# CDP CDPC CDPR, about 1 pF to vdd
-size cdeg   cap_mim_m3_1 8  8  1 ;# CDEG, CM loop lead
+size cdeg   cap_mim_m3_1 16 16 1 ;# CDEG, CM loop lead
 
 # R1 units a side
 set r1_units 9

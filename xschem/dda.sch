@@ -143,14 +143,14 @@ C {lab_pin.sym} 2480 -1200 0 0 {name=l_MPB3_g sig_type=std_logic lab=vbpx}
 C {lab_pin.sym} 2520 -1200 0 0 {name=l_MPB3_b sig_type=std_logic lab=vdd}
 T {diode for the cascode gate} 2560 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -1050 0 0 {name=RBP
-L=32
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2500 -1080 0 0 {name=l_RBP_p sig_type=std_logic lab=vbpx}
 C {lab_pin.sym} 2500 -1020 0 0 {name=l_RBP_m sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2480 -1050 0 0 {name=l_RBP_b sig_type=std_logic lab=vss}
-T {drop of about 0.35 V below the diode sets the PMOS cascode gate, as low as MNB3 allows at slow_cold, to give the fold sources their headroom} 2540 -1070 0 0 0.2 0.2 {}
+T {drop of about 0.39 V below the diode sets the PMOS cascode gate; at slow_cold MNB3 runs out of headroom and the gate sits at 65 mV, to give the fold sources their headroom} 2540 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -900 0 0 {name=MNB3
 L=4
 W=24
@@ -333,7 +333,7 @@ C {lab_pin.sym} 1020 -170 0 0 {name=l_MPFN_d sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1020 -230 0 0 {name=l_MPFN_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 -200 0 0 {name=l_MPFN_g sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 1020 -200 0 0 {name=l_MPFN_b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MPCP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MPCP
 L=0.5
 W=20.25
 nf=9
@@ -344,15 +344,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 -170 0 0 {name=l_MPCP_d sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 2020 -230 0 0 {name=l_MPCP_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -200 0 0 {name=l_MPCP_g sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 2020 -200 0 0 {name=l_MPCP_b sig_type=std_logic lab=vdd}
-T {CM share, 9 units of 2.25/0.5, short for a fast mirror and narrow for a quiet one} 2060 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MPCN
+T {CM share, 9 units of 2.25/0.5, lvt so that vbcm sits 0.56 V above the CM amplifier sources at slow_cold (0.12 V with pfet_01v8) and the CMFB keeps range} 2060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -200 0 0 {name=MPCN
 L=0.5
 W=20.25
 nf=9
@@ -363,7 +363,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3020 -170 0 0 {name=l_MPCN_d sig_type=std_logic lab=foldn}
@@ -618,7 +618,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 0 0 0 {name=CCN model=cap_mim_m3_1 W=27.5
 C {lab_pin.sym} 5000 -30 0 0 {name=l_CCN_top sig_type=std_logic lab=outn}
 C {lab_pin.sym} 5000 30 0 0 {name=l_CCN_bottom sig_type=std_logic lab=zn}
 T {Common-mode error amplifier} 6000 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6000 -750 0 0 {name=MPD1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 -750 0 0 {name=MPD1
 L=0.5
 W=4.5
 nf=2
@@ -629,18 +629,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 6020 -720 0 0 {name=l_MPD1_d sig_type=std_logic lab=vbcmd}
 C {lab_pin.sym} 6020 -780 0 0 {name=l_MPD1_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5980 -750 0 0 {name=l_MPD1_g sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 6020 -750 0 0 {name=l_MPD1_b sig_type=std_logic lab=vdd}
-T {diode at 20 uA, the CM share mirrors it 4.5 times} 6060 -770 0 0 0.2 0.2 {}
+T {lvt diode at 20 uA, the CM share mirrors it 4.5 times} 6060 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6000 -600 0 0 {name=MPD1C
 L=1
-W=27
-nf=4
+W=96
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -655,7 +655,7 @@ C {lab_pin.sym} 6020 -570 0 0 {name=l_MPD1C_d sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 6020 -630 0 0 {name=l_MPD1C_s sig_type=std_logic lab=vbcmd}
 C {lab_pin.sym} 5980 -600 0 0 {name=l_MPD1C_g sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 6020 -600 0 0 {name=l_MPD1C_b sig_type=std_logic lab=vdd}
-T {cascode holds the diode at the fold node voltage, so the share mirrors exactly} 6060 -620 0 0 0.2 0.2 {}
+T {cascode drawn as MKPP and at its current, so the diode sits at the fold node voltage and the share mirrors exactly} 6060 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7000 -600 0 0 {name=MPD2
 L=0.5
 W=12
@@ -712,18 +712,18 @@ C {lab_pin.sym} 7020 -420 0 0 {name=l_MC2_s sig_type=std_logic lab=cms2}
 C {lab_pin.sym} 6980 -450 0 0 {name=l_MC2_g sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 7020 -450 0 0 {name=l_MC2_b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 6500 -350 0 0 {name=RDEG
-L=45
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 6500 -380 0 0 {name=l_RDEG_p sig_type=std_logic lab=cms1}
 C {lab_pin.sym} 6500 -320 0 0 {name=l_RDEG_m sig_type=std_logic lab=cms2}
 C {lab_pin.sym} 6480 -350 0 0 {name=l_RDEG_b sig_type=std_logic lab=vss}
-T {about 50 kohm of degeneration sets the CM loop gain} 6540 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6750 -350 0 0 {name=CDEG model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {about 34 kohm of degeneration sets the CM loop gain and its steering range} 6540 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6750 -350 0 0 {name=CDEG model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6750 -380 0 0 {name=l_CDEG_top sig_type=std_logic lab=cms1}
 C {lab_pin.sym} 6750 -320 0 0 {name=l_CDEG_bottom sig_type=std_logic lab=cms2}
-T {bypass adds phase lead near the CM crossing} 6790 -370 0 0 0.2 0.2 {}
+T {about 0.5 pF: bypass adds phase lead near the CM crossing, sized with RBP for 55 degrees at fast_hot after extraction} 6790 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6000 -250 0 0 {name=MCT1
 L=4
 W=48

@@ -1083,3 +1083,53 @@ Tried and not kept: psrr at xtrtol=2 or 3 with a 100 mV tone (125 to
 the offset deck at xtrtol=15 and 30 (more CPU, and the residual moved by
 up to 15 uV), and the offset deck with a 5 ns time step (more CPU, and the
 residual moved from 54.7 to 37.3 uV).
+
+## DDA common-mode feedback without range at slow_cold
+
+**Fault.** At ss, 1.62 V, -40 C the DDA's CMFB gate vbcm sat at 0.29 to
+0.32 V: the CM diode MPD1 needs 1.32 V of gate drive there (PMOS threshold
+1.09 V, overdrive 0.22 V), while the CM amplifier's sources sit at 0.18 V,
+0.63 V below VCM. When the output CM rose, MC1's source climbed into vbcm
+and the 50 kohm degeneration could steer only about 2 uA more into the CM
+diode, so the CM share could add only a few uA. With mismatch, a channel
+could run to VDD and, in one draw, stay there: the feedback pair's tail,
+close to triode at 0.24 V, draws more as the output CM rises.
+
+**Shown by.** The cm_range bench (twelve channel amplifiers in auto-zero,
+an equal current pulled from both fold nodes of each DDA, ramped to 60 uA
+and back). On the DDA extraction of b66c8f0, two fixed-seed samples a
+corner: the output CM left VCM by 400 mV at 9.75 to 10.95 uA at slow_cold
+(`signoff sim ... cm_range --corner slow_cold --samples 2`), 23.2 to 24.4 uA
+at typical and 44.2 to 45.5 uA at fast_hot (the same runs by hand). With
+only 0.6 us to recover, one slow_cold DDA was still near VDD when the run
+ended; with 2.5 us all came back.
+
+**Tried, on the schematic, by hand** (pulled current at which a DDA at
+slow_cold loses its outputs, CM loop phase margin at fast_hot):
+
+| change | lost at | CM PM fast_hot | why not kept |
+|---|---|---|---|
+| lvt fold cascodes MKPP, MKPN, MPD1C | 12 uA | | vbcm stays at 0.30 V; one mismatch draw latched at 0.81 V |
+| degeneration 5 times lower (L 9) | 30 uA | 18 deg | CM loop unstable |
+| CM diode and share 2 and 4 times wider | 18 uA | | less CM gain, vbcm up only 0.08 V |
+| fixed fold sources on vbcm through poly | 36 uA | | the CM diode's mismatch then moves both shares |
+| lvt CM diode and share, old cascode | none to 60 uA | 69.6 deg | output CM 126 mV low at fast_hot: the 27/1 cascode left the diode 70 mV less Vds than the share, both in triode |
+| lvt cascodes as well | | 58.4 deg | DDA gain 54 to 56 dB |
+
+**Kept.** MPD1, MPCP and MPCN are pfet_01v8_lvt at their old sizes, which
+lifts vbcm to 0.75 V at slow_cold; MPD1C is drawn as MKPP (96/1 at the same
+current), so the diode sits at the fold node's voltage; RDEG is 34 kohm
+(L 30). That left the CM share at the edge of triode: the DDA's gain fell by
+about 5 dB at every corner and settling at slow_cold, 125 C rose from 1.00
+to 1.42 mV. RBP at L 40 instead of 32 lowers the cascode gate by about
+0.1 V and gives the fold sources that headroom back (at L 48 the CM loop
+fell to 41.7 degrees at fast_hot on the extraction). CDEG at 16 um square
+instead of 8 brings the CM loop back to 60.2 degrees at fast_hot on the
+extraction.
+
+**After, on the extraction** (signoff sim, three samples a corner for
+cm_range): the CMFB supplies 35.9 uA at slow_cold, 39.5 at typical and
+44.9 at fast_hot before the output CM leaves VCM by 400 mV, and every DDA
+returns within 0.2 mV once the current is gone; settling at slow_cold, 125 C
+1.27 mV; noise at fast_hot 45.4 uVrms. The CI run's figures are in the
+README.
