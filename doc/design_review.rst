@@ -379,8 +379,8 @@ work. Its findings and the runs that now cover them:
      - ``step`` supply_current row; ``bias`` vcm_accuracy; ``startup``
 
 
-Later finding
--------------
+Later findings
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -397,3 +397,9 @@ Later finding
      - serious
      - lvt CM diode and share, replica cascode, 34 kohm degeneration.
      - ``cm_range`` rows
+   * - R2
+     - Released soon after a fast supply step, rst_n lets track flag a wrong
+       first sample; no document said how long to hold it.
+     - minor
+     - The README's rst_n row gives the benches' release times.
+     - start-up deck, by hand

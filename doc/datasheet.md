@@ -155,6 +155,11 @@ and the track timing are in the README.
 | model gain, VOUT / VH | 40.1 | 40.15 | 40.21 | V/V | model |
 | SNDR, full-scale 100 kHz tone within 1 MHz | 49.47 | 51.17 | 52.42 | dB | model |
 
+The start-up rows release rst_n 89 ns after the 20 us ramp ends. rst_n must
+stay low until VDD, the bias and VCM have settled; the README's port table
+gives the release times that the benches use and what a release soon after a
+fast supply step does to the first flagged sample.
+
 The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res
 and cap high, and for settling also at 125 C) and fast_hot (ff, 1.98 V, 125 C,
 res and cap low). Mismatch rows run fixed-seed samples (20 for offset and PSRR,
