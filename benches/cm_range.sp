@@ -8,7 +8,7 @@ corspin DDA common-mode range: channel amplifiers in auto-zero, pulled by an equ
 * holds twelve DDAs.
 *
 * The run starts from the DC operating point. Then an equal current is pulled
-* from both fold nodes of every DDA, ramped from zero to 60 uA over 1 us, held, and taken back to zero: the
+* from both fold nodes of every DDA, ramped from zero to 60 uA over 0.8 us, held, and taken back to zero: the
 * extra fold current that the CMFB must supply. A DDA whose CMFB runs out of
 * range lets its outputs run to VDD, and one with a second stable state stays
 * there once the current is gone. corspin/cm_range.py reads the run.
@@ -21,8 +21,8 @@ xb inb innb outpb outnb vcm ib_b vdd vdd vss channel_amplifier mismatch_factor={
 
 .param inj_max=60
 vdd vdd 0 {vdd}
-* pulled fold current in uA: zero, a ramp up over 1 us, a hold, a ramp down, and 2.5 us to recover
-vinj inj 0 pwl(0 0 0.2u 0 1.2u {inj_max} 1.3u {inj_max} 1.5u 0 4u 0)
+* pulled fold current in uA: zero, a ramp up over 0.8 us, a hold, a ramp down, and 1.2 us to recover
+vinj inj 0 pwl(0 0 0.2u 0 1u {inj_max} 1.1u {inj_max} 1.3u 0 2.5u 0)
 
 x1 outpa1 outna1 outpb1 outnb1 vcm1 vdd 0 amp_pair
 x2 outpa2 outna2 outpb2 outnb2 vcm2 vdd 0 amp_pair
@@ -62,7 +62,7 @@ bfold6bn x6.xb.xdda.foldn 0 i = 1u*v(inj)
 .control
 set num_threads=1
 save v(inj) v(outpa1) v(outna1) v(outpb1) v(outnb1) v(vcm1) v(outpa2) v(outna2) v(outpb2) v(outnb2) v(vcm2) v(outpa3) v(outna3) v(outpb3) v(outnb3) v(vcm3) v(outpa4) v(outna4) v(outpb4) v(outnb4) v(vcm4) v(outpa5) v(outna5) v(outpb5) v(outnb5) v(vcm5) v(outpa6) v(outna6) v(outpb6) v(outnb6) v(vcm6) v(x1.xa.xdda.vbcm) v(x1.xb.xdda.vbcm) v(x2.xa.xdda.vbcm) v(x2.xb.xdda.vbcm) v(x3.xa.xdda.vbcm) v(x3.xb.xdda.vbcm) v(x4.xa.xdda.vbcm) v(x4.xb.xdda.vbcm) v(x5.xa.xdda.vbcm) v(x5.xb.xdda.vbcm) v(x6.xa.xdda.vbcm) v(x6.xb.xdda.vbcm)
-tran 5n 4u
+tran 5n 2.5u
 write cm_range.raw
 shell sh $ROOT/benches/cpu.sh
 .endc

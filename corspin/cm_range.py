@@ -31,8 +31,8 @@ CHANNELS = ("a", "b")
 LOST_MV = 400
 # instants of the bench's current waveform (us)
 START = 0.2e-6
-RAMP_END = 1.2e-6
-END = 4e-6
+RAMP_END = 1.0e-6
+END = 2.5e-6
 
 
 def names():

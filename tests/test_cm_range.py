@@ -13,7 +13,7 @@ def traces(cm_mv=None, lost_at=None, stuck=None, step=5e-9):
     at index lost_at running to VDD once the pulled current passes 40 uA, and
     the one at index stuck staying there after the current is gone."""
     t = np.arange(0.0, cm_range.END + step / 2, step)
-    inj = np.interp(t, [0, 0.2e-6, 1.2e-6, 1.3e-6, 1.5e-6, 4e-6], [0, 0, 60, 60, 0, 0])
+    inj = np.interp(t, [0, 0.2e-6, 1.0e-6, 1.1e-6, 1.3e-6, 2.5e-6], [0, 0, 60, 60, 0, 0])
     out = {"v(inj)": inj}
     n = 0
     for g in range(1, cm_range.PAIRS + 1):
