@@ -60,7 +60,7 @@ signoff: all
 
 # Block benches once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold ff_hot_low_vdd ss_passives_low ff_passives_high
-CROSSING_BENCHES := tgate_ron bias dda_loop cm_loop summer_loop noise step
+CROSSING_BENCHES := tgate_ron bias dda_loop cm_loop cm_range summer_loop noise step
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)@$(corner).log))
 
 crossings: all

@@ -9,6 +9,7 @@ BLOCKS = {
     "bias": "bias",
     "dda_loop": "dda",
     "cm_loop": "dda, summer_ota",
+    "cm_range": "dda, bias",
     "summer_loop": "summer_ota, summer_net",
     "noise": "sampler, summer_net",
     "step": "front end",
