@@ -23,7 +23,8 @@ CROSSINGS = {
 }
 
 ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) (\S+)")
-FIGURES = re.compile(r"^(\w+) (\w+): (.+)$")
+# a mismatch run prints "BENCH CORNER mismatch: ..." with each figure's range
+FIGURES = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.+)$")
 
 
 def read_run(path):

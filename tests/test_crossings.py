@@ -40,3 +40,13 @@ def test_a_failed_exit_with_every_row_met_is_a_failure(tmp_path):
     log.write_text("noise ss_cold: input_uvrms=30\n"
                    "row noise, met on the schematic: 30 uVrms (at most 40) at ss_cold\nexit 1\n")
     assert crossings.read_run(log)[0][2].startswith("run failed")
+
+
+def test_a_mismatch_run_is_read(tmp_path):
+    log = tmp_path / "cm_range@ss_cold.log"
+    log.write_text("cm_range ss_cold mismatch: cpu_s=19.68..23.38(sigma 1.86), range_ua=41.438..43.312(sigma 1.08)\n"
+                   "row dda_cm_range, met on the schematic: 41.4375 uA (at least 30) at ss_cold sample 2; "
+                   "3 values from 41.438 to 43.312\n"
+                   "Not a sign-off. Schematic of bias, tgate; runs in build/crossings/cm_range@ss_cold/spec\n"
+                   "exit 0\n")
+    assert crossings.read_run(log) == [("dda_cm_range", "41.44 uA", "met")]

@@ -3,7 +3,7 @@
 Each block's shortest bench, run once at the crossings of the specification's
 ranges, outside CI. The figures and verdicts are what `signoff sim` printed, on
 the schematics with the DDA's extraction in both channels. This file is written
-by `make crossings` (corspin/crossings.py); its runs were made at 977b151
+by `make crossings` (corspin/crossings.py); its runs were made at 9ce4500
 (git describe, -dirty meaning uncommitted changes).
 
 | crossing | corner |
@@ -27,39 +27,47 @@ by `make crossings` (corspin/crossings.py); its runs were made at 977b151
 | bias | bias | ff_hot_low_vdd | vcm_accuracy | -2.232e-10 mV | met |
 | bias | bias | ss_passives_low | vcm_accuracy | -1.61e-10 mV | met |
 | bias | bias | ff_passives_high | vcm_accuracy | -9.552e-10 mV | met |
-| dda | dda_loop | ss_cold | dda_pm | 76.1 deg | met |
-| dda | dda_loop | ff_hot_low_vdd | dda_pm | 73.27 deg | met |
-| dda | dda_loop | ss_passives_low | dda_pm | 73.69 deg | met |
-| dda | dda_loop | ff_passives_high | dda_pm | 76.66 deg | met |
-| dda, summer_ota | cm_loop | ss_cold | dda_cm_pm | 69.86 deg | met |
-| dda, summer_ota | cm_loop | ss_cold | summer_cm_pm | 76.48 deg | met |
-| dda, summer_ota | cm_loop | ff_hot_low_vdd | dda_cm_pm | 61.23 deg | met |
+| dda | dda_loop | ss_cold | dda_pm | 77.75 deg | met |
+| dda | dda_loop | ff_hot_low_vdd | dda_pm | 75.29 deg | met |
+| dda | dda_loop | ss_passives_low | dda_pm | 74.97 deg | met |
+| dda | dda_loop | ff_passives_high | dda_pm | 77.98 deg | met |
+| dda, summer_ota | cm_loop | ss_cold | dda_cm_pm | 74.12 deg | met |
+| dda, summer_ota | cm_loop | ss_cold | summer_cm_pm | 76.25 deg | met |
+| dda, summer_ota | cm_loop | ff_hot_low_vdd | dda_cm_pm | 59.26 deg | met |
 | dda, summer_ota | cm_loop | ff_hot_low_vdd | summer_cm_pm | 61.65 deg | met |
-| dda, summer_ota | cm_loop | ss_passives_low | dda_cm_pm | 57.53 deg | met |
-| dda, summer_ota | cm_loop | ss_passives_low | summer_cm_pm | 67.86 deg | met |
-| dda, summer_ota | cm_loop | ff_passives_high | dda_cm_pm | 82.9 deg | met |
+| dda, summer_ota | cm_loop | ss_passives_low | dda_cm_pm | 67.73 deg | met |
+| dda, summer_ota | cm_loop | ss_passives_low | summer_cm_pm | 67.56 deg | met |
+| dda, summer_ota | cm_loop | ff_passives_high | dda_cm_pm | 67.82 deg | met |
 | dda, summer_ota | cm_loop | ff_passives_high | summer_cm_pm | 75.14 deg | met |
+| dda, bias | cm_range | ss_cold | dda_cm_range | 41.44 uA | met |
+| dda, bias | cm_range | ss_cold | dda_cm_return | 0.0001583 mV | met |
+| dda, bias | cm_range | ff_hot_low_vdd | dda_cm_range | 44.06 uA | met |
+| dda, bias | cm_range | ff_hot_low_vdd | dda_cm_return | 0.1838 mV | met |
+| dda, bias | cm_range | ss_passives_low | dda_cm_range | 48.19 uA | met |
+| dda, bias | cm_range | ss_passives_low | dda_cm_return | 2.112e-05 mV | met |
+| dda, bias | cm_range | ff_passives_high | dda_cm_range | 35.81 uA | met |
+| dda, bias | cm_range | ff_passives_high | dda_cm_return | 0.009356 mV | met |
 | summer_ota, summer_net | summer_loop | ss_cold | summer_pm | 85.04 deg | met |
 | summer_ota, summer_net | summer_loop | ff_hot_low_vdd | summer_pm | 68.08 deg | met |
 | summer_ota, summer_net | summer_loop | ss_passives_low | summer_pm | 75.14 deg | met |
 | summer_ota, summer_net | summer_loop | ff_passives_high | summer_pm | 86.59 deg | met |
-| sampler, summer_net | noise | ss_cold | noise | 34.03 uVrms | met |
-| sampler, summer_net | noise | ff_hot_low_vdd | noise | 46.61 uVrms | missed |
-| sampler, summer_net | noise | ss_passives_low | noise | 35.64 uVrms | met |
-| sampler, summer_net | noise | ff_passives_high | noise | 42.45 uVrms | missed |
-| front end | step | ss_cold | gain | 40.1 V/V | met |
-| front end | step | ss_cold | settling | 0.8032 mV | met |
-| front end | step | ss_cold | function_corners | 0.2838 % | met |
-| front end | step | ss_cold | supply_current | 1.297 mA | met |
-| front end | step | ff_hot_low_vdd | gain | 40.17 V/V | met |
-| front end | step | ff_hot_low_vdd | settling | 0.4837 mV | met |
-| front end | step | ff_hot_low_vdd | function_corners | 0.4566 % | met |
-| front end | step | ff_hot_low_vdd | supply_current | 1.344 mA | met |
-| front end | step | ss_passives_low | gain | 40.17 V/V | met |
-| front end | step | ss_passives_low | settling | 0.6367 mV | met |
-| front end | step | ss_passives_low | function_corners | 0.4626 % | met |
-| front end | step | ss_passives_low | supply_current | 1.306 mA | met |
-| front end | step | ff_passives_high | gain | 40.04 V/V | met |
-| front end | step | ff_passives_high | settling | 0.7196 mV | met |
-| front end | step | ff_passives_high | function_corners | 0.116 % | met |
+| sampler, summer_net | noise | ss_cold | noise | 33.47 uVrms | met |
+| sampler, summer_net | noise | ff_hot_low_vdd | noise | 45.48 uVrms | missed |
+| sampler, summer_net | noise | ss_passives_low | noise | 35.19 uVrms | met |
+| sampler, summer_net | noise | ff_passives_high | noise | 41.77 uVrms | missed |
+| front end | step | ss_cold | gain | 40.04 V/V | met |
+| front end | step | ss_cold | settling | 0.9941 mV | met |
+| front end | step | ss_cold | function_corners | 0.1241 % | met |
+| front end | step | ss_cold | supply_current | 1.296 mA | met |
+| front end | step | ff_hot_low_vdd | gain | 39.96 V/V | met |
+| front end | step | ff_hot_low_vdd | settling | 0.6081 mV | met |
+| front end | step | ff_hot_low_vdd | function_corners | 0.1259 % | met |
+| front end | step | ff_hot_low_vdd | supply_current | 1.346 mA | met |
+| front end | step | ss_passives_low | gain | 40.02 V/V | met |
+| front end | step | ss_passives_low | settling | 0.6836 mV | met |
+| front end | step | ss_passives_low | function_corners | 0.09184 % | met |
+| front end | step | ss_passives_low | supply_current | 1.307 mA | met |
+| front end | step | ff_passives_high | gain | 40.16 V/V | met |
+| front end | step | ff_passives_high | settling | 0.932 mV | met |
+| front end | step | ff_passives_high | function_corners | 0.4175 % | met |
 | front end | step | ff_passives_high | supply_current | 1.369 mA | met |
