@@ -43,7 +43,7 @@ The plot shows the third spinning cycle of the step bench at typical: the
 plate toggles between +20 mV and -20 mV every two phases, the summer output
 collects channel A's charge in phi1 and phi3 and channel B's in phi2 and phi4,
 and the ADC capacitors hold 40*VH. It comes from a step run at typical at
-commit 2e067ce in CI, and `make chain` draws the same plot into build/
+commit 0589278 in CI, and `make chain` draws the same plot into build/
 (corspin/plot.py).
 
 The sequencer has a self-checking bench of its own (tb/sequencer_tb.sv), which
@@ -68,7 +68,7 @@ transistors.
 ## Results
 
 Every figure below comes from `signoff run signoff/corspin.toml` in the CI
-run (`.ci/run`, empty HOME, CI=true) of a clean clone of commit 2e067ce,
+run (`.ci/run`, empty HOME, CI=true) of a clean clone of commit 0589278,
 whose verdict was SIGNOFF OPEN: every failed item is on the pending list.
 The DDA is drawn, and every bench that holds one (the chain benches,
 start-up, noise, dda_loop, cm_loop and the model's block and chain runs)
@@ -81,53 +81,64 @@ and the supply current with the sequencer's share.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| gain | 38.8 to 41.2 V/V | 40.05 to 40.10 | step, every corner |
-| function_typical (100 kHz sine) | 4 % | 1.35 % | sine, typical |
-| function_corners (plate step) | 4 % | 0.28 % | step, fast_hot |
-| settling | 1.5 mV | 1.00 mV | step, slow_cold at 125 C; 0.88 mV at -40 C |
-| offset | 200 uV | 79.3 uV | offset, slow_cold, sample 7 of 20 |
-| offset_stretch | 50 uV | **79.3 uV** (stretch, missed) | offset, slow_cold, sample 7 |
-| noise | 40 uVrms | **46.5 uVrms** (unmet) | noise, fast_hot; 38.0 at typical, 32.7 at slow_cold |
-| ripple | 200 uV | 8.1 uV | ripple, fast_hot, no mismatch, 0 ns delay |
-| psrr | 50 dB | 85.4 dB | psrr, typical, sample 19, worst of 20 |
-| supply_current | 1.4 mA | 1.340 mA | step, typical; 1.398 mA with the sequencer's 58 uA from the flow, and 1.285 to 1.370 mA over 20 mismatch samples (signoff sim at 5553476) |
-| dda_pm | 55 deg | 72.7 deg | dda_loop, fast_hot |
+| gain | 38.8 to 41.2 V/V | 39.95 to 40.05 | step, every corner |
+| function_typical (100 kHz sine) | 4 % | 1.39 % | sine, typical |
+| function_corners (plate step) | 4 % | 0.16 % | step, slow_cold |
+| settling | 1.5 mV | 1.27 mV | step, slow_cold at 125 C; 0.96 mV at -40 C |
+| offset | 200 uV | 66.6 uV | offset, slow_cold, sample 7 of 20 |
+| offset_stretch | 50 uV | **66.6 uV** (stretch, missed) | offset, slow_cold, sample 7 |
+| noise | 40 uVrms | **45.4 uVrms** (unmet) | noise, fast_hot; 37.4 at typical, 32.1 at slow_cold |
+| ripple | 200 uV | 15.9 uV | ripple, slow_cold, no mismatch, 0 ns delay |
+| psrr | 50 dB | 90.2 dB | psrr, typical, sample 18, worst of 20 |
+| supply_current | 1.4 mA | 1.341 mA | step, typical; 1.399 mA with the sequencer's 58 uA from the flow |
+| dda_pm | 55 deg | 74.7 deg | dda_loop, fast_hot |
 | summer_pm | 55 deg | 69.5 deg | summer_loop (transfer), fast_hot |
-| dda_cm_pm | 55 deg | 64.6 deg | cm_loop, fast_hot |
+| dda_cm_pm | 55 deg | 60.2 deg | cm_loop, fast_hot |
 | summer_cm_pm | 55 deg | 60.3 deg | cm_loop, fast_hot |
-| model_gain | 2 % | 0.26 % | model, fast_hot |
-| sndr (stretch) | 50 dB | **49.5 dB** (stretch, missed) | model, fast_hot; 51.2 at typical, 52.4 at slow_cold |
+| model_gain | 2 % | 0.33 % | model, fast_hot |
+| sndr (stretch) | 50 dB | **49.6 dB** (stretch, missed) | model, fast_hot; 51.3 at typical, 52.6 at slow_cold |
 | sequencer_bench | 0 | 0 | sequencer (Icarus) |
 | sequencer_reset | 0 | 0 | sequencer (Icarus) |
 | flow_violations | 0 | 0 | flow |
 | flow_slow_slack | 0 ns | 0.815 ns | flow, ss 100 C 1.60 V, 5 % derate |
 | flow_fast_slack | 0 ns | 0.223 ns | flow, ff -40 C 1.95 V, 5 % derate |
-| model_own_gain (project) | 38.8 to 41.2 V/V | 40.10 to 40.21 | model, slow_cold and fast_hot |
-| ripple_phase (project) | 200 uV | 68.2 uV | ripple_sweep, fast_hot, sample 1 |
-| ripple_mismatch (project) | 200 uV | 118.4 uV | ripple_pair, slow_cold, sample 7, at d0 = 19.5 ns or d0 + h |
-| startup_first_error (project) | 3 % | 0.22 % | startup, typical |
-| startup_current (project) | 5 % | 0.003 % | startup, slow_cold |
+| model_own_gain (project) | 38.8 to 41.2 V/V | 40.09 to 40.11 | model, fast_hot and slow_cold |
+| dda_cm_range (project) | at least 30 uA | 36.6 uA | cm_range, slow_cold, sample 2 of 3, twelve DDAs a sample |
+| dda_cm_return (project) | 10 mV | 0.19 mV | cm_range, typical, sample 2 of 3 |
+| ripple_phase (project) | 200 uV | 65.0 uV | ripple_sweep, fast_hot, sample 1 |
+| ripple_mismatch (project) | 200 uV | 81.5 uV | ripple_pair, fast_hot, sample 7, at d0 = 19.5 ns or d0 + h |
+| startup_first_error (project) | 3 % | 0.17 % | startup, fast_hot |
+| startup_current (project) | 5 % | 0.001 % | startup, slow_cold |
 | sequencer_reset_levels (project) | 0 | 0 | sequencer (Icarus), reset test |
 | sense_switch_ron (project) | 1.5 kohm | 0.57 kohm | tgate_ron, slow_cold |
 | bias_switch_drop (project) | 50 mV | 27.7 mV | tgate_ron, slow_cold |
 | vcm_accuracy (project) | -5 to 5 mV | 0.0 mV | bias, every corner; VCM comes from a divider of equal poly units, so at DC it holds VDD/2 by construction, and the row guards that ratio |
 
-The noise row moved from 50.8 to 46.5 uVrms at fast_hot. The sense and
-auto-zero switches are twice as wide, and the auto-zero sample reaches VCM
-through a poly three times longer, bypassed from 1 h to 6 h so that the DDA
-settles quickly and the frozen sample sees a narrow bandwidth. Two larger
-changes were built and measured and not kept: a held transfer, which put four
-capacitor sets on the summing node and raised the noise to 58.2 uVrms, and a
-compensation capacitor switched into each DDA before each freeze, which gave
-46.75 uVrms but added a systematic offset and CPU (doc/failures.md). The row
-stands in [signoff/pending](signoff/pending) with its analysis by source: the
-sense samples' 11.5 MHz noise bandwidth, which the settling row sets while
-the summer follows the sensing DDA, and the DDAs' input pairs at their
-current are what hold it. The offset and ripple_mismatch figures rose, because
-the new sampler devices moved every later device's mismatch draw (the worst
-sample at typical read the same with the bypass devices held open); the
-offset stretch row misses and is listed with the SNDR stretch row, which
-follows the noise.
+The DDA's common-mode feedback keeps range at every corner: its CM diode and
+CM share are lvt devices, so the CMFB's gate sits 0.56 V above the CM
+amplifier's sources at slow_cold, where it sat 0.12 V above them with plain
+devices, and a channel could run to VDD and stay there with mismatch. The
+cm_range bench holds twelve channel amplifiers in auto-zero from their DC
+operating point and pulls an equal current from both fold nodes of every DDA,
+ramped to 60 uA and back; the dda_cm_range row is the current at which a
+DDA's output CM leaves VCM by 400 mV, and dda_cm_return the change of its
+output CM once the current is gone. The design before this change read
+9.75 uA at slow_cold there (doc/failures.md).
+
+The noise row reads 45.4 uVrms at fast_hot. The sense and auto-zero switches
+are twice as wide, and the auto-zero sample reaches VCM through a poly three
+times longer, bypassed from 1 h to 6 h so that the DDA settles quickly and the
+frozen sample sees a narrow bandwidth. Two larger changes were built and
+measured and not kept: a held transfer, which put four capacitor sets on the
+summing node and raised the noise to 58.2 uVrms, and a compensation capacitor
+switched into each DDA before each freeze, which gave 46.75 uVrms but added a
+systematic offset and CPU (doc/failures.md). The row stands in
+[signoff/pending](signoff/pending) with its analysis by source: the sense
+samples' noise bandwidth, which the settling row sets while the summer
+follows the sensing DDA, and the DDAs' input pairs at their current are what
+hold it. The offset stretch row misses and is listed with the SNDR stretch
+row, which follows the noise; mismatch draws follow the order of the
+netlist, so every device that a change adds moves the later devices' draws.
 
 All five planted faults were caught in that run. One R1 unit shorted on each
 side of the DDA, in schematic and layout alike, takes the gain below its
@@ -139,18 +150,18 @@ belongs to signoff/dda.toml.
 
 The same CI run passed `signoff run signoff/dda.toml` (SIGNOFF PASS): the
 drawn DDA is clean in DRC (KLayout and Magic) and LVS, its loop holds
-72.7 degrees of phase margin at fast_hot on its extraction, and its planted
+74.7 degrees of phase margin at fast_hot on its extraction, and its planted
 fault fails LVS as intended. The block benches were run once at four
-crossings of the ranges at 977b151, which has the circuits of 2e067ce,
+crossings of the ranges at 9ce4500, which has the circuits of 0589278,
 outside CI ([doc/crossings.md](doc/crossings.md)); noise misses at the two
-fast crossings (46.6 and 42.5 uVrms) as it does at fast_hot, and every other
-row is met there.
+fast crossings (45.5 and 41.8 uVrms) as it does at fast_hot, and every other
+row is met there, cm_range's included.
 
 ## The DDA layout
 
 ![DDA layout](doc/dda_layout.png)
 
-The DDA and its feedback divider are drawn by layout/dda.tcl in 36,600 um^2
+The DDA and its feedback divider are drawn by layout/dda.tcl in 36,850 um^2
 (dda.area_um2 in the CI run above). All four input devices sit in one row in
 the order ABCD DCBA ABCD DCBA with dummies at both ends and a guard ring. The
 two tails form a 2 by 4 common-centroid block, and the R1 and R2 units of
@@ -293,35 +304,37 @@ benches).
 Every transient and AC deck prints the CPU seconds of its ngspice process
 (benches/cpu.sh) and the model bench its own runs', and `.ci/run` sums them
 by bench after the sign-off (corspin/runtime.py). The table gives that sum
-for the CI run of 2e067ce. signoff kept eight single-threaded runs going on
+for the CI run of 0589278. signoff kept eight single-threaded runs going on
 eight cores.
 
 | bench | simulated time | runs in CI | CPU s in CI | plan |
 |---|---|---|---|---|
-| offset | 3.08 us | 60 (20 samples, 3 corners) | 1,335 | 1,100 |
+| offset | 3.08 us | 60 (20 samples, 3 corners) | 1,262 | 1,100 |
 | ripple_pair | 4.58 us | 30 (10 samples, 3 corners) | 988 | 1,450 |
-| psrr | 6.08 us | 20 (samples at typical) | 1,409 | 1,450 |
-| ripple_sweep | 13.58 us | 6 (2 samples, 3 corners) | 590 | 1,000 |
-| startup | 20 us ramp with the clock stopped, then 3.1 us | 3 | 129 | 300 |
-| step | 6.18 us | 5 | 162 | |
-| sine | 11.58 us | 1 | 70 | |
-| ripple | 3.08 us | 3 | 66 | |
-| model | block runs, a 3.1 us chain run, the noise deck and two Icarus runs | 3 | 199 | |
-| noise | .noise, 4 configurations and two poly units | 3 | 77 | |
-| dda_loop, summer_loop, cm_loop | AC | 3 each | 3, 4 and 16 | |
-| tgate_ron, bias | short transients | 1 and 3 | 1 and 12 | |
-| fault dda_r1_short (step) | | 3 | 109 | |
-| fault dda_r1_short_model (model) | | 3 | 195 | |
+| psrr | 6.08 us | 20 (samples at typical) | 1,456 | 1,450 |
+| ripple_sweep | 13.58 us | 6 (2 samples, 3 corners) | 588 | 1,000 |
+| startup | 20 us ramp with the clock stopped, then 3.1 us | 3 | 128 | 300 |
+| step | 6.18 us | 5 | 167 | |
+| sine | 11.58 us | 1 | 74 | |
+| ripple | 3.08 us | 3 | 62 | |
+| cm_range | 2.5 us, twelve channel amplifiers | 9 (3 samples, 3 corners) | 87 | |
+| model | block runs, a 3.1 us chain run, the noise deck and two Icarus runs | 3 | 232 | |
+| noise | .noise, 4 configurations and two poly units | 3 | 66 | |
+| dda_loop, summer_loop, cm_loop | AC | 3 each | 3, 5 and 13 | |
+| tgate_ron, bias | short transients | 1 and 3 | 2 and 15 | |
+| fault dda_r1_short (step) | | 3 | 99 | |
+| fault dda_r1_short_model (model) | | 3 | 161 | |
 | fault summer_no_miller (summer_loop) | | 3 | 12 | |
-| signoff/dda.toml, dda_loop | AC | 3 | 68 | |
-| rest (all but the first five rows) | | | 993 | 700 |
-| sum | | | 5,444 | 6,000 |
+| signoff/dda.toml, dda_loop | AC | 3 | 16 | |
+| rest (all but the first five rows) | | | 1,015 | 700 |
+| sum | | | 5,437 | 6,000 |
 
 The sequencer's two Icarus benches and the flow run no ngspice and print no
-CPU figure. The whole `.ci/run` took 14.0 minutes on this machine's 8 cores
-and 93.1 minutes of user plus 1.8 minutes of system time (bash's `times` at
+CPU figure. The whole `.ci/run` took 13.4 minutes on this machine's 8 cores
+and 93.2 minutes of user plus 1.7 minutes of system time (bash's `times` at
 its end), which includes the flow, the builds of the four faults, the DDA's
 DRC, LVS and extraction and pytest. On two cores that is about 48 minutes.
-An offset run at typical took 20 s alone on this machine on the day of that
-run, against 15.7 s in the CI run of 36927f0, so the sum moves with the
-machine.
+The sum moves with the machine: the CI run of d3e577c, half an hour earlier, ran
+the same simulations (cm_range then ran 4 us) and added up to 6,965 s, its
+offset runs averaging 27.7 s against 21.0 s here, while eight offset runs
+side by side between the two took 19.3 to 24.6 s each.
