@@ -395,7 +395,8 @@ Later findings
      - At slow_cold the DDA's CMFB gate sat 0.12 V above its amplifier's
        sources; with mismatch a channel latched at VDD.
      - serious
-     - lvt CM diode and share, replica cascode, 34 kohm degeneration.
+     - lvt CM diode and share, replica cascode as MKPP, 34 kohm
+       degeneration, lower cascode gate, larger lead capacitor.
      - ``cm_range`` rows
    * - R2
      - Released soon after a fast supply step, rst_n lets track flag a wrong

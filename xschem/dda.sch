@@ -723,7 +723,7 @@ T {about 34 kohm of degeneration sets the CM loop gain and its steering range} 6
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6750 -350 0 0 {name=CDEG model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6750 -380 0 0 {name=l_CDEG_top sig_type=std_logic lab=cms1}
 C {lab_pin.sym} 6750 -320 0 0 {name=l_CDEG_bottom sig_type=std_logic lab=cms2}
-T {about 0.5 pF: bypass adds phase lead near the CM crossing, sized with RBP for 55 degrees at fast_hot after extraction} 6790 -370 0 0 0.2 0.2 {}
+T {about 0.5 pF: bypass adds phase lead near the CM crossing; with RBP at L 40 the CM loop holds 60 degrees at fast_hot on the extraction} 6790 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6000 -250 0 0 {name=MCT1
 L=4
 W=48
