@@ -116,14 +116,12 @@ and the supply current with the sequencer's share.
 
 The DDA's common-mode feedback keeps range at every corner: its CM diode and
 CM share are lvt devices, so the CMFB's gate sits 0.56 V above the CM
-amplifier's sources at slow_cold, where it sat 0.12 V above them with plain
-devices, and a channel could run to VDD and stay there with mismatch. The
-cm_range bench holds twelve channel amplifiers in auto-zero from their DC
-operating point and pulls an equal current from both fold nodes of every DDA,
-ramped to 60 uA and back; the dda_cm_range row is the current at which a
-DDA's output CM leaves VCM by 400 mV, and dda_cm_return the change of its
-output CM once the current is gone. The design before this change read
-9.75 uA at slow_cold there (doc/failures.md).
+amplifier's sources at slow_cold. The cm_range bench holds twelve channel
+amplifiers in auto-zero from their DC operating point and pulls an equal
+current from both fold nodes of every DDA, ramped to 60 uA and back; the
+dda_cm_range row is the current at which a DDA's output CM leaves VCM by
+400 mV, and dda_cm_return the change of its output CM once the current is
+gone, which a DDA with a second stable state at a rail would show.
 
 The noise row reads 45.4 uVrms at fast_hot. The sense and auto-zero switches
 are twice as wide, and the auto-zero sample reaches VCM through a poly three
