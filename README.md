@@ -302,44 +302,44 @@ benches).
 Every transient and AC deck prints the CPU seconds of its ngspice process
 (benches/cpu.sh) and the model bench its own runs', and `.ci/run` sums them
 by bench after the sign-off (corspin/runtime.py). The table gives that sum
-for the last whole CI run, of 7946d98, which printed the same figures as the
+for the last whole CI run, of 45c16f6, which printed the same figures as the
 CI run of 0589278 that the results above come from; between the two only
-documents, the crossings report and its test, and one comment in the DDA's
-schematic changed. signoff kept eight single-threaded runs going on eight
-cores.
+documents, the pending list, the crossings report and its test, and one
+comment in the DDA's schematic changed. signoff kept eight single-threaded
+runs going on eight cores.
 
 | bench | simulated time | runs in CI | CPU s in CI | plan |
 |---|---|---|---|---|
-| offset | 3.08 us | 60 (20 samples, 3 corners) | 1,641 | 1,100 |
-| ripple_pair | 4.58 us | 30 (10 samples, 3 corners) | 1,139 | 1,450 |
-| psrr | 6.08 us | 20 (samples at typical) | 1,472 | 1,450 |
-| ripple_sweep | 13.58 us | 6 (2 samples, 3 corners) | 724 | 1,000 |
-| startup | 20 us ramp with the clock stopped, then 3.1 us | 3 | 136 | 300 |
-| step | 6.18 us | 5 | 206 | |
-| sine | 11.58 us | 1 | 108 | |
-| ripple | 3.08 us | 3 | 65 | |
-| cm_range | 2.5 us, twelve channel amplifiers | 9 (3 samples, 3 corners) | 101 | |
-| model | block runs, a 3.1 us chain run, the noise deck and two Icarus runs | 3 | 213 | |
-| noise | .noise, 4 configurations and two poly units | 3 | 70 | |
+| offset | 3.08 us | 60 (20 samples, 3 corners) | 1,400 | 1,100 |
+| ripple_pair | 4.58 us | 30 (10 samples, 3 corners) | 1,014 | 1,450 |
+| psrr | 6.08 us | 20 (samples at typical) | 1,407 | 1,450 |
+| ripple_sweep | 13.58 us | 6 (2 samples, 3 corners) | 621 | 1,000 |
+| startup | 20 us ramp with the clock stopped, then 3.1 us | 3 | 138 | 300 |
+| step | 6.18 us | 5 | 210 | |
+| sine | 11.58 us | 1 | 87 | |
+| ripple | 3.08 us | 3 | 64 | |
+| cm_range | 2.5 us, twelve channel amplifiers | 9 (3 samples, 3 corners) | 102 | |
+| model | block runs, a 3.1 us chain run, the noise deck and two Icarus runs | 3 | 224 | |
+| noise | .noise, 4 configurations and two poly units | 3 | 68 | |
 | dda_loop, summer_loop, cm_loop | AC | 3 each | 3, 4 and 11 | |
-| tgate_ron, bias | short transients | 1 and 3 | 1 and 13 | |
-| fault dda_r1_short (step) | | 3 | 120 | |
+| tgate_ron, bias | short transients | 1 and 3 | 1 and 14 | |
+| fault dda_r1_short (step) | | 3 | 119 | |
 | fault dda_r1_short_model (model) | | 3 | 176 | |
 | fault summer_no_miller (summer_loop) | | 3 | 12 | |
-| signoff/dda.toml, dda_loop | AC | 3 | 17 | |
-| rest (all but the first five rows) | | | 1,119 | 700 |
-| sum | | | **6,231** (over) | 6,000 |
+| signoff/dda.toml, dda_loop | AC | 3 | 18 | |
+| rest (all but the first five rows) | | | 1,112 | 700 |
+| sum | | | 5,692 | 6,000 |
 
 The sequencer's two Icarus benches and the flow run no ngspice and print no
-CPU figure. The whole `.ci/run` took 15.4 minutes on this machine's 8 cores
-and 106.4 minutes of user plus 1.9 minutes of system time (bash's `times` at
+CPU figure. The whole `.ci/run` took 14.2 minutes on this machine's 8 cores
+and 97.6 minutes of user plus 1.8 minutes of system time (bash's `times` at
 its end), which includes the flow, the builds of the four faults, the DDA's
-DRC, LVS and extraction and pytest. On two cores that is about 54 minutes.
+DRC, LVS and extraction and pytest. On two cores that is about 50 minutes.
 
-That run's sum is over the 6,000 s that one CI run may take, and it stands in
-[signoff/pending](signoff/pending). The sum moves with this machine's load:
-four CI runs of the same simulations, on d3e577c, 0589278, 70861c0 and
-7946d98 (cm_range 4 us long in the first), added up to 6,965, 5,437, 5,682
-and 6,231 s, their offset runs averaging 27.7, 21.0, 21.8 and 27.3 s, while
-eight offset runs side by side between the first two took 19.3 to 24.6 s
-each.
+The sum moves with this machine's load, and two of the five CI runs of these
+simulations went over 6,000 s, so the budget stands in
+[signoff/pending](signoff/pending). The runs on d3e577c, 0589278, 70861c0,
+7946d98 and 45c16f6 (cm_range 4 us long in the first) added up to 6,965,
+5,437, 5,682, 6,231 and 5,692 s, their offset runs averaging 27.7, 21.0,
+21.8, 27.3 and 23.3 s, while eight offset runs side by side between the
+first two took 19.3 to 24.6 s each.
