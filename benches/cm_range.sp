@@ -8,10 +8,11 @@ corspin DDA common-mode range: channel amplifiers in auto-zero, pulled by an equ
 * holds twelve DDAs.
 *
 * The run starts from the DC operating point. Then an equal current is pulled
-* from both fold nodes of every DDA, ramped from zero to 60 uA over 0.8 us, held, and taken back to zero: the
-* extra fold current that the CMFB must supply. A DDA whose CMFB runs out of
-* range lets its outputs run to VDD, and one with a second stable state stays
-* there once the current is gone. corspin/cm_range.py reads the run.
+* from both fold nodes of every DDA, ramped from zero to 60 uA over 0.8 us,
+* held, and taken back to zero: the extra fold current that the CMFB must
+* supply. A DDA whose CMFB runs out of range lets its outputs run to VDD, and
+* one with a second stable state stays there once the current is gone.
+* corspin/cm_range.py reads the run.
 .subckt amp_pair outpa outna outpb outnb vcm vdd vss
 bref vdd ibench i = 10u*max(0, min(1, (v(vdd)-v(ibench))/0.1))
 xbias ibench ib_a ib_b ib_s vcm vdd vss bias
