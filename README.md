@@ -116,7 +116,8 @@ and the supply current with the sequencer's share.
 
 The DDA's common-mode feedback keeps range at every corner: its CM diode and
 CM share are lvt devices, so the CMFB's gate sits 0.56 V above the CM
-amplifier's sources at slow_cold. The cm_range bench holds twelve channel
+amplifier's sources at slow_cold (DC operating point of the DDA's schematic,
+run by hand at 9d72811). The cm_range bench holds twelve channel
 amplifiers in auto-zero from their DC operating point and pulls an equal
 current from both fold nodes of every DDA, ramped to 60 uA and back; the
 dda_cm_range row is the current at which a DDA's output CM leaves VCM by
@@ -234,7 +235,7 @@ what it needs. The project needs these tools:
 | outp, outn | out | differential output, 40*VH, common mode VDD/2 |
 | track | out | high while the ADC may track, 1 h to 14 h of phi2 and phi4 |
 | clk | in | 32 MHz clock |
-| rst_n | in | reset, low active; from power-up on and with or without a clock, holds b1, s1, channel B's auto-zero and the summer's store with clr open; half period 1 of phi1 starts on the first falling clock edge after release. Release it only once VDD, the bias and VCM have settled: every bench releases it at least 0.589 us after VDD starts to rise from zero and 89 ns after VDD is up (ramps of 0.5, 20 and 100 us). Released 89 ns after a 10 ns or a 100 ns ramp, VCM was still 0.51 or 0.41 V below VDD/2 and the first sample that track flags was 37.6 % or 14.4 % low (start-up deck with those ramps at typical, by hand at 9d72811) |
+| rst_n | in | reset, low active; from power-up on and with or without a clock, holds b1, s1, channel B's auto-zero and the summer's store with clr open; half period 1 of phi1 starts on the first falling clock edge after release. Release it only once VDD, the bias and VCM have settled: every bench releases it at least 0.589 us after VDD starts to rise from zero and 89 ns after VDD is up (ramps of 0.5, 20 and 100 us). Released 89 ns after a 10 ns or a 100 ns ramp, VCM was still 0.51 or 0.41 V below VDD/2 and the first sample that track flags was 37.6 % or 14.4 % low (start-up deck with those ramps at typical, on the schematics with the DDA's extraction, by hand at 9d72811) |
 | ibench | in | 10 uA bias reference into the pin |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 

@@ -190,7 +190,7 @@ The sequencer runs inside d_cosim in every chain bench, so its current is not
 in the transistor figure and is added here from the flow's power report. Its
 two bypass outputs raised it from 87.4 uW. Over 20 mismatch samples at
 typical the transistors draw 1.305 to 1.367 mA (signoff sim of the step bench
-on the circuits of 0589278), so with the sequencer's share the samples span
+on the circuits of 0589278, schematics with the DDA's extraction), so with the sequencer's share the samples span
 1.362 to 1.425 mA and the higher ones pass the 1.4 mA that the nominal row
 holds. The plate's 200 uA bias comes from outside and is
 excluded.

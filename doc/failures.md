@@ -1133,3 +1133,20 @@ cm_range): the CMFB supplies 35.9 uA at slow_cold, 39.5 at typical and
 returns within 0.2 mV once the current is gone; settling at slow_cold, 125 C
 1.27 mV; noise at fast_hot 45.4 uVrms. The CI run's figures are in the
 README.
+
+## CI's CPU over its budget on a loaded machine
+
+**Fault.** Five clean-clone CI runs of the same design (d3e577c, 0589278,
+70861c0, 7946d98, 45c16f6) added up to 6,965, 5,437, 5,682, 6,231 and
+5,692 s of simulation CPU against the 6,000 s that one run may take.
+
+**Cause.** This machine's load, not the circuits: the offset runs averaged
+27.7, 21.0, 21.8, 27.3 and 23.3 s, the same time points in each, and eight
+offset runs side by side took 19.3 to 24.6 s between the first two CI runs.
+Alone, the offset run at typical took the same time on the DDA before and
+after the CMFB change (about 18 to 20 s, 4,839 and 4,846 time points).
+
+**Fix.** None yet. cm_range was shortened from 4 to 2.5 us (about 85 s);
+what is left is in rows whose sample counts and run lengths set their
+figures, and psrr keeps its tolerance by the project's rule. The budget is
+on signoff/pending as ci:cpu.
