@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -431,52 +430,6 @@ def run(command, folder, log):
     return finish(start(command, folder, log), folder, log)
 
 
-# ngspice's Icarus bridge (ivlng) deadlocked this bench's chain run at its
-# first time step in two CI runs: both of its threads wait on a condition
-# variable and the process takes no CPU. A chain run that takes no CPU for
-# IDLE_LIMIT seconds is stopped, its log kept, and started once more; if the
-# second one stops the same way, the bench fails.
-IDLE_LIMIT = 120
-
-
-def cpu_ticks(pid):
-    """User and system clock ticks of a running process."""
-    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-    return int(fields[11]) + int(fields[12])
-
-
-def finish_watched(process, folder, log, retries=1):
-    """finish() for a run that may deadlock: CPU seconds of every attempt; a stalled last attempt raises."""
-    last, since = None, time.monotonic()
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            process.returncode = os.waitstatus_to_exitcode(status)
-            if process.returncode != 0:
-                tail = (folder / log).read_text().strip().splitlines()[-5:]
-                raise ModelError(f"{' '.join(map(str, process.args[:2]))} failed with exit "
-                                 f"{process.returncode}: " + " | ".join(tail))
-            return usage.ru_utime + usage.ru_stime
-        ticks = cpu_ticks(process.pid)
-        if ticks != last:
-            last, since = ticks, time.monotonic()
-        elif time.monotonic() - since > IDLE_LIMIT:
-            process.kill()
-            _, _, usage = os.wait4(process.pid, 0)
-            process.returncode = -9
-            spent = usage.ru_utime + usage.ru_stime
-            stalled = Path(log).with_suffix(".stalled.log")
-            (folder / log).rename(folder / stalled)
-            if retries <= 0:
-                raise ModelError(f"{' '.join(map(str, process.args[:2]))} took no CPU for {IDLE_LIMIT} s "
-                                 f"(log {stalled})")
-            print(f"note: {' '.join(map(str, process.args[:2]))} took no CPU for {IDLE_LIMIT} s and was "
-                  f"started again (log of the stopped run: {stalled})", file=sys.stderr)
-            again = start(process.args, folder, log)
-            return spent + finish_watched(again, folder, log, retries - 1)
-        time.sleep(1)
-
-
 def ngspice(deck):
     return ["ngspice", "-b", deck]
 
@@ -709,7 +662,7 @@ def fit_and_compare(folder, vdd, temperature, chain_run, cpu):
     psrr, seconds = model_psrr(folder, vvp, arguments)
     cpu["model"] += seconds
 
-    cpu["chain"] = finish_watched(chain_run, folder, "model_chain.log")
+    cpu["chain"] = finish(chain_run, folder, "model_chain.log")
     transistors = chain_gain(folder)
 
     figures = {

@@ -386,16 +386,3 @@ def test_transient_decks_use_klu():
     for deck in (model.dda_deck("h", "n"), model.summer_deck("h", "n", caps), model.chain_deck("h", "n")):
         assert any(line.split()[:2] == [".option", "klu"] for line in deck.splitlines())
     assert ".option klu xtrtol=7" in model.chain_deck("h", "n").splitlines()
-
-
-def test_a_stalled_run_is_started_again_and_then_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(model, "IDLE_LIMIT", 1)
-    process = model.start(["sleep", "30"], tmp_path, "stall.log")
-    with pytest.raises(model.ModelError, match="took no CPU"):
-        model.finish_watched(process, tmp_path, "stall.log")
-    assert (tmp_path / "stall.stalled.log").exists()
-
-
-def test_a_busy_run_finishes_watched(tmp_path):
-    process = model.start(["python3", "-c", "sum(range(10**6))"], tmp_path, "busy.log")
-    assert model.finish_watched(process, tmp_path, "busy.log") >= 0

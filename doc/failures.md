@@ -1150,21 +1150,3 @@ after the CMFB change (about 18 to 20 s, 4,839 and 4,846 time points).
 what is left is in rows whose sample counts and run lengths set their
 figures, and psrr keeps its tolerance by the project's rule. The budget is
 on signoff/pending as ci:cpu.
-
-## A chain run that never ends
-
-**Fault.** In two clean-clone CI runs of b707067 the model bench's
-transistor chain run at slow_cold stopped at its first time step and stayed
-there: the process took no CPU for over 20 minutes, and CI would never have
-ended. The same deck ran to the end alone, and three model bench runs side
-by side at slow_cold ended too.
-
-**Cause.** A backtrace of the stopped ngspice shows both of its threads in
-pthread_cond_wait, the simulator's in ivlng.so's cr_yield_to_sim (from
-d_cosim's step) and the Icarus thread in ivlng.so's run_vvp: a deadlock in
-ngspice's Icarus bridge, which depends on timing.
-
-**Fix.** corspin/model.py watches its chain run: one that takes no CPU for
-120 s is stopped, its log kept as model_chain.stalled.log, and started once
-more; a second stall fails the bench. The chain benches that signoff runs
-itself have no such guard; none of their runs stalled in this work.
