@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -355,10 +356,22 @@ ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
 """
 
 
+SEQUENCER_VVP = "build/rtl/spin_sequencer.vvp"
+
+
 def chain_bench(path):
     """benches/models/chain.spice with the paths that signoff resolves for its own decks resolved."""
     source = ROOT / "benches" / "models" / "chain.spice"
-    text = source.read_text().replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    text = source.read_text()
+    # ngspice's Icarus bridge loads no module from a path with a dot in a
+    # folder's name (then it has no ports and the run stalls), so the chain
+    # loads a copy beside the deck, as signoff's own decks do.
+    sequencer = f'"$ROOT/{SEQUENCER_VVP}"'
+    if sequencer not in text:
+        raise ModelError(f"{source} loads no {SEQUENCER_VVP}")
+    shutil.copyfile(ROOT / SEQUENCER_VVP, Path(path).parent / "spin_sequencer_vvp")
+    text = text.replace(sequencer, '"./spin_sequencer_vvp"')
+    text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     text = text.replace("$ROOT", str(ROOT))
     text = re.sub(r"^\.include\s+(?!/)(\S+)", lambda match: f".include {(source.parent / match.group(1)).resolve()}",
                   text, flags=re.MULTILINE | re.IGNORECASE)

@@ -1150,3 +1150,22 @@ after the CMFB change (about 18 to 20 s, 4,839 and 4,846 time points).
 what is left is in rows whose sample counts and run lengths set their
 figures, and psrr keeps its tolerance by the project's rule. The budget is
 on signoff/pending as ci:cpu.
+
+## The model's chain run without its sequencer
+
+**Fault.** In CI runs from a clone under /tmp/tmp.XXXX/ the model bench's
+transistor chain stopped at its first time step and took no CPU. Its log
+said "mismatched XSPICE/co-simulator input counts: 2/0": d_cosim had loaded
+no module, so the sequencer had no ports. A stopped run started once more
+ran to its end without the sequencer and failed its track check.
+
+**Cause.** ngspice's Icarus bridge loads nothing from a sim_args path with a
+dot in a folder's name, and the model bench pointed its chain at
+$ROOT/build/rtl/spin_sequencer.vvp. signoff's own decks load a copy beside
+the deck and did not stall. The CI runs from /work/ci/corspin had no dot.
+
+**Fix.** corspin/model.py copies the compiled sequencer beside its chain
+deck as spin_sequencer_vvp and loads it by that name; from a folder with a
+dot it gave the CI run's chain gain at typical (39.978 V/V). A watchdog that
+restarted stalled runs was tried first and reverted, because it treated the
+symptom.
