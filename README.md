@@ -303,44 +303,45 @@ benches).
 Every transient and AC deck prints the CPU seconds of its ngspice process
 (benches/cpu.sh) and the model bench its own runs', and `.ci/run` sums them
 by bench after the sign-off (corspin/runtime.py). The table gives that sum
-for the last whole CI run, of 45c16f6, which printed the same figures as the
-CI run of 0589278 that the results above come from; between the two only
-documents, the pending list, the crossings report and its test, and one
-comment in the DDA's schematic changed. signoff kept eight single-threaded
-runs going on eight cores.
+for the last whole CI run, of 143c801 (a clone under /tmp with an empty
+HOME), which printed the same figures as the CI run of 0589278 that the
+results above come from; between the two the model bench's chain run came
+to load a copy of the sequencer beside its deck, and only documents, the
+pending list, the crossings report and its test, and comments changed
+otherwise. signoff kept eight single-threaded runs going on eight cores.
 
 | bench | simulated time | runs in CI | CPU s in CI | plan |
 |---|---|---|---|---|
-| offset | 3.08 us | 60 (20 samples, 3 corners) | 1,400 | 1,100 |
-| ripple_pair | 4.58 us | 30 (10 samples, 3 corners) | 1,014 | 1,450 |
-| psrr | 6.08 us | 20 (samples at typical) | 1,407 | 1,450 |
-| ripple_sweep | 13.58 us | 6 (2 samples, 3 corners) | 621 | 1,000 |
-| startup | 20 us ramp with the clock stopped, then 3.1 us | 3 | 138 | 300 |
-| step | 6.18 us | 5 | 210 | |
-| sine | 11.58 us | 1 | 87 | |
-| ripple | 3.08 us | 3 | 64 | |
-| cm_range | 2.5 us, twelve channel amplifiers | 9 (3 samples, 3 corners) | 102 | |
-| model | block runs, a 3.1 us chain run, the noise deck and two Icarus runs | 3 | 224 | |
-| noise | .noise, 4 configurations and two poly units | 3 | 68 | |
-| dda_loop, summer_loop, cm_loop | AC | 3 each | 3, 4 and 11 | |
-| tgate_ron, bias | short transients | 1 and 3 | 1 and 14 | |
-| fault dda_r1_short (step) | | 3 | 119 | |
-| fault dda_r1_short_model (model) | | 3 | 176 | |
-| fault summer_no_miller (summer_loop) | | 3 | 12 | |
+| offset | 3.08 us | 60 (20 samples, 3 corners) | 1,815 | 1,100 |
+| ripple_pair | 4.58 us | 30 (10 samples, 3 corners) | 1,260 | 1,450 |
+| psrr | 6.08 us | 20 (samples at typical) | 1,891 | 1,450 |
+| ripple_sweep | 13.58 us | 6 (2 samples, 3 corners) | 758 | 1,000 |
+| startup | 20 us ramp with the clock stopped, then 3.1 us | 3 | 173 | 300 |
+| step | 6.18 us | 5 | 196 | |
+| sine | 11.58 us | 1 | 96 | |
+| ripple | 3.08 us | 3 | 89 | |
+| cm_range | 2.5 us, twelve channel amplifiers | 9 (3 samples, 3 corners) | 121 | |
+| model | block runs, a 3.1 us chain run, the noise deck and two Icarus runs | 3 | 279 | |
+| noise | .noise, 4 configurations and two poly units | 3 | 84 | |
+| dda_loop, summer_loop, cm_loop | AC | 3 each | 4, 4 and 15 | |
+| tgate_ron, bias | short transients | 1 and 3 | 1 and 16 | |
+| fault dda_r1_short (step) | | 3 | 122 | |
+| fault dda_r1_short_model (model) | | 3 | 196 | |
+| fault summer_no_miller (summer_loop) | | 3 | 14 | |
 | signoff/dda.toml, dda_loop | AC | 3 | 18 | |
-| rest (all but the first five rows) | | | 1,112 | 700 |
-| sum | | | 5,692 | 6,000 |
+| rest (all but the first five rows) | | | 1,255 | 700 |
+| sum | | | **7,152** (over) | 6,000 |
 
 The sequencer's two Icarus benches and the flow run no ngspice and print no
-CPU figure. The whole `.ci/run` took 14.2 minutes on this machine's 8 cores
-and 97.6 minutes of user plus 1.8 minutes of system time (bash's `times` at
+CPU figure. The whole `.ci/run` took 17.6 minutes on this machine's 8 cores
+and 122.5 minutes of user plus 2.2 minutes of system time (bash's `times` at
 its end), which includes the flow, the builds of the four faults, the DDA's
-DRC, LVS and extraction and pytest. On two cores that is about 50 minutes.
+DRC, LVS and extraction and pytest. On two cores that is about 62 minutes.
 
-The sum moves with this machine's load, and two of the five CI runs of these
-simulations went over 6,000 s, so the budget stands in
+The sum moves with this machine's load, and three of the six CI runs of
+these simulations that ran whole went over 6,000 s, so the budget stands in
 [signoff/pending](signoff/pending). The runs on d3e577c, 0589278, 70861c0,
-7946d98 and 45c16f6 (cm_range 4 us long in the first) added up to 6,965,
-5,437, 5,682, 6,231 and 5,692 s, their offset runs averaging 27.7, 21.0,
-21.8, 27.3 and 23.3 s, while eight offset runs side by side between the
-first two took 19.3 to 24.6 s each.
+7946d98, 45c16f6 and 143c801 (cm_range 4 us long in the first) added up to
+6,965, 5,437, 5,682, 6,231, 5,692 and 7,152 s, their offset runs averaging
+27.7, 21.0, 21.8, 27.3, 23.3 and 30.3 s, while eight offset runs side by
+side between the first two took 19.3 to 24.6 s each.

@@ -1136,12 +1136,13 @@ README.
 
 ## CI's CPU over its budget on a loaded machine
 
-**Fault.** Five clean-clone CI runs of the same design (d3e577c, 0589278,
-70861c0, 7946d98, 45c16f6) added up to 6,965, 5,437, 5,682, 6,231 and
-5,692 s of simulation CPU against the 6,000 s that one run may take.
+**Fault.** Six clean-clone CI runs of the same design that ran whole
+(d3e577c, 0589278, 70861c0, 7946d98, 45c16f6, 143c801) added up to 6,965,
+5,437, 5,682, 6,231, 5,692 and 7,152 s of simulation CPU against the 6,000 s
+that one run may take.
 
 **Cause.** This machine's load, not the circuits: the offset runs averaged
-27.7, 21.0, 21.8, 27.3 and 23.3 s, the same time points in each, and eight
+27.7, 21.0, 21.8, 27.3, 23.3 and 30.3 s, the same time points in each, and eight
 offset runs side by side took 19.3 to 24.6 s between the first two CI runs.
 Alone, the offset run at typical took the same time on the DDA before and
 after the CMFB change (about 18 to 20 s, 4,839 and 4,846 time points).
